@@ -1,0 +1,62 @@
+"""Figures from the tables that the step, loop-gain and start-up decks write into their run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure, waves
+
+
+def step(folder):
+    table = waves.read_table(folder / "step.txt", ["time", "v(in)", "v(cs)", "i(vdd)"])
+    time, vin = table["time"], table["v(in)"]
+    settle = measure.settle_time(time, vin, table["v(cs)"])
+    # Supply current over a quiet 200 ns that ends 50 ns before the step
+    edge = measure.crossing(time, vin, (vin[0] + vin[-1]) / 2)
+    supply = -measure.mean_between(time, table["i(vdd)"], edge - 250e-9, edge - 50e-9)
+    return {"settle_ns": settle * 1e9, "idd_ua": supply * 1e6}
+
+
+def loopgain(folder):
+    names = ["frequency", "real(ac1.v(out))", "imag(ac1.v(out))", "real(ac1.v(fb))", "imag(ac1.v(fb))",
+             "real(ac2.i(vprobe))", "imag(ac2.i(vprobe))"]
+    table = waves.read_table(folder / "loopgain.txt", names)
+    out, fb, probe = (table[f"real({name})"] + 1j * table[f"imag({name})"] for name in ("ac1.v(out)", "ac1.v(fb)", "ac2.i(vprobe)"))
+    gain_db, unity, margin = measure.loop_figures(table["frequency"], measure.loop_gain(out, fb, probe))
+    return {"gain_db": gain_db, "ugf_mhz": unity / 1e6, "pm_deg": margin}
+
+
+def startup(folder):
+    table = waves.read_table(folder / "startup.txt", ["time", "v(vdd)", "i(vdd)"])
+    return {"time_us": measure.startup_time(table["time"], table["v(vdd)"], -table["i(vdd)"]) * 1e6}
+
+
+def noise(folder):
+    table = waves.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+    return {"vn_1mhz_nv": measure.log_interpolate(table["frequency"], table["inoise_spectrum"], 1e6) * 1e9}
+
+
+BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m annbuf.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give the run folder or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[args.bench](Path(folder))
+    except (waves.WaveError, measure.MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,251 @@
+"""Trim bench: the whole buffer from a supply ramp through the offset search to three ADC samples, in one transient."""
+
+import argparse
+import dataclasses
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corners, measure, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "annbuf_trim_cosim.so"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VCM = 0.35
+SAMPLES = (0.25, 0.45, 0.35)
+BITS = ("code4", "code3", "code2", "code1", "code0")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|doAnalyses:")
+
+
+@dataclasses.dataclass(frozen=True)
+class Timeline:
+    """Instants of the run in seconds. Each DC figure is the mean over the 200 ns before the end of its phase."""
+
+    ramp: float = 1e-6
+    reset: float = 1.5e-6
+    mid_code: float = 6.0e-6
+    code_zero: float = 7.0e-6
+    code_full: float = 8.0e-6
+    handover: float = 8.0e-6
+    start: float = 8.3e-6
+    search_end: float = 28.5e-6
+    trimmed: float = 29.5e-6
+    slow: float = 31.0e-6
+    first_sample: float = 31.5e-6
+    sample_period: float = 0.4e-6
+    track: float = 60e-9
+    window: float = 200e-9
+
+    @property
+    def samples(self):
+        return [self.first_sample + index * self.sample_period for index in range(len(SAMPLES))]
+
+    @property
+    def stop(self):
+        return self.samples[-1] + self.sample_period
+
+
+TIMES = Timeline()
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def step_source(name, node, start, changes, edge=1e-9):
+    """A PWL source that holds start and moves to each (time, level) with 1 ns edges."""
+    points, level = [(0, start)], start
+    for time, new in changes:
+        points += [(time, level), (time + edge, new)]
+        level = new
+    return f"{name} {node} 0 {pwl(points)}"
+
+
+def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
+    """The whole run as an ngspice deck. The supply ramps from zero, so nothing rests on an operating point."""
+    vdd = "{vdd}"
+    ramp = [(times.ramp, vdd)]
+    lines = [
+        "* annbuf trim search, whole buffer",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "annbuf.spice"}"',
+        f'.include "{ROOT / "benches" / "bench_env.spice"}"',
+        f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
+        "",
+        "* supplies",
+        f"Vdd vdd 0 pwl(0 0 {times.ramp:.6g} {vdd})",
+        f"Vlogic dvdd 0 pwl(0 0 {times.ramp:.6g} {vdd})",
+        "",
+        "* input and its 1 kOhm source",
+        step_source("Vsrc", "src", VCM, list(zip(times.samples, SAMPLES))),
+        "Xsource src in 0 bench_source",
+        "",
+        "* clock, reset, start and speed through kit inverters",
+        f"Vclock clock_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
+        "Xclock clock_in clock dvdd 0 bench_logic",
+        step_source("Vreset", "reset_in", 0, [(times.reset, vdd)]),
+        "Xreset reset_in rst_n dvdd 0 bench_logic",
+        step_source("Vstart", "start_in", 0, [(times.start, vdd), (times.start + 300e-9, 0)]),
+        "Xstart start_in start dvdd 0 bench_logic",
+        step_source("Vspeed", "speed_in", 0, [(times.ramp, vdd), (times.handover, vdd if search_speed else 0),
+                                              (times.search_end, vdd), (times.trimmed, 0), (times.slow, vdd)]),
+        "Xspeed speed_in speed dvdd 0 bench_logic",
+        "",
+        "* codes 16, 0 and 31 forced for the span, then the search's own code, through kit multiplexers",
+        step_source("Vselect", "select_in", 0, [(times.handover, vdd)]),
+        "Xselect select_in select dvdd 0 bench_logic",
+    ]
+    for place, bit in enumerate(BITS):
+        weight = 16 >> place
+        levels = [vdd if code & weight else 0 for code in (16, 0, 31)]
+        lines += [step_source(f"Vforce_{bit}", f"force_in_{bit}", levels[0], [(times.mid_code, levels[1]), (times.code_zero, levels[2])]),
+                  f"Xforce_{bit} force_in_{bit} force_{bit} dvdd 0 bench_logic",
+                  f"Xmux_{bit} {bit} force_{bit} search_{bit} select dvdd 0 sg13g2_mux2_1"]
+    lines += [
+        "",
+        "* trim search in Verilator",
+        *cosim_lines(cosim),
+        "Xtrim trim_a trim dvdd 0 bench_logic",
+        "Xopen open_a open dvdd 0 bench_logic",
+        *(f"Xsearch_{bit} {bit}_a search_{bit} dvdd 0 bench_logic" for bit in BITS),
+        "",
+        "Xdut vdd 0 in out speed trim open code4 code3 code2 code1 code0 cmp annbuf",
+        "",
+        "* ADC switch: closed, open for the search, then three samples of 60 ns",
+        step_source("Vhold", "hold_in", 0, _hold_changes(times)),
+        "Xadc out cs hold_in dvdd 0 bench_adc",
+        "",
+        f".tran 2n {times.stop:.6g} 0 5n",
+        "",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata trim.txt v(in) v(out) v(cs) v(dvdd) v(done_a) " + " ".join(f"v({bit}_a)" for bit in BITS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _hold_changes(times):
+    changes = [(times.handover, "{vdd}"), (times.search_end, 0), (times.trimmed, "{vdd}")]
+    for instant in times.samples:
+        changes += [(instant, 0), (instant + times.track, "{vdd}")]
+    return changes
+
+
+def cosim_lines(cosim):
+    """The search as a d_cosim instance, between explicit bridges so that no default 1 ns delay hides in them."""
+    outputs = ["done", *BITS, "open", "trim"]
+    return [
+        f'.model trim_logic d_cosim simulation="{cosim}"',
+        ".model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-10 fall_delay=1e-10)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15 t_rise=1e-9 t_fall=1e-9)",
+        "Xcmp cmp cmp_buffered dvdd 0 bench_logic",
+        "Ainputs [cmp_buffered start rst_n clock] [cmp_d start_d rst_n_d clock_d] to_logic",
+        "Asearch [cmp_d start_d rst_n_d clock_d] [" + " ".join(f"{name}_d" for name in outputs) + "] trim_logic",
+        "Aoutputs [" + " ".join(f"{name}_d" for name in outputs) + "] [" + " ".join(f"{name}_a" for name in outputs) + "] to_analog",
+    ]
+
+
+def figures(table, nominal, times=TIMES):
+    """Offsets in mV (out - in), the chosen code and the sampling errors, from the run's table."""
+    time = table["time"]
+    supply = measure.final_value(time, table["v(dvdd)"], times.window)
+
+    def offset(end):
+        start = end - times.window
+        return 1e3 * (measure.mean_between(time, table["v(out)"], start, end) - measure.mean_between(time, table["v(in)"], start, end))
+
+    if measure.value_at(time, table["v(done_a)"], times.search_end) < 0.5 * supply:
+        raise measure.MeasureError(f"the search had not raised done by {times.search_end * 1e6:.3g} us")
+    code = measure.logic_word([measure.value_at(time, table[f"v({bit}_a)"], times.trimmed) for bit in BITS], supply)
+    at_code = {16: offset(times.mid_code), 0: offset(times.code_zero), 31: offset(times.code_full)}
+    residual = offset(times.trimmed)
+    result = {
+        "code": code,
+        "before_mv": at_code[16],
+        "residual_mv": abs(residual),
+        "shift_mv": offset(times.slow) - residual,
+    }
+    if nominal:
+        errors, held, inputs, pedestals = [], [], [], []
+        for instant in times.samples:
+            read = instant + times.track - 0.5e-9
+            held.append(measure.value_at(time, table["v(cs)"], read))
+            inputs.append(measure.value_at(time, table["v(in)"], read))
+            errors.append(1e3 * (held[-1] - inputs[-1]))
+            after = measure.value_at(time, table["v(cs)"], instant + times.sample_period - 20e-9)
+            pedestals.append(1e3 * (after - held[-1]))
+        low, high = SAMPLES.index(0.25), SAMPLES.index(0.45)
+        result |= {
+            "span_mv": (at_code[0] - at_code[31]) / 2,
+            "error_mv": abs(measure.worst(errors)),
+            "pedestal_mv": measure.worst(pedestals),
+            "gain_error_pct": 100 * ((held[high] - held[low]) / (inputs[high] - inputs[low]) - 1),
+        }
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m annbuf.trim")
+    parser.add_argument("--corner", help="a corner of the limits file, for a run outside signoff")
+    parser.add_argument("--seed", type=int, help="mismatch sample (1 or more); none for the nominal run")
+    parser.add_argument("--speed", type=int, choices=(0, 1), help="speed pin during the search (default 1)")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    if args.corner:
+        try:
+            corners.corner(args.corner)
+        except corners.CornerError as error:
+            parser.error(str(error))
+        folder = Path(args.folder or ROOT / "build" / "trim" / f"{args.corner}-{args.seed or 'nominal'}")
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corners.header(args.corner, args.seed))
+        netlist = folder / "cells.spice"
+        netlist.write_text(corners.cells())
+        corners.spiceinit(folder)
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+        seed = args.seed
+    else:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            parser.error(f"give --corner, or run under signoff ({', '.join(missing)} unset)")
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+        environment = os.environ
+    speed = args.speed if args.speed is not None else int(float(os.environ.get("SIGNOFF_SPEED", "1")))
+
+    if not COSIM.is_file():
+        print(f"trim: {COSIM} is missing; run make cosim", file=sys.stderr)
+        return 1
+    (folder / "trim.sp").write_text(deck(header, netlist, speed))
+    with open(folder / "trim.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "trim.log").read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        print(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {folder / 'trim.log'}", file=sys.stderr)
+        return 1
+    try:
+        table = waves.read_table(folder / "trim.txt", ["time", "v(in)", "v(out)", "v(cs)", "v(dvdd)", "v(done_a)", *(f"v({bit}_a)" for bit in BITS)])
+        result = figures(table, nominal=seed is None)
+    except (waves.WaveError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
