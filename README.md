@@ -34,7 +34,31 @@ sets its code while the amplifier runs open loop against an inverter slicer.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (xschem leaf cells with estimated wire loads), in the
+sign-off run of commit c3ea469 (`signoff run signoff/annbuf.toml`, 8 cores, 32 minutes of simulation). Each
+is the worst over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C)
+corners, and over 10 mismatch samples a corner where the row has samples.
+
+| Figure | Specification | annbuf (schematic) | Where the worst is | Status |
+|---|---|---|---|---|
+| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 44.3 ns | slow, rising | met |
+| Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 135 ns | slow, rising | met |
+| Phase margin, both ranges, switch closed and open | at least 60 deg | 67.1 deg | fast, fast range, switch open | met |
+| DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 32.0 dB (43.1 dB at best) | fast, 0.25 V | open |
+| Offset after trim, fast range | at most 1.0 mV | 1.18 mV (6 of 30 samples above 1.0 mV) | slow, sample 6 | open |
+| Trim DAC span at the input | at least 8 mV | 9.93 mV | slow | met |
+| Supply current, fast range | at most 400 uA | 259 uA | typical only | met |
+| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 1.88 mV | slow | met |
+| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.10 us | slow, 1 us ramp | met |
+| Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.6 nV/rtHz | fast | met |
+| Offset after trim (stretch) | at most 0.5 mV | 1.18 mV | slow, sample 6 | missed |
+| Offset before trim, code 16 | reported | 1.04 to 1.20 mV sigma, 10 samples | | |
+| Offset shift from the fast to the slow range | reported | -4.8 to 5.3 mV (mean and 3 sigma) | typ and slow | |
+| Static gain error, 0.25 to 0.45 V | reported | -0.83 to -1.18% | fast | |
+| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.91 mV, the same codes as with speed = 1 | typical, 3 samples | met |
+
+The Verilog-A model, the logic bench, the reset test, the OpenROAD flow of the trim logic and the drawn core are
+not built yet. They and the two open rows are listed in `signoff/pending` with their reasons.
 
 ## Setting up and running
 

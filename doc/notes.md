@@ -21,11 +21,16 @@ corner and 0.25 V. At the fast corner the bottom devices reach gm/ID of 15.4 (fo
 raises their current by about 60% when hot. Widening them 1.6 times would cost open-switch phase margin.
 
 Phase margin with the switch open at the fast corner, fast range: 67.1 degrees on the loopgain bench (closed:
-78.5 degrees). The lowest margin over 60 scratch cases (five corners and crossings, both ranges, switch open and
+78.5 degrees), the lowest of the sign-off run of commit c3ea469. The lowest margin over 60 scratch cases (five corners and crossings, both ranges, switch open and
 closed, three input levels) was 62.2 degrees, at the fast corner with the switch open.
 
-One trim run at the slow corner took 308 CPU seconds (`signoff sim signoff/annbuf.toml trim --corner slow
---samples 0`, cpu_s), and 395 s at the typical corner while other runs shared the machine.
+One trim run at the slow corner took 308 CPU seconds alone (`signoff sim signoff/annbuf.toml trim --corner
+slow --samples 0`, cpu_s), and 340 to 410 s each while eight runs shared the machine in the sign-off run of
+commit c3ea469. That run's spec check took 1933 s on 8 cores, most of it the 36 trim runs.
+
+The loop-gain runs at the slow corner reach their operating point only through ngspice's transient fallback
+after gmin stepping fails. The point they reach is the right one (out within 1 mV of in, with the bias
+running), and the figures agree with the scratch runs.
 
 ## DC gain near 40 dB instead of 55 dB
 
@@ -45,13 +50,14 @@ through the design review first.
 
 ## Trim decision biased by the slicer threshold
 
-With 40 dB of gain the open-loop output at the end of a bit still depends on where the closed-loop level sits
-against the slicer's threshold. The search then nulls the offset at (threshold - input) / gain rather than at
-zero. At the slow corner the threshold is 0.468 V against 0.35 V of input, and the nominal run ended at code 16
-with 0.91 mV left (`signoff sim ... trim --corner slow --samples 0`), where the half-LSB unit alone would have
-left under 0.35 mV. At the typical corner (threshold 0.426 V) the nominal residual was 0.26 mV. Either more gain
-or a slicer that compares the open-loop output with the closed-loop level it started from (an inverter
-auto-zeroed during the closed phase) removes the bias.
+With about 40 dB of gain, the open-loop output at the end of a bit still depends on where the closed-loop level
+sits against the slicer's threshold. The search then nulls the offset at (threshold - input) / gain rather than
+at zero. At the slow corner the threshold is 0.468 V against 0.35 V of input, and the nominal run ended at code
+16 with 0.91 mV left, where the half-LSB unit alone would have left under 0.35 mV. Over the sign-off run of
+commit c3ea469 the nominal residuals were 0.79 mV (typ), 0.91 mV (slow) and 0.28 mV (fast, threshold 0.348 V),
+and 6 of the 30 mismatch samples ended above 1.0 mV, the worst 1.18 mV at the slow corner. Either more gain or
+a slicer that compares the open-loop output with the closed-loop level it started from (an inverter
+auto-zeroed during the closed phase) removes the bias. Both change the architecture, so the row stays open.
 
 ## Slow-range gain 23 dB
 
