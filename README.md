@@ -35,7 +35,8 @@ sets its code while the amplifier runs open loop against an inverter slicer.
 ## Results
 
 All figures below come from the schematic netlists (xschem leaf cells with estimated wire loads), in the
-sign-off run of commit c3ea469 (`signoff run signoff/annbuf.toml`, 8 cores, 32 minutes of simulation). Each
+sign-off run of commit c3ea469 (`signoff run signoff/annbuf.toml`, 8 cores, 32 minutes of simulation); the
+`.ci/run` of commit 3117eef in a fresh clone gave the same figures. Each
 is the worst over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C)
 corners, and over 10 mismatch samples a corner where the row has samples.
 

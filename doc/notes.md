@@ -26,7 +26,10 @@ closed, three input levels) was 62.2 degrees, at the fast corner with the switch
 
 One trim run at the slow corner took 308 CPU seconds alone (`signoff sim signoff/annbuf.toml trim --corner
 slow --samples 0`, cpu_s), and 340 to 410 s each while eight runs shared the machine in the sign-off run of
-commit c3ea469. That run's spec check took 1933 s on 8 cores, most of it the 36 trim runs.
+commit c3ea469. That run's spec check took 1933 s on 8 cores, most of it the 36 trim runs. The `.ci/run` of
+commit 3117eef in a fresh clone with an empty HOME, on another machine of the same kind, took 46 minutes in all,
+2746 s of it the spec check; its 36 trim runs took 421 to 584 CPU seconds each (512 s mean). That is well inside
+CI's 120 minutes but above the 30 minutes aimed at; shortening the trim bench's transient is the lever.
 
 The loop-gain runs at the slow corner reach their operating point only through ngspice's transient fallback
 after gmin stepping fails. The point they reach is the right one (out within 1 mV of in, with the bias
