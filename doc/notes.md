@@ -28,8 +28,10 @@ One trim run at the slow corner took 308 CPU seconds alone (`signoff sim signoff
 slow --samples 0`, cpu_s), and 340 to 410 s each while eight runs shared the machine in the sign-off run of
 commit c3ea469. That run's spec check took 1933 s on 8 cores, most of it the 36 trim runs. The `.ci/run` of
 commit 3117eef in a fresh clone with an empty HOME, on another machine of the same kind, took 46 minutes in all,
-2746 s of it the spec check; its 36 trim runs took 421 to 584 CPU seconds each (512 s mean). That is well inside
-CI's 120 minutes but above the 30 minutes aimed at; shortening the trim bench's transient is the lever.
+2746 s of it the spec check; its 36 trim runs took 421 to 584 CPU seconds each (512 s mean). The `.ci/run` of
+commit 44b58f3, the same way, took 35 minutes in all, 2086 s of it the spec check, with trim runs of 341 to 427 CPU
+seconds (382 s mean). Both are well inside CI's 120 minutes but above the 30 minutes aimed at; the trim runs set
+the time, and shortening the trim bench's transient is the lever.
 
 The loop-gain runs at the slow corner reach their operating point only through ngspice's transient fallback
 after gmin stepping fails. The point they reach is the right one (out within 1 mV of in, with the bias
