@@ -36,9 +36,9 @@ sets its code while the amplifier runs open loop against an inverter slicer.
 
 All figures below come from the schematic netlists (xschem leaf cells with estimated wire loads), in the
 sign-off run of commit c3ea469 (`signoff run signoff/annbuf.toml`, 8 cores, 32 minutes of simulation); the
-`.ci/run` of commit 3117eef in a fresh clone gave the same figures. Each
-is the worst over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C)
-corners, and over 10 mismatch samples a corner where the row has samples.
+`.ci/run` of commit 44b58f3 in a fresh clone gave the same figures. Each is the worst over the typical (tt,
+1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10 mismatch samples a
+corner where the row has samples; a reported figure is given as its range.
 
 | Figure | Specification | annbuf (schematic) | Where the worst is | Status |
 |---|---|---|---|---|
@@ -53,13 +53,14 @@ corners, and over 10 mismatch samples a corner where the row has samples.
 | Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.10 us | slow, 1 us ramp | met |
 | Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.6 nV/rtHz | fast | met |
 | Offset after trim (stretch) | at most 0.5 mV | 1.18 mV | slow, sample 6 | missed |
-| Offset before trim, code 16 | reported | 1.04 to 1.20 mV sigma, 10 samples | | |
+| Offset before trim, code 16 | reported | 0.98 to 1.20 mV sigma, 10 samples a corner | over typ, slow and fast | |
 | Offset shift from the fast to the slow range | reported | -4.8 to 5.3 mV (mean and 3 sigma) | typ and slow | |
-| Static gain error, 0.25 to 0.45 V | reported | -0.83 to -1.18% | fast | |
+| Static gain error, 0.25 to 0.45 V | reported | -0.83 to -1.18% | over typ, slow and fast | |
 | Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.91 mV, the same codes as with speed = 1 | typical, 3 samples | met |
 
-The Verilog-A model, the logic bench, the reset test, the OpenROAD flow of the trim logic and the drawn core are
-not built yet. They and the two open rows are listed in `signoff/pending` with their reasons.
+The Verilog-A model, the logic bench, the reset test, the OpenROAD flow of the trim logic, the drawn core and its
+rule checks, the datasheet and the four planted faults are not built yet. They and the two open rows are listed in
+`signoff/pending` with their reasons.
 
 ## Setting up and running
 

@@ -21,8 +21,8 @@ corner and 0.25 V. At the fast corner the bottom devices reach gm/ID of 15.4 (fo
 raises their current by about 60% when hot. Widening them 1.6 times would cost open-switch phase margin.
 
 Phase margin with the switch open at the fast corner, fast range: 67.1 degrees on the loopgain bench (closed:
-78.5 degrees), the lowest of the sign-off run of commit c3ea469. The lowest margin over 60 scratch cases (five corners and crossings, both ranges, switch open and
-closed, three input levels) was 62.2 degrees, at the fast corner with the switch open.
+78.5 degrees), the lowest of the sign-off run of commit c3ea469. The lowest margin over 60 scratch cases (five
+corners and crossings, both ranges, switch open and closed, three input levels) was 62.2 degrees, at the fast corner with the switch open.
 
 One trim run at the slow corner took 308 CPU seconds alone (`signoff sim signoff/annbuf.toml trim --corner
 slow --samples 0`, cpu_s), and 340 to 410 s each while eight runs shared the machine in the sign-off run of
