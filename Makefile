@@ -28,27 +28,39 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 include rtl/rtl.mk
+include layout/layout.mk
+include layout/rules.mk
 
 check-corner:
 	@$(PYTHON) -c 'import sys; from annbuf import corners; corners.corner(sys.argv[1])' $(CORNER) 2>/dev/null \
 	  || { echo "CORNER=$(CORNER) is no corner of signoff/annbuf.limits.toml (typ, slow, fast)"; exit 2; }
 	@test -n "$(SPEED_$(SPEED))" || { echo "SPEED=$(SPEED): use fast or slow"; exit 2; }
 
-# step and loop gain at one corner, through signoff's bench runner
-sim: check-corner all
-	signoff sim signoff/annbuf.toml step loopgain --corner $(CORNER) --at speed=$(SPEED_$(SPEED)) --samples 0 \
-	  --out $(BUILD)/sim/$(CORNER)-$(SPEED) | grep -E 'settle_ns|pm_deg|gain_db|ugf_mhz|^row|runs failed|Not a sign-off'
+# step and loop gain at one corner, through signoff's bench runner. Only the runs' own figures are printed,
+# because signoff's row verdicts would hold rows of the other range to these runs.
+sim: check-corner all layout
+	@mkdir -p $(BUILD)/sim
+	@echo "signoff sim signoff/annbuf.toml step loopgain --corner $(CORNER) --at speed=$(SPEED_$(SPEED)) (log in $(BUILD)/sim/$(CORNER)-$(SPEED).log)"
+	@signoff sim signoff/annbuf.toml step loopgain --corner $(CORNER) --at speed=$(SPEED_$(SPEED)) --samples 0 \
+	  --out $(BUILD)/sim/$(CORNER)-$(SPEED) > $(BUILD)/sim/$(CORNER)-$(SPEED).log 2>&1; \
+	grep -E '^(step|loopgain) $(CORNER) (.* )?speed=$(SPEED_$(SPEED))(\.0)?[ :]' $(BUILD)/sim/$(CORNER)-$(SPEED).log \
+	  > $(BUILD)/sim/$(CORNER)-$(SPEED).runs; \
+	cat $(BUILD)/sim/$(CORNER)-$(SPEED).runs; \
+	if ! grep -q . $(BUILD)/sim/$(CORNER)-$(SPEED).runs \
+	  || grep -qvE ': [a-z_0-9]+=[-+.0-9e]+(, [a-z_0-9]+=[-+.0-9e]+)*$$' $(BUILD)/sim/$(CORNER)-$(SPEED).runs; then \
+	  echo "make sim: a run gave no figures, see $(BUILD)/sim/$(CORNER)-$(SPEED).log"; exit 1; fi
 
-trim: check-corner all
+trim: check-corner all $(EXTRACTED)
 	$(PYTHON) -m annbuf.trim --corner $(CORNER) $(if $(filter-out 0,$(SEED)),--seed $(SEED)) --folder $(BUILD)/trim/$(CORNER)-$(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
+	signoff run signoff/annbuf_ota.toml
 	signoff run signoff/annbuf.toml
 
-layout extract model-check datasheet:
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "annbuf.limits.toml"
 CELLS = ("annbuf_bias", "annbuf_ota", "annbuf_dac", "annbuf_fbsw", "annbuf_slicer")
+DRAWN = ("annbuf_ota",)
 
 
 class CornerError(Exception):
@@ -37,18 +38,18 @@ def header(name, seed=None):
         "HBT": f"hbt_{entry.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
     }
     lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1} method=gear reltol=1e-4",
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1} method=gear reltol=1e-4 rshunt=1e12",
               f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
 
 
 def cells():
-    """The leaf netlists that make netlist writes, in one text."""
+    """The leaf netlists in one text: the drawn amplifier from its extraction, the other blocks from make netlist."""
     parts = []
     for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        path = ROOT / "build" / ("extracted" if cell in DRAWN else "xschem") / f"{cell}.spice"
         if not path.is_file():
-            raise CornerError(f"{path} is missing; run make netlist")
+            raise CornerError(f"{path} is missing; run make {'extract' if cell in DRAWN else 'netlist'}")
         parts.append(path.read_text())
     return "\n".join(parts)
 

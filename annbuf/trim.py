@@ -17,38 +17,78 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VCM = 0.35
 SAMPLES = (0.25, 0.45, 0.35)
 BITS = ("code4", "code3", "code2", "code1", "code0")
+CLOCK = 100e-9
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|doAnalyses:")
 
 
 @dataclasses.dataclass(frozen=True)
 class Timeline:
-    """Instants of the run in seconds. Each DC figure is the mean over the 200 ns before the end of its phase."""
+    """Phases of the run in seconds. Each DC figure is the mean over the 200 ns before the end of its phase.
 
+    A mismatch sample needs only the offsets, so its run leaves out the span's two codes and the ADC samples.
+    """
+
+    nominal: bool = True
     ramp: float = 1e-6
     reset: float = 1.5e-6
-    mid_code: float = 6.0e-6
-    code_zero: float = 7.0e-6
-    code_full: float = 8.0e-6
-    handover: float = 8.0e-6
-    start: float = 8.3e-6
-    search_end: float = 28.5e-6
-    trimmed: float = 29.5e-6
-    slow: float = 31.0e-6
-    first_sample: float = 31.5e-6
+    mid_code: float = 2.0e-6
+    code_phase: float = 0.5e-6
+    start_delay: float = 0.2e-6
+    # done rises 14.85 us after start with the search's cycle counts, so 0.35 us are spare
+    search: float = 15.2e-6
+    recovery: float = 0.6e-6
+    slow_phase: float = 0.8e-6
+    sample_delay: float = 0.5e-6
     sample_period: float = 0.4e-6
     track: float = 60e-9
     window: float = 200e-9
 
     @property
+    def code_zero(self):
+        return _instant(self.mid_code + self.code_phase * self.nominal)
+
+    @property
+    def code_full(self):
+        return _instant(self.code_zero + self.code_phase * self.nominal)
+
+    @property
+    def handover(self):
+        return self.code_full
+
+    @property
+    def start(self):
+        return _instant(self.handover + self.start_delay)
+
+    @property
+    def search_end(self):
+        return _instant(self.start + self.search)
+
+    @property
+    def trimmed(self):
+        return _instant(self.search_end + self.recovery)
+
+    @property
+    def slow(self):
+        return _instant(self.trimmed + self.slow_phase)
+
+    @property
     def samples(self):
-        return [self.first_sample + index * self.sample_period for index in range(len(SAMPLES))]
+        if not self.nominal:
+            return []
+        return [_instant(self.slow + self.sample_delay + index * self.sample_period) for index in range(len(SAMPLES))]
 
     @property
     def stop(self):
-        return self.samples[-1] + self.sample_period
+        # A sample run ends 100 ns after its last window, so that rounding never puts the window past the end.
+        return _instant(self.samples[-1] + self.sample_period if self.nominal else self.slow + 100e-9)
+
+
+def _instant(time):
+    return round(time, 12)
 
 
 TIMES = Timeline()
+SAMPLE_TIMES = Timeline(nominal=False)
 
 
 def pwl(points):
@@ -57,6 +97,8 @@ def pwl(points):
 
 def step_source(name, node, start, changes, edge=1e-9):
     """A PWL source that holds start and moves to each (time, level) with 1 ns edges."""
+    if not changes:
+        return f"{name} {node} 0 {start}"
     points, level = [(0, start)], start
     for time, new in changes:
         points += [(time, level), (time + edge, new)]
@@ -67,7 +109,6 @@ def step_source(name, node, start, changes, edge=1e-9):
 def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
     """The whole run as an ngspice deck. The supply ramps from zero, so nothing rests on an operating point."""
     vdd = "{vdd}"
-    ramp = [(times.ramp, vdd)]
     lines = [
         "* annbuf trim search, whole buffer",
         f'.include "{header}"',
@@ -84,9 +125,7 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
         step_source("Vsrc", "src", VCM, list(zip(times.samples, SAMPLES))),
         "Xsource src in 0 bench_source",
         "",
-        "* clock, reset, start and speed through kit inverters",
-        f"Vclock clock_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
-        "Xclock clock_in clock dvdd 0 bench_logic",
+        "* reset, start and speed through kit inverters",
         step_source("Vreset", "reset_in", 0, [(times.reset, vdd)]),
         "Xreset reset_in rst_n dvdd 0 bench_logic",
         step_source("Vstart", "start_in", 0, [(times.start, vdd), (times.start + 300e-9, 0)]),
@@ -95,14 +134,15 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
                                               (times.search_end, vdd), (times.trimmed, 0), (times.slow, vdd)]),
         "Xspeed speed_in speed dvdd 0 bench_logic",
         "",
-        "* codes 16, 0 and 31 forced for the span, then the search's own code, through kit multiplexers",
+        "* forced codes (16, then 0 and 31 for the span), then the search's own code, through kit multiplexers",
         step_source("Vselect", "select_in", 0, [(times.handover, vdd)]),
         "Xselect select_in select dvdd 0 bench_logic",
     ]
     for place, bit in enumerate(BITS):
         weight = 16 >> place
         levels = [vdd if code & weight else 0 for code in (16, 0, 31)]
-        lines += [step_source(f"Vforce_{bit}", f"force_in_{bit}", levels[0], [(times.mid_code, levels[1]), (times.code_zero, levels[2])]),
+        changes = [(times.mid_code, levels[1]), (times.code_zero, levels[2])] if times.nominal else []
+        lines += [step_source(f"Vforce_{bit}", f"force_in_{bit}", levels[0], changes),
                   f"Xforce_{bit} force_in_{bit} force_{bit} dvdd 0 bench_logic",
                   f"Xmux_{bit} {bit} force_{bit} search_{bit} select dvdd 0 sg13g2_mux2_1"]
     lines += [
@@ -115,7 +155,7 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
         "",
         "Xdut vdd 0 in out speed trim open code4 code3 code2 code1 code0 cmp annbuf",
         "",
-        "* ADC switch: closed, open for the search, then three samples of 60 ns",
+        "* ADC switch: closed, open for the search, then three samples of 60 ns in a nominal run",
         step_source("Vhold", "hold_in", 0, _hold_changes(times)),
         "Xadc out cs hold_in dvdd 0 bench_adc",
         "",
@@ -140,21 +180,30 @@ def _hold_changes(times):
 
 
 def cosim_lines(cosim):
-    """The search as a d_cosim instance, between explicit bridges so that no default 1 ns delay hides in them."""
+    """The search as a d_cosim instance, between explicit bridges so that no default 1 ns delay hides in them.
+
+    The 10 MHz clock reaches nothing but the search, so it is a digital oscillator. Through kit inverters its
+    edges took about 80% of the run's CPU time.
+    """
     outputs = ["done", *BITS, "open", "trim"]
     return [
         f'.model trim_logic d_cosim simulation="{cosim}"',
         ".model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-10 fall_delay=1e-10)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15 t_rise=1e-9 t_fall=1e-9)",
+        f".model clock_source d_osc(cntl_array=[0 1] freq_array=[{1 / CLOCK:.6g} {1 / CLOCK:.6g}] duty_cycle=0.5 init_phase=0 "
+        "rise_delay=1e-10 fall_delay=1e-10)",
+        "Vclock clock_control 0 0.5",
+        "Aclock clock_control clock_d clock_source",
         "Xcmp cmp cmp_buffered dvdd 0 bench_logic",
-        "Ainputs [cmp_buffered start rst_n clock] [cmp_d start_d rst_n_d clock_d] to_logic",
+        "Ainputs [cmp_buffered start rst_n] [cmp_d start_d rst_n_d] to_logic",
         "Asearch [cmp_d start_d rst_n_d clock_d] [" + " ".join(f"{name}_d" for name in outputs) + "] trim_logic",
         "Aoutputs [" + " ".join(f"{name}_d" for name in outputs) + "] [" + " ".join(f"{name}_a" for name in outputs) + "] to_analog",
     ]
 
 
-def figures(table, nominal, times=TIMES):
+def figures(table, nominal, times=None):
     """Offsets in mV (out - in), the chosen code and the sampling errors, from the run's table."""
+    times = times or Timeline(nominal)
     time = table["time"]
     supply = measure.final_value(time, table["v(dvdd)"], times.window)
 
@@ -192,6 +241,21 @@ def figures(table, nominal, times=TIMES):
     return result
 
 
+def local_run(folder, corner, seed=None):
+    """Header, cells and start-up file for a run outside signoff.
+
+    The paths are made absolute because ngspice runs inside the folder and would not find a relative include.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(corner, seed))
+    netlist = folder / "cells.spice"
+    netlist.write_text(corners.cells())
+    corners.spiceinit(folder)
+    return header, netlist, os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m annbuf.trim")
     parser.add_argument("--corner", help="a corner of the limits file, for a run outside signoff")
@@ -206,13 +270,12 @@ def main(argv=None):
         except corners.CornerError as error:
             parser.error(str(error))
         folder = Path(args.folder or ROOT / "build" / "trim" / f"{args.corner}-{args.seed or 'nominal'}")
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(args.corner, args.seed))
-        netlist = folder / "cells.spice"
-        netlist.write_text(corners.cells())
-        corners.spiceinit(folder)
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+        try:
+            header, netlist, environment = local_run(folder, args.corner, args.seed)
+        except corners.CornerError as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        folder = folder.resolve()
         seed = args.seed
     else:
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
@@ -226,7 +289,8 @@ def main(argv=None):
     if not COSIM.is_file():
         print(f"trim: {COSIM} is missing; run make cosim", file=sys.stderr)
         return 1
-    (folder / "trim.sp").write_text(deck(header, netlist, speed))
+    times = Timeline(nominal=seed is None)
+    (folder / "trim.sp").write_text(deck(header, netlist, speed, times=times))
     with open(folder / "trim.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -237,7 +301,7 @@ def main(argv=None):
         return 1
     try:
         table = waves.read_table(folder / "trim.txt", ["time", "v(in)", "v(out)", "v(cs)", "v(dvdd)", "v(done_a)", *(f"v({bit}_a)" for bit in BITS)])
-        result = figures(table, nominal=seed is None)
+        result = figures(table, nominal=seed is None, times=times)
     except (waves.WaveError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,71 @@ last column is a row of ``signoff/annbuf.toml`` or of the locked limits file it 
      - annbuf selects the fast range whenever speed or trim is 1 (a kit OR gate ahead of the bias and the
        amplifier), and the search waits for the bias to settle before its first bit.
      - offset_after_trim_slow_start (trim bench started with speed = 0, typical corner, 3 samples)
+
+Second review: the gain booster
+-------------------------------
+
+The first cut reached only 32 to 43 dB of DC gain, and with that gain the search's decisions were biased by
+the slicer's threshold. Before the fix was chosen, the kit's devices were characterised at the three corners
+(gm/gds against VDS, L from 0.5 to 4 um), and the changed plan, with a gain booster on the output-side NMOS
+cascode, was read again against the specification in the same way as the first plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - At ff, 1.32 V, 105 C and 0.25 V in, the plain folded cascode gives 32 dB against 55 dB. The
+       sg13_lv_nmos has gm/gds of 8 to 10 at 0.12 V of VDS and 12 to 20 at 0.15 V, even at L = 4 um, so the
+       folding source and the cascode sharing 0.25 V cap the NMOS side near 35 dB. The gm/ID target of DR4
+       could not reach it.
+     - serious
+     - The output-side NMOS cascode is gain-boosted by a PMOS-input amplifier that holds foldr at foldl, so
+       that side's resistance rises by the booster's gain.
+     - dc_gain at every corner and input level; the three plain sizings recorded in doc/notes.md
+   * - DR12
+     - At the fast corner the booster's output sits at foldr plus the cascode's VGS (about 0.32 V). A pair in
+       weak inversion has only 0.35 V of VSG there, so its output PMOS keeps 0.16 V of VSD, gm/gds near 20,
+       and a booster gain near 10, which gives 53 dB. A cascoded load has no room.
+     - serious
+     - The booster's pair runs at about 0.5 V of VSG, so that its output device keeps about 0.3 V, with a
+       2 um NMOS load. Its gain is budgeted at this case.
+     - dc_gain at the fast corner and 0.25 V; the crossing at ss, 1.08 V, 105 C in doc/notes.md
+   * - DR13
+     - Moving the PMOS mirror and its cascode to 1 um or more multiplies their gate capacitance by four at the
+       same W/L. The mirror pole falls from about 230 to 76 MHz, and the open-switch margin at the fast corner
+       from 67 to about 57 degrees (52 at the worst crossing).
+     - serious
+     - The PMOS side keeps L = 0.5 um, which still gives about 70 dB from that side.
+     - phase_margin with closed = 0 at the fast corner; the crossing runs in doc/notes.md
+   * - DR14
+     - A 10 uA booster has gm of only about 0.12 mS at 105 C, so its unity-gain frequency stays under 95 MHz,
+       close to the main loop's 78 MHz crossover with the switch open. In the slow range the cascode's gm falls
+       threefold while foldr keeps the parked legs' capacitance, so a booster of fixed current comes near the
+       folding pole.
+     - moderate
+     - The booster takes 25 to 30 uA in the fast range, and its tail is switched with speed like the core's
+       legs.
+     - settle_fast and settle_slow at every corner (the doublet's tail); phase_margin in both ranges
+   * - DR15
+     - The residual budget took an LSB of 0.77 mV at 105 C, but the DAC as built spans up to 15.5 mV, so the
+       LSB there is about 1.0 mV and half of it 0.5 mV. The 1.0 mV row still holds, but the 0.5 mV stretch row
+       cannot at the fast corner.
+     - moderate
+     - The budget takes the LSB from the measured span. A span nearer 8 mV at -20 C is what the stretch row
+       needs.
+     - offset_after_trim and offset_after_trim_stretch; dac_span
+   * - DR16
+     - Referenced to foldl, the booster at the fast corner sees the I R replica put foldl at 0.18 V (0.085 V
+       at the slow corner), so at 0.25 V out the output cascode keeps about 0.07 V and stays in triode. An
+       ideal booster of gain 20 then gave 64 dB at the slow and typical corners but 50 dB at the fast corner.
+     - serious
+     - The folding nodes are held within about 0.09 to 0.14 V over the corners (0.12 to 0.14 V at the fast
+       corner), and the booster's gain reaches 30 or more at the fast corner.
+     - dc_gain at the fast corner and 0.25 V; the operating points and the crossing at ss, 1.08 V, 105 C in
+       doc/notes.md

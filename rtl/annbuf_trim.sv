@@ -8,11 +8,13 @@
 // trim and open fall, done rises and code holds the result until the next search.
 
 module annbuf_trim #(
-    parameter int SETTLE_CYCLES = 20,
+    // The bias settles 0.3 us after trim rises from the slow range.
+    parameter int SETTLE_CYCLES = 6,
     parameter int CLOSED_CYCLES = 2,
     // The decision reads cmp as it was two clocks before open falls, so out
-    // integrates for OPEN_CYCLES - 2 clocks (3.0 us, one slow-corner time constant).
-    parameter int OPEN_CYCLES   = 32
+    // integrates for OPEN_CYCLES - 2 clocks (2.4 us). A half-LSB residual takes
+    // up to 1.71 us to reach the slicer's threshold at the slow corner.
+    parameter int OPEN_CYCLES   = 26
 ) (
     input  logic       clk,
     input  logic       rst_n,

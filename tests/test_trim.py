@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,31 +11,31 @@ TIMES = trim.TIMES
 SUPPLY = 1.2
 
 
-def phase_offsets(before=0.8e-3, zero=5.5e-3, full=-4.5e-3, residual=0.2e-3, slow=0.5e-3):
+def phase_offsets(times=TIMES, before=0.8e-3, zero=5.5e-3, full=-4.5e-3, residual=0.2e-3, slow=0.5e-3):
     """Offset out - in in volts at each instant of the timeline."""
-    return [(0, before), (TIMES.mid_code, zero), (TIMES.code_zero, full), (TIMES.code_full, 0.0),
-            (TIMES.search_end, residual), (TIMES.trimmed, slow), (TIMES.slow, residual)]
+    return [(0, before), (times.mid_code, zero), (times.code_zero, full), (times.code_full, 0.0),
+            (times.search_end, residual), (times.trimmed, slow), (times.slow, residual)]
 
 
-def table(offsets=None, errors=(0.3e-3, -1.1e-3, 0.6e-3), pedestal=-2.5e-3, code=19, done=True):
-    time = np.linspace(0, TIMES.stop, 200001)
+def table(offsets=None, errors=(0.3e-3, -1.1e-3, 0.6e-3), pedestal=-2.5e-3, code=19, done=True, times=TIMES):
+    time = np.linspace(0, times.stop, 200001)
     vin = np.full_like(time, trim.VCM)
-    for instant, level in zip(TIMES.samples, trim.SAMPLES):
+    for instant, level in zip(times.samples, trim.SAMPLES):
         vin[time >= instant] = level
     offset = np.zeros_like(time)
-    for instant, value in offsets or phase_offsets():
+    for instant, value in offsets or phase_offsets(times):
         offset[time >= instant] = value
     vout = vin + offset
     cs = vout.copy()
-    for instant, error in zip(TIMES.samples, errors):
-        tracking = (time >= instant) & (time < instant + TIMES.track)
-        held = (time >= instant + TIMES.track) & (time < instant + TIMES.sample_period)
+    for instant, error in zip(times.samples, errors):
+        tracking = (time >= instant) & (time < instant + times.track)
+        held = (time >= instant + times.track) & (time < instant + times.sample_period)
         level = vin[np.searchsorted(time, instant + 1e-9)]
         cs[tracking] = level + error
         cs[held] = level + error + pedestal
     bits = [(code >> (4 - place)) & 1 for place in range(5)]
     columns = {"time": time, "v(in)": vin, "v(out)": vout, "v(cs)": cs, "v(dvdd)": np.full_like(time, SUPPLY),
-               "v(done_a)": np.where(time > TIMES.search_end - 1e-6, SUPPLY if done else 0.0, 0.0)}
+               "v(done_a)": np.where(time > times.search_end - 1e-6, SUPPLY if done else 0.0, 0.0)}
     for bit, level in zip(trim.BITS, bits):
         columns[f"v({bit}_a)"] = np.full_like(time, SUPPLY * level)
     return columns
@@ -56,10 +60,24 @@ def test_a_swapped_polarity_gives_a_negative_span():
 
 
 def test_residual_is_a_magnitude_and_shift_keeps_its_sign():
-    result = trim.figures(table(phase_offsets(residual=-0.4e-3, slow=-0.1e-3)), nominal=False)
+    times = trim.SAMPLE_TIMES
+    result = trim.figures(table(phase_offsets(times, residual=-0.4e-3, slow=-0.1e-3), times=times), nominal=False)
+    assert result["code"] == 19
+    assert result["before_mv"] == pytest.approx(0.8, abs=0.01)
     assert result["residual_mv"] == pytest.approx(0.4, abs=0.01)
     assert result["shift_mv"] == pytest.approx(0.3, abs=0.01)
     assert "error_mv" not in result and "span_mv" not in result
+
+
+def test_a_sample_run_leaves_out_the_span_and_the_adc_samples():
+    times = trim.SAMPLE_TIMES
+    assert times.code_zero == times.code_full == times.handover == times.mid_code
+    assert times.samples == [] and times.slow < times.stop <= times.slow + 0.2e-6
+    assert times.stop < 0.9 * TIMES.stop
+    text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so", times=times)
+    sources = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("V")}
+    assert [sources[f"Vforce_{bit}"] for bit in trim.BITS] == ["{vdd}", "0", "0", "0", "0"]
+    assert sources["Vsrc"] == str(trim.VCM)
 
 
 @pytest.mark.parametrize("errors", [(0.3e-3, -1.1e-3, 0.6e-3), (-1.1e-3, 0.6e-3, 0.3e-3), (0.6e-3, 0.3e-3, -1.1e-3)])
@@ -81,3 +99,45 @@ def test_forced_codes_in_the_deck():
         levels[bit] = [words[1], words[-3], words[-1]]
     codes = [sum((16 >> place) * (levels[bit][phase] != "0") for place, bit in enumerate(trim.BITS)) for phase in range(3)]
     assert codes == [16, 0, 31]
+
+
+def test_a_relative_run_folder_gives_includes_that_ngspice_finds(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk"
+    (kit / trim.STDCELLS).parent.mkdir(parents=True)
+    (kit / trim.STDCELLS).write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(trim.corners, "cells", lambda: "* leaf cells\n")
+    (tmp_path / "cosim.so").write_bytes(b"")
+    monkeypatch.setattr(trim, "COSIM", tmp_path / "cosim.so")
+    monkeypatch.chdir(tmp_path)
+    seen = {}
+
+    def ngspice(command, cwd, env, stdout, **options):
+        seen["folder"] = Path(cwd)
+        seen["deck"] = (Path(cwd) / command[-1]).read_text()
+        seen["init"] = env["SPICE_USERINIT_DIR"]
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(trim.subprocess, "run", ngspice)
+    trim.main(["--corner", "typ", "--seed", "4", "--folder", "build/trim/typ-4"])
+
+    includes = [line.split('"')[1] for line in seen["deck"].splitlines() if line.startswith(".include")]
+    assert len(includes) == 5
+    for path in includes:
+        assert (seen["folder"] / path).is_file(), path
+    assert (seen["folder"] / seen["init"] / ".spiceinit").is_file()
+
+
+def rtl_parameters():
+    text = (trim.ROOT / "rtl" / "annbuf_trim.sv").read_text()
+    return {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
+
+
+@pytest.mark.parametrize("times", [trim.TIMES, trim.SAMPLE_TIMES])
+def test_the_search_ends_inside_its_window(times):
+    cycles = rtl_parameters()
+    assert cycles["SETTLE_CYCLES"] and cycles["CLOSED_CYCLES"] and cycles["OPEN_CYCLES"] > 2
+    # The start pulse is seen on the third clock edge after it (synchroniser, then the edge detector).
+    first_edge = (np.ceil(times.start / trim.CLOCK - 0.5) + 0.5) * trim.CLOCK
+    done = first_edge + trim.CLOCK * (2 + cycles["SETTLE_CYCLES"] + 5 * (cycles["CLOSED_CYCLES"] + cycles["OPEN_CYCLES"]))
+    assert done + 0.2e-6 < times.search_end < done + 1e-6

@@ -4,9 +4,11 @@ annbuf is a unity-gain buffer IP on IHP SG13G2 for the telemetry front end of a 
 on-die voltage and temperature ADC through that ADC's sampling switch into its 2 pF sampling capacitor, from
 inputs between 0.25 and 0.45 V, on sg13_lv devices from 1.08 to 1.32 V and -20 to 105 C. The amplifier is a
 folded cascode with a PMOS input pair, NMOS folding sources and a low-voltage cascode mirror load, so the output
-is its only high-impedance node and the load sets the dominant pole. A speed pin scales the tail and folding
-currents by four. A 5-bit current DAC at the folding nodes nulls the offset, and a small SystemVerilog search
-sets its code while the amplifier runs open loop against an inverter slicer.
+is its only high-impedance node and the load sets the dominant pole. The kit's NMOS has little intrinsic gain at
+the 0.1 to 0.15 V left at the bottom of the output range, so the output-side NMOS cascode is gain-boosted by a
+small PMOS-input amplifier that holds foldr at foldl. A speed pin scales the tail, folding and booster currents
+by four. A 5-bit current DAC at the folding nodes nulls the offset, and a small SystemVerilog search sets its
+code while the amplifier runs open loop against an inverter slicer.
 
 ```
    speed --+-----------------------------------------+
@@ -19,9 +21,10 @@ sets its code while the amplifier runs open loop against an inverter slicer.
    +-------------------+        +---------------+        |
         | vbp_tail, vbn_fold, vbn_casc, vbp_casc          v
         v                                   +-------------v------------+
-  in ---+---------------------------------->| annbuf_ota               |--+--> out
-        |                      +----------->| folded cascode,          |  |
-        |                      | inm        | speed legs, own MIM cap  |  |
+  in ---+---------------------------------->| annbuf_ota (drawn)       |--+--> out
+        |                      +----------->| folded cascode, speed    |  |
+        |                      | inm        | legs, booster on the     |  |
+        |                      |            | output cascode, own MIM  |  |
         |          +-----------+---+        +--------------------------+  |
         +--------->| annbuf_fbsw   |<------------------------------------+
                    | out or in to  |<-- open                              |
@@ -31,6 +34,14 @@ sets its code while the amplifier runs open loop against an inverter slicer.
                                               +---------------+
    annbuf_trim (SystemVerilog): clk, rst_n, start, cmp -> trim, open, code[4:0], done
 ```
+
+Inside annbuf_ota the booster is a PMOS pair (MB1 on foldl, MB2 on foldr) with an NMOS mirror load and a tail of
+one fixed and three switched legs. Its output (boost) drives the gate of the output-side cascode MCR, while the
+mirror-side cascode MCL keeps vbn_casc. The I R replica behind vbn_casc is built of rhigh, whose negative
+temperature coefficient holds the folding nodes between 0.10 and 0.14 V over the corners. The drawn core is
+described in [layout/README.md](layout/README.md), and the design notes in [doc/notes.md](doc/notes.md).
+
+![annbuf_ota layout](doc/annbuf_ota_layout.png)
 
 ## Results
 
@@ -65,32 +76,38 @@ rule checks, the datasheet and the four planted faults are not built yet. They a
 ## Setting up and running
 
 Everything builds from source on a machine with the tools of the chip kind (ngspice 45, xschem, Verilator,
-the IHP SG13G2 kit under $PDK_ROOT). The two commands below set up the Python side, build everything and run
-the whole sign-off, then run the tests:
+Magic, KLayout's Python module, the IHP SG13G2 kit under $PDK_ROOT). The two commands below set up the Python
+side, build everything, draw the core and run the whole sign-off, then run the tests:
 
 ```
-python3 -m pip install pytest numpy && make all && signoff run signoff/annbuf.toml
+python3 -m pip install pytest numpy klayout && make signoff
 make test
 ```
 
-CI runs `.ci/run`, which does the same from a fresh clone, prints `signoff/pending` and fails unless the
-verdict is SIGNOFF PASS or SIGNOFF OPEN.
+CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule check on the drawn core, prints
+`signoff/pending` and fails unless the verdict of each configuration is SIGNOFF PASS or SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
 | make all | netlists the xschem leaf cells into build/xschem and builds the trim search for d_cosim (build/cosim) |
-| make sim CORNER=slow SPEED=fast | runs the step and loop-gain benches at one corner and prints settling time, phase margin and gain |
+| make sim CORNER=slow SPEED=fast | runs the step and loop-gain benches at one corner in one range and prints settling time, phase margin and gain |
 | make trim CORNER=typ SEED=4 | runs the whole buffer with the trim search in ngspice through d_cosim and Verilator, and prints the chosen code and the residual offset (SEED=0 is the nominal run) |
-| make test | the unit tests of the measurement code (pytest) |
-| make signoff | the whole sign-off |
-| make layout, make extract, make model-check, make datasheet | not built yet, listed in signoff/pending |
+| make layout | draws annbuf_ota with layout/annbuf_ota.tcl in Magic into build/layout, and renders doc/annbuf_ota_layout.png |
+| make extract CORNER=typ | extracts the drawn core, then prints the ota bench's gain and the step and loop-gain figures of the whole buffer on the extracted amplifier |
+| make rules | our own check of LU.b and the wide-line spacing rules on build/layout/annbuf_ota.gds (after make layout) |
+| make test | the unit tests of the measurement code and the rule check (pytest) |
+| make signoff | builds everything and runs the whole sign-off of both configurations |
+| make model-check, make datasheet | not built yet, listed in signoff/pending |
 
 CORNER is one of the corners of `signoff/annbuf.limits.toml` (typ, slow, fast). Any other name stops with a
 message before anything runs.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the chip machines. `signoff run
-signoff/annbuf.toml` simulates every bench at the corners and mismatch samples of the specification and holds
-each figure to its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the list of open items, `signoff/pending`, which also names every part not built yet.
+The project needs `signoff`, the sign-off command installed on the chip machines. Only a last line of SIGNOFF
+PASS is signed off. There are two configurations. `signoff run signoff/annbuf.toml` simulates every bench of
+the whole buffer at the corners and mismatch samples of the specification, with the amplifier taken from its
+extracted layout and the other blocks from their schematics, and holds each figure to its row.
+`signoff run signoff/annbuf_ota.toml` checks the drawn amplifier alone: the kit's DRC, LVS against the schematic,
+extraction, and its gain row. SIGNOFF OPEN means that everything that failed is on the list of open items,
+`signoff/pending`, which also names every part not built yet.

@@ -6,23 +6,39 @@ name the run that gave them. Scratch runs were made outside CI with the kit's co
 
 ## Operating points and early risks
 
-These were run once outside CI on the first cut.
+The operating points below come from the schematic of the gain-boosted amplifier, printed once outside CI
+from the loopgain bench's operating point (switch closed, fast range) in copies of the runs of `signoff sim
+signoff/annbuf.toml loopgain --corner slow` and `--corner fast`.
 
 | Device | ss, 1.08 V, -20 C, 0.45 V in (VDS / VDSAT, V) | ff, 1.32 V, 105 C, 0.25 V in (VDS / VDSAT, V) |
 |---|---|---|
-| tail leg | 0.181 / 0.102 | 0.739 / 0.160 |
-| input device | 0.82 / 0.10 | 0.43 / 0.16 |
-| folding source | 0.078 / 0.101 | 0.147 / 0.159 |
-| NMOS cascode, output side | 0.372 / 0.098 | 0.108 / 0.157 (triode) |
+| tail leg MT0 | 0.181 / 0.102 | 0.742 / 0.160 |
+| input device M2 | 0.80 / 0.10 | 0.44 / 0.16 |
+| folding source MFR0 | 0.096 / 0.101 | 0.136 / 0.159 |
+| NMOS cascode MCR, output side | 0.354 / 0.098 | 0.114 / 0.155 (triode) |
+| booster tail leg MBT0 | 0.484 / 0.102 | 0.780 / 0.160 |
+| booster output device MB2 (VSD) | 0.160 / 0.095 | 0.194 / 0.147 |
+| booster load MBN2 | 0.436 / 0.130 | 0.346 / 0.236 |
 
-The folding source sits below its VDSAT at the slow corner and the output cascode is in triode at the fast
-corner and 0.25 V. At the fast corner the bottom devices reach gm/ID of 15.4 (folding source) and 15.9
-(cascode), and 16.7 and 17.9 at ss, 1.08 V, 105 C, short of the 18 we aimed at, because the constant-gm bias
-raises their current by about 60% when hot. Widening them 1.6 times would cost open-switch phase margin.
+| Node or figure | ss, 1.08 V, -20 C, 0.45 V in | ff, 1.32 V, 105 C, 0.25 V in |
+|---|---|---|
+| foldl, foldr | 0.098 V, 0.096 V | 0.137 V, 0.136 V |
+| boost (MCR's gate), btail | 0.436 V, 0.596 V | 0.346 V, 0.540 V |
+| booster current, one side | 9.4 uA | 22.8 uA |
+| MB2 gm/ID and gm/gds, MBN2 gm/gds | 30.2, 70.3, 36.2 | 18.4, 50.5, 26.8 |
+| booster gain gm / (gds of MB2 + gds of MBN2) | 34.8 | 27.8 |
 
-Phase margin with the switch open at the fast corner, fast range: 67.1 degrees on the loopgain bench (closed:
-78.5 degrees), the lowest of the sign-off run of commit c3ea469. The lowest margin over 60 scratch cases (five
-corners and crossings, both ranges, switch open and closed, three input levels) was 62.2 degrees, at the fast corner with the switch open.
+The output cascode still works below its VDSAT at the fast corner and 0.25 V, because it shares 0.25 V with
+the folding source, and the booster makes up for it. In the first cut the folding source had only 0.078 V at
+the slow corner and the cascode 0.108 V at the fast corner, with foldl at 0.086 V (slow) and 0.18 V (fast).
+The bottom devices reach gm/ID of 15.2 (folding source) and 16.6 (cascode) at the fast corner, short of the 18
+first aimed at, because the constant-gm bias raises their current by about 60% when hot.
+
+Phase margin with the switch open at the fast corner, fast range: 65.8 degrees at 0.25 V (66.7 and 67.1 degrees
+at 0.35 and 0.45 V), the lowest of all phase_margin cases at the three corners (`signoff sim
+signoff/annbuf.toml loopgain --corner fast -j 4 --samples 0 --schematic`, schematic). The first cut had 67.1
+degrees there, and 62.2 degrees at its worst scratch crossing. The crossings of the boosted amplifier are in
+"Crossings of the gain-boosted amplifier" below.
 
 One trim run at the slow corner took 308 CPU seconds alone (`signoff sim signoff/annbuf.toml trim --corner
 slow --samples 0`, cpu_s), and 340 to 410 s each while eight runs shared the machine in the sign-off run of
@@ -33,9 +49,10 @@ commit 44b58f3, the same way, took 35 minutes in all, 2086 s of it the spec chec
 seconds (382 s mean). Both are well inside CI's 120 minutes but above the 30 minutes aimed at; the trim runs set
 the time, and shortening the trim bench's transient is the lever.
 
-The loop-gain runs at the slow corner reach their operating point only through ngspice's transient fallback
-after gmin stepping fails. The point they reach is the right one (out within 1 mV of in, with the bias
-running), and the figures agree with the scratch runs.
+The loop-gain runs at the slow corner with the switch open reach their operating point only through
+ngspice's transient fallback after gmin stepping fails (with the switch closed, source stepping now finds it).
+The point they reach is the right one (out within 0.11 mV of in, with the bias running), and the figures
+agree with the scratch runs.
 
 ## DC gain near 40 dB instead of 55 dB
 
@@ -47,11 +64,65 @@ NMOS side near 100 to 150 kOhm, and with 1 mS of gm the gain stays near 40 dB. T
 1. Every cascoded device at 0.5 um: 40.8 dB at typical.
 2. Cascodes at 0.7 um, folding sources and mirror at 1 um: 44.6 dB at typical, but 46 degrees with the switch
    open at the fast corner.
-3. The present sizing (cascodes and mirror at 0.5 um, folding sources at 0.8 um, a larger own capacitor):
-   41.2 dB at typical and 32.1 dB at the fast corner at 0.25 V.
+3. The first cut's sizing, kept since (cascodes and mirror at 0.5 um, folding sources at 0.8 um, a larger
+   own capacitor): 41.2 dB at typical and 32.1 dB at the fast corner at 0.25 V.
 
-The row stays open. The likely fix is a gain-boosted NMOS cascode, which changes the architecture and goes
-through the design review first.
+The fix is a gain booster on the output-side cascode MCR, after the design review's DR11 to DR16. A PMOS pair
+(MB1 on foldl, MB2 on foldr, n-well on vdd) with an NMOS mirror load (MBN1, MBN2) drives MCR's gate (boost),
+so foldr is held at foldl and MCR's output resistance grows by the booster's gain. Its tail has one leg on
+vbp_tail and three on tail_sw, like the core's, so it draws 28 uA at typical in the fast range and a quarter
+of that in the slow range.
+
+We characterised the devices that set the booster's gain first, at the case that decides it: ff, 1.32 V,
+105 C, 22.7 uA (one side there), the PMOS with its gate at foldr (0.139 V) and its bulk on vdd. The figures
+are gm/gds against VSD or VDS (scratch characterisation deck, run once outside CI, the kit's models):
+
+| Device | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | gm/ID | VSG or VGS |
+|---|---|---|---|---|---|---|---|---|
+| PMOS 96 um / 0.5 um (MB2 as built) | 26.7 | 53.6 | 77.1 | 96.9 | 114.7 | 131.2 | 18.4 | 0.40 V |
+| PMOS 32 um / 0.5 um | 11.7 | 27.8 | 43.8 | 57.4 | 69.8 | 81.3 | 13.6 | 0.46 V |
+| PMOS 32 um / 1 um | 6.1 | 20.2 | 42.0 | 63.2 | 82.1 | 99.7 | 10.8 | 0.50 V |
+| NMOS 8 um / 2 um (MBN2 as built) | | 6.1 | 16.1 | 23.7 | 27.3 | 29.7 | 8.0 | 0.33 V |
+| NMOS 16 um / 2 um | | 15.6 | 23.8 | 26.9 | 28.9 | 30.8 | 10.4 | 0.25 V |
+| NMOS 8 um / 4 um | | 1.9 | 4.9 | 13.8 | 25.4 | 32.0 | 5.9 | 0.42 V |
+
+The NMOS load limits the booster. It sits at boost, 0.35 V at that corner, where its ID/gds is only about
+3.4 V at L = 2 um and hardly more at 4 um. A narrow pair keeps more VSD for MB2 but loses gm/ID, and a long
+one loads foldr, so the single stage ends near a gain of 28 (27.8 in the operating point above), short of the
+30 the plan asked for. We made up the rest with the level of foldr. The folding nodes follow vbn_casc, whose
+I R replica in rppd put foldl at 0.085 V (slow), 0.123 V (typ) and 0.18 V (fast), because the constant-gm
+current is about PTAT. The replica's four segments (R2 to R5) are now rhigh, 1 um by 6 um, whose -2300 ppm/K
+and wider process spread cancel most of that, and foldl lies at 0.098 V (slow, 0.45 V in), 0.120 V (typ,
+0.35 V) and 0.137 V (fast, 0.25 V). A scratch sweep of the replica's length with an ideal booster of gain 30
+(a VCVS from foldl and foldr to MCR's gate) gave 57.8, 59.0, 59.6 and 59.3 dB at the fast corner and 0.25 V
+for foldr at 0.100, 0.113, 0.129 and 0.140 V, so the optimum is broad around 0.13 V.
+
+Sizing attempts for the booster, in scratch copies of the loopgain deck at the fast corner (the gain at 0.25 V
+with the switch closed, the margin at 0.45 V with it open), each with 18 um tail legs and the rhigh replica:
+
+| Attempt | Gain, dB | Open-switch margin, deg |
+|---|---|---|
+| Pair 16 um / 0.5 um, load 4 um / 2 um, own capacitor 1.73 pF | 54.6 | 61.3 |
+| Pair 32 um / 0.5 um, load 8 um / 2 um, 1.73 pF | 56.5 | 60.6 |
+| Pair 64 um / 1 um, load 4 um / 2 um, 1.73 pF | 57.3 | 50.9 |
+| Pair 32 um / 0.5 um, load 8 um / 2 um, 100 to 400 fF added at boost | 56.5 | 54.2 to 56.4 |
+| Pair 96 um / 0.5 um, load 8 um / 2 um, 2.4 pF (as built) | 58.2 | 67.1 (65.8 at 0.25 V) |
+
+The built amplifier gives, on the schematic (`signoff sim signoff/annbuf.toml loopgain --corner CORNER -j 4
+--samples 0 --schematic`, fast range, switch closed):
+
+| Corner | 0.25 V | 0.35 V | 0.45 V |
+|---|---|---|---|
+| typ | 67.4 dB | 68.3 dB | 68.1 dB |
+| slow | 68.6 dB | 68.1 dB | 67.0 dB |
+| fast | 58.2 dB | 64.3 dB | 64.9 dB |
+
+The row holds by 3.2 dB at its worst case, and the 58 dB aimed at is just met there.
+
+The booster's offset sigma, from the kit's coefficients, is about 0.75 mV: 0.32 mV a device for the pair
+(2.2 mV um over the root of 96 um by 0.5 um) and 0.98 mV a device for the load, which reaches the pair's gates
+divided by gm of MB2 over gm of MBN2 (2.3 at the fast corner). That is well inside the 3 mV the plan allows,
+and the DAC trims it with the rest.
 
 ## Trim decision biased by the slicer threshold
 
@@ -62,7 +133,99 @@ at zero. At the slow corner the threshold is 0.468 V against 0.35 V of input, an
 commit c3ea469 the nominal residuals were 0.79 mV (typ), 0.91 mV (slow) and 0.28 mV (fast, threshold 0.348 V),
 and 6 of the 30 mismatch samples ended above 1.0 mV, the worst 1.18 mV at the slow corner. Either more gain or
 a slicer that compares the open-loop output with the closed-loop level it started from (an inverter
-auto-zeroed during the closed phase) removes the bias. Both change the architecture, so the row stays open.
+auto-zeroed during the closed phase) removes the bias.
+
+The gain booster took the first way. With 67 to 69 dB at the slow corner the bias there falls to about 0.05 mV,
+and every nominal run now ends at code 16 with its residual equal to the small offset left at that code. The
+figures come from the schematic, with the shorter trim timeline (`signoff sim signoff/annbuf.toml trim --corner
+CORNER -j 1 --samples 0 --schematic`, and `-j 4 --samples 10` for the mismatch samples):
+
+| Corner | Nominal residual | Samples 1 to 10, residual | Code | dac_span | error_mv |
+|---|---|---|---|---|---|
+| typ | 0.089 mV | 0.020 to 0.402 mV | 15 to 17 | 12.2 mV | 0.134 mV |
+| slow | 0.009 mV | 0.274 to 0.529 mV | 14 to 17 | 10.0 mV | 0.102 mV |
+| fast | 0.172 mV | 0.161 to 0.538 mV | 15 to 17 | 15.7 mV | 0.239 mV |
+
+The worst of the 30 samples is 0.54 mV against the row's 1.0 mV, and the searches started in the slow range ended
+with the same residuals. Three samples (two at slow, one at fast) stay above the 0.5 mV stretch row, which is
+about half an LSB of the DAC, so a DAC span nearer 8 mV is what that row still needs (DR15).
+
+## Open-switch margin lost to the booster
+
+The first booster sizings took the open-switch margin at the fast corner from 67.1 down to 59 to 61 degrees
+and moved the crossover from 78 to 92 to 95 MHz. Within its bandwidth the booster drives foldr after foldl,
+which carries half the signal, so the output side gains a zero near twice the folding pole and the loop gain
+rises around the crossover. The booster's own loop is also poorly damped, because its mirror pole at bmir (near
+100 MHz with the 2 um load) and the folding node lie close to its 150 to 180 MHz crossover. In scratch runs
+an ideal booster of gain 30 (a transconductor with one pole) kept 67 degrees with its crossover at 450 MHz but
+only 61 degrees at 160 MHz, and adding 100 to 400 fF at boost to slow the real one cost 4 to 6 degrees more. A
+capacitor from btail to vdd (0.3 to 1.2 pF) cancels part of the mirror's doublet and lifted the booster loop's
+own margin to 32 to 48 degrees, but cost the main loop 1 to 3 degrees, so it was left out.
+
+The fix is a larger own capacitor, C1 40 um by 40 um (2.4 pF instead of 1.73 pF). The open-switch crossover at
+the fast corner is now 72 to 73 MHz and the margin 65.8 degrees at its worst. The slow corner's settling in the
+fast range went from 36.2 to 42.6 ns (a scratch copy of the step run with C1 back at 34 um, against the step
+bench).
+
+The booster's own loop was measured by a Middlebrook injection between boost and MCR's gate, in scratch copies
+of the loopgain runs of the schematic with the main loop closed and the switch open:
+
+| Corner | Fast range: crossover, margin, gain margin | Slow range: crossover, margin, gain margin |
+|---|---|---|
+| typ | 161 to 167 MHz, 23 to 24 deg, 11.5 to 11.6 dB | 63 to 65 MHz, 34 deg, 12.5 to 13.1 dB |
+| slow | 142 to 144 MHz, 25 deg, 11.7 to 11.8 dB | 53 to 54 MHz, 34 deg, 12.7 to 13.2 dB |
+| fast | 159 to 176 MHz, 24 to 30 deg, 12.2 to 14.1 dB | 67 to 71 MHz, 38 to 40 deg, 13.8 to 14.6 dB |
+
+The booster's crossover lies 2.2 to 3.6 times above the main loop's open-switch crossover at the same corner and
+range, as the plan asks, but its phase margin is low. The step responses show no ringing or slow tail from it (next
+section), and the main loop's margins include its effect, but the booster loop has less room than we would
+like.
+
+## Settling, supply current and start-up with the booster
+
+From the schematic (`signoff sim signoff/annbuf.toml step startup --corner CORNER -j 4 --samples 0
+--schematic`):
+
+| Corner | Fast range, rising and falling | Slow range, rising and falling | Supply current, fast range | Start-up, 1 us and 100 us ramps |
+|---|---|---|---|---|
+| typ | 27.5 and 26.6 ns | 95.4 and 93.8 ns | 288.7 uA | 0 and 0 us |
+| slow | 42.6 and 36.9 ns | 137.5 and 132.5 ns | 189 uA | 0.106 and 0 us |
+| fast | 17.6 and 16.2 ns | 69.5 and 69.1 ns | 459 uA | 0 and 0 us |
+
+The worst settling leaves 7.4 ns of the 50 ns (slow corner, fast range, rising) and 262 ns of the 400 ns. The
+supply current row, at the typical corner, leaves 111 uA. The booster's doublet would show as a slow tail in
+step.txt. At the slow corner in the fast range the error on the capacitor is 0.30 per mille of the step at 50
+ns and below 0.02 per mille from 60 ns on, and at the fast corner in the slow range 0.40 per mille at 80 ns and
+below 0.05 per mille from 100 ns on, so no tail is left.
+
+The input noise at 1 MHz is 14.2 (typ), 14.0 (slow) and 15.3 nV/rtHz (fast), against 15.6 nV/rtHz in the first
+cut (`signoff sim signoff/annbuf.toml noise --corner CORNER -j 4 --samples 0 --schematic`, schematic), so the
+booster's own noise does not show.
+
+## Crossings of the gain-boosted amplifier
+
+Each crossing ran the step bench (both ranges, both directions), the loopgain bench with the switch open at
+0.25 and 0.45 V (both ranges), the start-up bench (both ramps) and one nominal trim run, on the schematic, once
+outside CI. The first three use `signoff sim signoff/annbuf.toml step startup loopgain trim --corner slow --at
+temp=105` (and `--corner fast --at vdd=1.08`, `--corner fast --at temp=-20`), with `--at closed=0 --at
+vcm=0.25,0.45` for loopgain. The other four use a scratch configuration with the same cells and benches and its
+own corners (sf and fs at 1.20 V and 27 C, ss at 1.08 V and -20 C with res and cap at bcs, ff at 1.32 V and
+105 C with res and cap at wcs).
+
+| Crossing | Settling, fast and slow range (worst) | Open-switch margin (worst) | Gain at 0.25 V, fast range, switch open | Start-up | Trim: code, residual, error_mv |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C | 36.9 ns, 118.0 ns | 72.7 deg | 58.8 dB | 0.013 us | 16, 0.164 mV, 0.241 mV |
+| ff, 1.08 V, 105 C | 20.0 ns, 72.8 ns | 65.5 deg | 56.8 dB | 0 us | 16, 0.383 mV, 0.488 mV |
+| ff, 1.32 V, -20 C | 22.0 ns, 74.2 ns | 69.8 deg | 70.3 dB | 0.100 us | 16, 0.061 mV, 0.098 mV |
+| sf, 1.20 V, 27 C | 27.1 ns, 95.4 ns | 71.8 deg | 65.5 dB | 0 us | 16, 0.025 mV, 0.076 mV |
+| fs, 1.20 V, 27 C | 28.0 ns, 95.4 ns | 72.3 deg | 68.2 dB | 0 us | 16, 0.126 mV, 0.169 mV |
+| ss, 1.08 V, -20 C, res and cap bcs | 26.8 ns, 88.8 ns | 68.2 deg | 65.8 dB | 0.015 us | 16, 0.008 mV, 0.061 mV |
+| ff, 1.32 V, 105 C, res and cap wcs | 30.7 ns, 105.4 ns | 71.5 deg | 57.8 dB | 0 us | 16, 0.022 mV, 0.072 mV |
+
+Every crossing holds the rows' limits. The lowest margin, 65.5 degrees, and the lowest gain, 56.8 dB, are both
+at ff, 1.08 V and 105 C. The lower supply takes body effect off the booster's pair, whose n-well is on vdd, so
+its VSG falls to 0.37 V and MB2 keeps only 0.17 V of VSD (gm/gds 38). The gain there stays 1.8 dB above the
+row but below the 58 dB aimed at.
 
 ## Slow-range gain 23 dB
 
@@ -125,3 +288,74 @@ schematics are named M..., so the netlist reads XM....
 A `.meas` in the netlist part of the step deck printed its value, but the vector was not there for `let` in the
 control block, and ngspice has no `.meas noise`. Both figures are now computed from wrdata tables by
 `annbuf.post`, the supply current over the 200 ns that end 50 ns before the input's 50% crossing.
+
+## Trim runs of 300 to 580 CPU seconds
+
+The 36 trim runs set the length of CI. Two things made them slow, both in the trim bench. The 10 MHz clock
+came from a pulse source through two kit inverters, and every edge forced the simulator into small steps. A
+12 us slice of the slow-corner nominal deck took 69 CPU seconds with that clock and 13 s with the clock held
+still (scratch runs of the trim deck, first cut's schematic). The clock reaches only the search in Verilator,
+so it is now a digital oscillator (d_osc) that feeds d_cosim directly. The 33 us run also waited much longer
+than the circuit needs, in the DC phases and in each bit of the search.
+
+The open phase was sized from the time that out needs to carry a residual of half an LSB (0.26 mV, with the
+0.52 mV LSB at -20 C) across the slicer's threshold. This was measured in scratch runs at the slow corner, on
+the whole buffer with trim high and code 16: the loop is closed for 2 us, then open rises. A DC source in
+series with the trim gate's input sets the residual, which is the closed-loop offset (out - in) minus that
+source. The time runs from open rising to cmp changing. Out starts at 0.35 V and cmp changes near 0.47 V.
+
+| Amplifier (scratch copy, slow corner) | Decision time for +0.26 mV |
+|---|---|
+| First cut, output cascode driven by an ideal booster of gain 30 (foldr against foldl) | 1.22 us |
+| The same, with out at the top or bottom rail for the previous bit and two closed clocks | 1.22 us |
+| Gain-boosted schematic with its 40 um by 40 um own capacitor (2.4 pF) | 1.71 us |
+| First cut without a booster | none, out rises only 29 mV |
+
+The larger own capacitor of the boosted amplifier slows the ramp, so the window is sized from 1.71 us. The
+search now opens the loop for 26 clocks and decides on cmp as it was 2.4 us after open rose, 1.4 times the
+longest decision time. It waits 6 clocks instead of 20 after trim rises, because the offset settles within
+30 uV of its final value 0.3 us after the range changes from slow to fast (same scratch runs). A bit takes
+2.8 us instead of 3.4 us.
+
+The run's phases are now shorter. A mismatch sample needs only code, before_mv, residual_mv and shift_mv, so
+its run leaves out the span's two codes and the ADC samples.
+
+| Phase | Nominal run | Mismatch sample |
+|---|---|---|
+| Supply ramp | 0 to 1 us | 0 to 1 us |
+| Code 16 (before_mv) | to 2.0 us | to 2.0 us |
+| Codes 0 and 31 (span_mv) | 0.5 us each | left out |
+| Search, from start to the check of done | 3.2 to 18.4 us | 2.2 to 17.4 us |
+| Fast range, trimmed (residual_mv) | 0.6 us | 0.6 us |
+| Slow range (shift_mv) | 0.8 us | 0.8 us, then 0.1 us to the end |
+| ADC samples (error_mv, pedestal_mv, gain_error_pct) | 0.5 us, then 3 of 0.4 us, to 21.5 us | left out |
+
+The slow-corner runs below used the first cut's schematic (`signoff sim signoff/annbuf.toml trim --corner slow
+--samples 0 --schematic -j 1`, and `--samples 2 -j 2` for the samples). The nominal figures agree within
+0.01 mV with the first cut's sign-off run, where one such run alone took 308 CPU seconds.
+
+| Run, slow corner | cpu_s | code | before_mv | residual_mv | shift_mv | span_mv | error_mv | pedestal_mv | gain_error_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| Nominal | 33.5 | 16 | 0.911 | 0.911 | 0.389 | 9.93 | 1.87 | -3.34 | -0.908 |
+| Samples 1 and 2 | 25.1 to 27.0 | 14 to 16 | -0.166 to 0.937 | 0.937 to 1.079 | 0.725 to 2.257 | | | | |
+| Samples 1 and 2, search started with speed = 0 | 29.7 to 32.3 | 14 to 16 | -0.166 to 0.937 | 0.937 to 1.079 | 0.725 to 2.257 | | | | |
+
+The 36 trim runs of a sign-off should therefore take about 1000 CPU seconds in all, against 14000 to 18000
+before (an estimate from the runs above and the CI runs of commits 3117eef and 44b58f3).
+
+Note that a mismatch sample's draw follows the order of the deck's device instances, so the clock's inverters
+leaving the deck give every sample number a new draw. Sample figures are therefore not comparable one by one
+with the first cut's sign-off run. With the clock's inverters put back in a scratch copy, the new timeline and
+window gave the old codes and residuals for samples 1 and 2 at the slow corner (code 16, 1.170 and 1.080 mV,
+within 0.02 uV), in 132 instead of 208 CPU seconds.
+
+## Operating point of the extracted amplifier lost at the slow corner
+
+With the drawn amplifier in place, the loopgain run at the slow corner with the switch open at 0.45 V stopped
+with "Transient op failed, timestep too small" (`make sim CORNER=slow SPEED=fast`, extracted amplifier). The
+deck's own `op` reached the point through the transient fallback, but the AC analysis after it computes its
+operating point again and failed there, with every node at nan. Gmin stepping fails on these decks, and source
+stepping failed too. With `rshunt=1e12` in the simulator options (1 TOhm from every node to ground, four
+orders of magnitude above the output resistance of 2.5 MOhm) source stepping completes in each analysis, and
+the run gives 66.97 dB and 73.7 degrees there (scratch copy of that run). The option is set for every bench in
+`signoff/annbuf.toml` and `signoff/annbuf_ota.toml` and for `make trim`.
