@@ -62,7 +62,7 @@ last column is a row of ``signoff/annbuf.toml`` or of the locked limits file it 
        sampled row would rerun every sample at every corner.
      - moderate
      - Every trim run prints its own CPU seconds (cpu_s). Circuit faults are aimed at short benches.
-     - cpu_s in each trim run and the CI log; the planted faults, not built yet
+     - cpu_s in each trim run and the CI log; fault_circuit, aimed at phase_margin (loopgain bench)
    * - DR8
      - With speed taken to the bias alone the amplifier's legs had no control, and scaling shared gate lines
        would move the tail and folding devices across a 4:1 current density.

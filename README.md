@@ -45,33 +45,42 @@ described in [layout/README.md](layout/README.md), and the design notes in [doc/
 
 ## Results
 
-All figures below come from the schematic netlists (xschem leaf cells with estimated wire loads), in the
-sign-off run of commit c3ea469 (`signoff run signoff/annbuf.toml`, 8 cores, 32 minutes of simulation); the
-`.ci/run` of commit 44b58f3 in a fresh clone gave the same figures. Each is the worst over the typical (tt,
-1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10 mismatch samples a
-corner where the row has samples; a reported figure is given as its range.
+The figures below come from the `.ci/run` of commit 3e6785f in a fresh clone with an empty HOME, which ran
+`signoff run` on both configurations (9 minutes in all on 8 cores, 442 s of it the buffer's simulations). In
+every bench the amplifier is its extracted layout (Magic, capacitance only) and the other blocks are their
+schematics, which signoff labels "on the schematic" because not every cell is drawn. Each figure is the worst
+over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10
+mismatch samples a corner where the row has samples. A reported figure is given as its range.
 
-| Figure | Specification | annbuf (schematic) | Where the worst is | Status |
+| Figure | Specification | annbuf (extracted amplifier) | Where the worst is | Status |
 |---|---|---|---|---|
-| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 44.3 ns | slow, rising | met |
-| Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 135 ns | slow, rising | met |
-| Phase margin, both ranges, switch closed and open | at least 60 deg | 67.1 deg | fast, fast range, switch open | met |
-| DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 32.0 dB (43.1 dB at best) | fast, 0.25 V | open |
-| Offset after trim, fast range | at most 1.0 mV | 1.18 mV (6 of 30 samples above 1.0 mV) | slow, sample 6 | open |
-| Trim DAC span at the input | at least 8 mV | 9.93 mV | slow | met |
-| Supply current, fast range | at most 400 uA | 259 uA | typical only | met |
-| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 1.88 mV | slow | met |
-| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.10 us | slow, 1 us ramp | met |
-| Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.6 nV/rtHz | fast | met |
-| Offset after trim (stretch) | at most 0.5 mV | 1.18 mV | slow, sample 6 | missed |
-| Offset before trim, code 16 | reported | 0.98 to 1.20 mV sigma, 10 samples a corner | over typ, slow and fast | |
-| Offset shift from the fast to the slow range | reported | -4.8 to 5.3 mV (mean and 3 sigma) | typ and slow | |
-| Static gain error, 0.25 to 0.45 V | reported | -0.83 to -1.18% | over typ, slow and fast | |
-| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.91 mV, the same codes as with speed = 1 | typical, 3 samples | met |
+| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 42.5 ns | slow, rising | met |
+| Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 138 ns | slow, rising | met |
+| Phase margin, both ranges, switch closed and open | at least 60 deg | 64.9 deg | fast, fast range, switch open, 0.25 V | met |
+| DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 58.2 dB | fast, 0.25 V | met |
+| Offset after trim, fast range | at most 1.0 mV | 0.547 mV | fast, sample 5 | met |
+| Trim DAC span at the input | at least 8 mV | 10.0 mV (15.7 mV at fast) | slow | met |
+| Supply current, fast range | at most 400 uA | 289 uA | typical only | met |
+| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.24 mV | fast | met |
+| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.11 us | slow, 1 us ramp | met |
+| Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.3 nV/rtHz | fast | met |
+| Offset after trim (stretch) | at most 0.5 mV | 0.547 mV (2 of 30 samples above 0.5 mV) | fast, sample 5 | missed |
+| Offset before trim, code 16 | reported | 1.32 to 1.39 mV sigma, 10 samples a corner | over typ, slow and fast | |
+| Offset shift from the fast to the slow range | reported | -5.4 to 5.9 mV (mean and 3 sigma) | typ and slow | |
+| Static gain error, 0.25 to 0.45 V | reported | -0.04 to -0.07% | over typ, slow and fast | |
+| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.47 mV | typical, 3 samples | met |
 
-The Verilog-A model, the logic bench, the reset test, the OpenROAD flow of the trim logic, the drawn core and its
-rule checks, the datasheet and the four planted faults are not built yet. They and the two open rows are listed in
-`signoff/pending` with their reasons.
+The drawn amplifier has no DRC error and matches its schematic in LVS (`signoff run signoff/annbuf_ota.toml`,
+same CI run, 6342 um2). Its own gain row, ota_dc_gain, reads 58.3 dB at worst (fast, 0.25 V) but stays open,
+because its bench biases the amplifier from the schematics of the bias block and the DAC, and signoff holds a
+row of a drawn block only once every cell of its bench is drawn. Both planted faults are caught: a feedback-gate
+NMOS entered at a tenth of its width fails phase_margin, and a via stack left out of the input pair's well tie
+fails LVS.
+
+The design notes ([doc/notes.md](doc/notes.md)) keep the schematic figures behind each change, the operating
+points, and the crossings of the corners, run once outside CI. The Verilog-A model, the logic bench, the reset
+test, the OpenROAD flow of the trim logic, the datasheet and the model and logic faults are not built yet. They
+are listed in `signoff/pending` with their reasons.
 
 ## Setting up and running
 

@@ -46,8 +46,8 @@ commit c3ea469. That run's spec check took 1933 s on 8 cores, most of it the 36 
 commit 3117eef in a fresh clone with an empty HOME, on another machine of the same kind, took 46 minutes in all,
 2746 s of it the spec check; its 36 trim runs took 421 to 584 CPU seconds each (512 s mean). The `.ci/run` of
 commit 44b58f3, the same way, took 35 minutes in all, 2086 s of it the spec check, with trim runs of 341 to 427 CPU
-seconds (382 s mean). Both are well inside CI's 120 minutes but above the 30 minutes aimed at; the trim runs set
-the time, and shortening the trim bench's transient is the lever.
+seconds (382 s mean). Both are well inside CI's 120 minutes but above the 30 minutes aimed at. The trim runs
+set the time, and "Trim runs of 300 to 580 CPU seconds" below tells how they were shortened.
 
 The loop-gain runs at the slow corner with the switch open reach their operating point only through
 ngspice's transient fallback after gmin stepping fails (with the switch closed, source stepping now finds it).
@@ -342,6 +342,11 @@ The slow-corner runs below used the first cut's schematic (`signoff sim signoff/
 
 The 36 trim runs of a sign-off should therefore take about 1000 CPU seconds in all, against 14000 to 18000
 before (an estimate from the runs above and the CI runs of commits 3117eef and 44b58f3).
+
+The `.ci/run` of commit 3e6785f in a fresh clone with an empty HOME, with the gain-boosted amplifier taken from
+its extraction, took 9 minutes in all, 442 s of it the buffer's spec check on 8 cores. Its 36 trim runs took 45
+to 69 CPU seconds each, and the nominal run at the slow corner 68.6 s (code 16, residual 0.009 mV, span
+10.0 mV).
 
 Note that a mismatch sample's draw follows the order of the deck's device instances, so the clock's inverters
 leaving the deck give every sample number a new draw. Sample figures are therefore not comparable one by one
