@@ -121,17 +121,15 @@ proc fingx {b i} { expr {[get $b x] + ($i - ([get $b nf] - 1) / 2.0) * [finger_p
 proc track {b k} { global pitch; expr {[get $b y] + $k * $pitch} }
 proc pady {b side} { expr {[get $b y] + ($side eq "top" ? 1 : -1) * ([get $b w] / 2.0 + 0.22)} }
 
-# Metal3 bus at track k with a via on every column of net, stretched to any x given
-proc sdbus {b net k args} {
-    set y [track $b $k]
-    set xs $args
-    set j 0
-    foreach n [get $b cols] {
+# Metal3 wire at y with a via on every item (column or finger) of net, stretched to any x given
+proc netbus {b y items xof net xs} {
+    set i 0
+    foreach n [get $b $items] {
         if {$n eq $net} {
-            via 2 [colx $b $j] $y
-            lappend xs [colx $b $j]
+            via 2 [$xof $b $i] $y
+            lappend xs [$xof $b $i]
         }
-        incr j
+        incr i
     }
     minimum_wire $y $xs
     return $y
@@ -147,21 +145,11 @@ proc minimum_wire {y xs} {
     hwire m3 $y $lo $hi
 }
 
-# Metal3 bus along the top or bottom gate pads, with vias on the fingers of net
-proc gatebus {b net side args} {
-    set y [pady $b $side]
-    set xs $args
-    set i 0
-    foreach n [get $b gates] {
-        if {$n eq $net} {
-            via 2 [fingx $b $i] $y
-            lappend xs [fingx $b $i]
-        }
-        incr i
-    }
-    minimum_wire $y $xs
-    return $y
-}
+# Metal3 bus at track k, on the source and drain columns of net
+proc sdbus {b net k args} { netbus $b [track $b $k] cols colx $net $args }
+
+# Metal3 bus along the top or bottom gate pads, on the fingers of net
+proc gatebus {b net side args} { netbus $b [pady $b $side] gates fingx $net $args }
 
 # Single-finger switch of 0.13 um. Its gate pad is too close to the source and drain stripes for
 # a via, so the gate leaves on metal1 to a via 0.9 um to the left. The drain stripe runs on past
