@@ -15,9 +15,9 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SPEED_fast := 1
 SPEED_slow := 0
 
-.PHONY: all netlist sim trim test signoff check-corner layout extract model-check datasheet clean
+.PHONY: all netlist sim trim test signoff check-corner layout extract datasheet clean
 
-all: netlist cosim
+all: netlist cosim model
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 include rtl/rtl.mk
 include layout/layout.mk
 include layout/rules.mk
+include model/model.mk
+include verif/verif.mk
+include flow/flow.mk
 
 check-corner:
 	@$(PYTHON) -c 'import sys; from annbuf import corners; corners.corner(sys.argv[1])' $(CORNER) 2>/dev/null \
@@ -60,8 +63,9 @@ signoff: all layout
 	signoff run signoff/annbuf_ota.toml
 	signoff run signoff/annbuf.toml
 
-model-check datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# from the last make signoff (build/signoff), so it runs nothing itself
+datasheet:
+	$(PYTHON) -m annbuf.datasheet
 
 clean:
 	rm -rf $(BUILD)

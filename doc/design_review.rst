@@ -21,7 +21,8 @@ last column is a row of ``signoff/annbuf.toml`` or of the locked limits file it 
      - serious
      - One extra DAC unit is steered to foldr while trim is 1, which moves every decision by half an LSB,
        so the search rounds to the nearest code.
-     - offset_after_trim (trim bench, 3 corners, 10 samples each); the logic bench, not built yet
+     - offset_after_trim (trim bench, 3 corners, 10 samples each); logic_bench and logic_cases (offsets on
+       both sides of every code's centre, the slicer's threshold at both ends of its measured range)
    * - DR2
      - After a decision with an LSB of overdrive the output sits at a rail, and open loop it relaxes with a
        time constant of 2.4 to 2.9 us. In a 2 us bit a small residual never crosses the threshold and is read
@@ -29,14 +30,16 @@ last column is a row of ``signoff/annbuf.toml`` or of the locked limits file it 
      - serious
      - Each bit closes the loop for two clocks first, so the output restarts next to the threshold, and then
        opens it for a window sized from the slow corner's open-loop time constant.
-     - offset_after_trim at the slow corner; the logic bench, not built yet
+     - offset_after_trim at the slow corner; logic_bench, whose reference takes the offset that the open
+       window needs from the model's gain and time constant
    * - DR3
      - 31 units of 0.25 mV span 7.75 mV at 27 C and about 6.5 mV at -20 C, because the input-referred step
        follows gm/ID. A sample outside that ends at code 0 or 31.
      - serious
      - The unit current is set for at least 8 mV at -20 C, and the larger LSB at 105 C is carried in the
        residual budget.
-     - dac_span (trim bench, nominal run at every corner)
+     - dac_span (trim bench, nominal run at every corner); logic_bench with offsets beyond the span, which
+       must end at code 0 or 31
    * - DR4
      - At 0.25 V out and 105 C the folding source and the NMOS cascode need 0.28 to 0.33 V together, so the
        cascode falls into triode and the gain below 55 dB.
@@ -62,7 +65,8 @@ last column is a row of ``signoff/annbuf.toml`` or of the locked limits file it 
        sampled row would rerun every sample at every corner.
      - moderate
      - Every trim run prints its own CPU seconds (cpu_s). Circuit faults are aimed at short benches.
-     - cpu_s in each trim run and the CI log; fault_circuit, aimed at phase_margin (loopgain bench)
+     - cpu_s in each trim run and the CI log; fault_circuit, aimed at phase_margin (loopgain bench), and
+       fault_circuit_model, aimed at the model bench
    * - DR8
      - With speed taken to the bias alone the amplifier's legs had no control, and scaling shared gate lines
        would move the tail and folding devices across a 4:1 current density.

@@ -1,0 +1,405 @@
+"""make datasheet: doc/datasheet.md from the last sign-off run and its plots."""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typ", "slow", "fast")
+FIGURE = re.compile(r"^([a-z_][a-z_0-9]*) = (\S+)$")
+PLOTS = {
+    "step": "datasheet_step.png",
+    "loopgain": "datasheet_loopgain.png",
+    "offset": "datasheet_offset.png",
+}
+WORDS = {
+    "speed=1": "fast range", "speed=0": "slow range", "falling=0": "rising", "falling=1": "falling",
+    "closed=1": "switch closed", "closed=0": "switch open",
+}
+SOURCES = {
+    "logic": "RTL in Verilator, around the model",
+    "reset": "RTL in Icarus",
+    "flow": "routed trim logic (OpenROAD)",
+}
+
+
+class DatasheetError(Exception):
+    """A sign-off run, table or log that the datasheet needs and can't read."""
+
+
+# reading the run
+
+def read_figures(path):
+    """The "name = value" lines of a bench's log. A log with none, or with an unreadable value, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise DatasheetError(f"{path}: {line.strip()!r} holds no number") from None
+    if not figures:
+        raise DatasheetError(f"{path} holds no figure")
+    return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        raise DatasheetError(f"{path} prints no {name}")
+    return figures[name]
+
+
+def read_values(path):
+    """spec/values.csv as {row: [(where, value, unit)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make signoff first")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} has no row, where, value and unit columns")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {record['row']} at {record['where']} holds {record['value']!r}") from None
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    if not values:
+        raise DatasheetError(f"{path} holds no value")
+    return values
+
+
+def read_rows(*configs):
+    rows = []
+    for config in configs:
+        with open(config, "rb") as stream:
+            rows += tomllib.load(stream).get("spec", [])
+    return rows
+
+
+def read_pending(path):
+    pending = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def worst(row, entries):
+    """The entry that is worst for the row's limit: the greatest under a max, the least under a min."""
+    if not entries:
+        return None
+    if "max" in row:
+        return max(entries, key=lambda entry: entry[1])
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    return None
+
+
+def describe(where):
+    """A where of signoff's table in words, for example "slow falling=0 speed=1" as "slow, rising, fast range"."""
+    parts = []
+    for word in where.replace(",", "").split():
+        if word in WORDS:
+            parts.append(WORDS[word])
+        elif word.startswith("vcm="):
+            parts.append(f"{word[4:]} V in")
+        elif word.startswith("ramp_us="):
+            parts.append(f"{word[8:]} us ramp")
+        elif parts and parts[-1] == "sample":
+            parts[-1] = f"sample {word}"
+        else:
+            parts.append(word)
+    return ", ".join(parts)
+
+
+def run_folders(spec, bench):
+    folders = sorted(path for path in (Path(spec) / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise DatasheetError(f"{Path(spec) / bench} holds no run")
+    return folders
+
+
+def source(spec, bench):
+    """Where a bench's figures come from, read from the cells that its first run simulated."""
+    if bench in SOURCES:
+        return SOURCES[bench]
+    cells = run_folders(spec, bench)[0] / "cells.spice"
+    if not cells.is_file():
+        raise DatasheetError(f"{cells} is missing, so the netlist of bench {bench} is unknown")
+    extracted = "extracted by Magic" in cells.read_text(errors="replace")
+    netlist = "extracted amplifier, other blocks schematic" if extracted else "schematic"
+    return f"model against the {netlist}" if bench == "model" else netlist
+
+
+def identity(run):
+    """The run's date and verdict, and the commit whose files it simulated (or the files that differ)."""
+    report = Path(run) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing; run make signoff first")
+    data = json.loads(report.read_text())
+    date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    # Only committed sources are compared, because the built netlists and GDS differ from build to build.
+    tracked = set(subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True).stdout.split())
+    changed = []
+    for name, digest in data.get("inputs", {}).items():
+        path = (ROOT / name).resolve()
+        relative = path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else name
+        if relative not in tracked:
+            continue
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(relative)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return {"date": date, "verdict": data.get("verdict", "unknown"), "commit": commit or "unknown", "changed": changed}
+
+
+def run_name(ident):
+    return f"sign-off run of {ident['date']} on commit {ident['commit']}"
+
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+# sections
+
+def rows_section(configs, pending):
+    """One line for every row with a limit, of each configuration given as (name, rows, values, spec folder)."""
+    lines = []
+    for config, rows, values, spec in configs:
+        lines += _row_lines(config, rows, values, pending, spec)
+    text = table(("Row", "Limit", "Worst", "Where", "From", "Status"), lines)
+    return text + (
+        "\n\nEach worst figure is taken over the three corners and, where a row has them, over its mismatch samples."
+        " The From column gives the netlist that was simulated.")
+
+
+def _row_lines(config, rows, values, pending, spec):
+    lines = []
+    for row in rows:
+        name = row["name"]
+        if "max" not in row and "min" not in row:
+            continue
+        limit = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        unit = row.get("unit", "")
+        entry = worst(row, values.get(name, []))
+        key = f"{config}:spec:{name}"
+        bench = row["figure"].split(".")[0]
+        if entry is None:
+            figure, where, origin = "not measured", "", ""
+        else:
+            figure, where, origin = f"{number(entry[1])} {unit}".strip(), describe(entry[0]), source(spec, bench)
+        if key in pending:
+            status = "open, see below"
+        elif entry is None:
+            status = "not measured"
+        else:
+            met = entry[1] <= row["max"] if "max" in row else entry[1] >= row["min"]
+            status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+        lines.append((row["about"], f"{limit} {unit}".strip(), figure, where, origin, status))
+    return lines
+
+
+def spread(entries, unit, scale=1.0):
+    values = [value * scale for _, value, _ in entries]
+    return f"{number(min(values))} to {number(max(values))} {unit}" if values else "not measured"
+
+
+def reported_section(values, spec):
+    def logged(bench, folder, name):
+        path = Path(spec) / bench / folder / ("post.log" if bench == "step" else "command.log")
+        return figure(read_figures(path), name, path)
+
+    lines = []
+    for corner in CORNERS:
+        before = [value for where, value, _ in values.get("offset_before_trim", []) if where.startswith(corner)]
+        shifts = [logged("trim", folder.name, "shift_mv") for folder in run_folders(spec, "trim")
+                  if re.fullmatch(rf"{corner}_sample_\d+", folder.name)]
+        noise = [value for where, value, _ in values.get("noise_1mhz", []) if where.startswith(corner)]
+        lines.append((
+            corner,
+            f"{number(before[0])} mV" if before else "not measured",
+            f"{number(np.mean(shifts))} mV, 3 sigma {number(3 * np.std(shifts, ddof=1))} mV" if len(shifts) > 1 else "not measured",
+            f"{number(logged('trim', corner, 'gain_error_pct'))}%",
+            f"{number(noise[0])} nV/rtHz" if noise else "not measured",
+            f"{number(logged('trim', corner, 'pedestal_mv'))} mV",
+            f"{number(logged('step', f'{corner}_falling_0_speed_1', 'idd_ua'))} uA",
+            f"{number(logged('step', f'{corner}_falling_0_speed_0', 'idd_ua'))} uA",
+        ))
+    text = table(("Corner", "Offset before trim (sigma, code 16)", "Offset shift, fast to slow range (mean)",
+                  "Static gain error, 0.25 to 0.45 V", "Input noise at 1 MHz", "Pedestal of the ADC's switch",
+                  "Supply, fast range", "Supply, slow range"), lines)
+    return text + (
+        "\n\nThe offsets before trim and the shifts come from the mismatch samples of the trim bench (10 a corner), the"
+        " gain error and the pedestal from its nominal run. The noise is an estimate from .noise in the fast range with"
+        " the 1 kOhm source included, because ngspice has no periodic noise analysis. The pedestal is the step that"
+        " the switch's own charge injection adds to the 2 pF after the sample, a property of the ADC's switch that no"
+        " row bounds. Supply currents are the mean over a quiet 200 ns of the step bench with the code at 16.")
+
+
+def plots_section(ident, layout_png):
+    captions = {
+        "step": "Step response on the sampling capacitor, fast range, 0.30 to 0.40 V through 1 kOhm, at the three corners.",
+        "loopgain": "Loop gain at the typical corner, fast range, 0.35 V in, with the ADC's switch closed on 2 pF and open.",
+        "offset": "Offset before trim (code 16) and after trim, fast range, for each mismatch sample at each corner.",
+    }
+    text = []
+    for name, png in PLOTS.items():
+        text += [f"![{name}]({png})", "", f"{captions[name]} From the {run_name(ident)}.", ""]
+    text += [f"![layout]({layout_png})", "",
+             "The drawn amplifier annbuf_ota, rendered by make layout from the GDS that layout/annbuf_ota.tcl draws in Magic."]
+    return "\n".join(text)
+
+
+def logic_section(values):
+    def figure(row, unit=""):
+        entries = values.get(row)
+        return f"{number(entries[0][1])} {unit}".strip() if entries else "not measured"
+
+    lines = [
+        ("Logic bench: failed checks", figure("logic_bench")),
+        ("Logic bench: offsets tried", figure("logic_cases")),
+        ("Reset test: outputs unknown after reset", figure("logic_reset")),
+        ("Flow: routing and DRC violations", figure("flow_violations")),
+        ("Flow: worst setup slack, slow and fast corners, 5% derate", figure("flow_setup", "ns")),
+        ("Flow: worst hold slack, slow and fast corners, 5% derate", figure("flow_hold", "ns")),
+    ]
+    return table(("Check", "Figure"), lines) + (
+        "\n\nThe logic bench runs the search in Verilator against the Verilog-A model of the buffer, for offsets"
+        " inside and beyond the DAC's span and with the slicer's threshold at both ends of its measured range. The"
+        " reset test runs the RTL in Icarus. The flow takes annbuf_trim through the kit's OpenROAD flow.")
+
+
+def model_section(spec):
+    lines, names = [], []
+    for corner in CORNERS:
+        folder = Path(spec) / "model" / corner
+        if not folder.is_dir():
+            continue
+        figures = read_figures(folder / "command.log")
+        names = names or list(figures)
+        lines.append((corner, *(number(figures.get(name, float("nan"))) for name in names)))
+    if not lines:
+        return "The model bench has no run in this sign-off."
+    return table(("Corner", *names), lines) + (
+        "\n\nEach parameter is fitted from block simulations of the extracted amplifier at that corner, in the same"
+        " run. settle_ns is the model's fast-range settling in the step bench's environment and transistor_settle_ns"
+        " that of the transistors.")
+
+
+def layout_section(ota):
+    report = Path(ota) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing; run make signoff first")
+    data = json.loads(report.read_text())
+    lines = []
+    for check in ("drc", "lvs", "pex"):
+        items = data["checks"].get(check, {}).get("items", [])
+        lines.append((check.upper() if check != "pex" else "Extraction", data["checks"].get(check, {}).get("status", "not run"),
+                      "; ".join(item["text"] for item in items) or "no item"))
+    area = data.get("figures", {}).get("annbuf_ota.area_um2")
+    text = table(("Check", "Status", "Result"), lines)
+    return text + f"\n\nThe drawn amplifier covers {number(area)} um2." if area else text
+
+
+def pending_section(pending):
+    lines = [(key, reason) for key, reason in pending.items()]
+    if not lines:
+        return "No item is open."
+    return "These items are open in signoff/pending:\n\n" + table(("Item", "Reason"), lines)
+
+
+def diagram(readme):
+    """The block diagram, taken from the README's first code block so that it is kept in one place."""
+    blocks = re.findall(r"^```\n(.*?)^```", Path(readme).read_text(), re.S | re.M)
+    if not blocks:
+        raise DatasheetError(f"{readme} has no block diagram")
+    return blocks[0].rstrip("\n")
+
+
+def build(run, ota, template, readme, pending_path, layout_png):
+    spec, ota_spec = Path(run) / "spec", Path(ota) / "spec"
+    ident = identity(run)
+    values = read_values(spec / "values.csv")
+    configs = [
+        ("annbuf", read_rows(ROOT / "signoff" / "annbuf.limits.toml", ROOT / "signoff" / "annbuf.toml"), values, spec),
+        ("annbuf_ota", read_rows(ROOT / "signoff" / "annbuf_ota.limits.toml", ROOT / "signoff" / "annbuf_ota.toml"),
+         read_values(ota_spec / "values.csv"), ota_spec),
+    ]
+    pending = read_pending(pending_path)
+    generated = (f"Generated by make datasheet (annbuf/datasheet.py and annbuf/plots.py) from the {run_name(ident)},"
+                 f" whose verdict was SIGNOFF {ident['verdict']}. Edit the generator or doc/datasheet.md.in, not this file.")
+    if ident["changed"]:
+        generated += " The run simulated other versions of " + ", ".join(ident["changed"]) + " than the commit holds."
+    sections = {
+        "generated": generated,
+        "diagram": diagram(readme),
+        "rows": rows_section(configs, pending),
+        "reported": reported_section(values, spec),
+        "plots": plots_section(ident, layout_png),
+        "logic": logic_section(values),
+        "model": model_section(spec),
+        "layout": layout_section(ota),
+        "pending": pending_section(pending),
+    }
+    text = Path(template).read_text()
+    for key, value in sections.items():
+        text = text.replace("{{" + key + "}}", value)
+    left = re.findall(r"\{\{\w+\}\}", text)
+    if left:
+        raise DatasheetError(f"{template} names sections that the generator lacks: {', '.join(left)}")
+    return text, ident
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m annbuf.datasheet")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "annbuf"), help="sign-off run of signoff/annbuf.toml")
+    parser.add_argument("--ota", default=str(ROOT / "build" / "signoff" / "annbuf_ota"), help="sign-off run of signoff/annbuf_ota.toml")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+
+    from . import plots
+
+    out = Path(args.out)
+    try:
+        text, ident = build(args.run, args.ota, ROOT / "doc" / "datasheet.md.in", ROOT / "README.md",
+                            ROOT / "signoff" / "pending", "annbuf_ota_layout.png")
+        label = run_name(ident)
+        spec = Path(args.run) / "spec"
+        plots.step(spec, out.parent / PLOTS["step"], label)
+        plots.loopgain(spec, out.parent / PLOTS["loopgain"], label)
+        plots.offset(spec, out.parent / PLOTS["offset"], label)
+    except (DatasheetError, waves.WaveError, measure.MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"wrote {out} and its plots from the {label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

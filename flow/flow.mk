@@ -1,0 +1,6 @@
+# flow targets
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/flow.py

@@ -1,0 +1,4 @@
+module annbuf_trim_reset_tb;
+    logic clk
+    initial $finish;
+endmodule

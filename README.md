@@ -85,11 +85,13 @@ are listed in `signoff/pending` with their reasons.
 ## Setting up and running
 
 Everything builds from source on a machine with the tools of the chip kind (ngspice 45, xschem, Verilator,
-Magic, KLayout's Python module, the IHP SG13G2 kit under $PDK_ROOT). The two commands below set up the Python
-side, build everything, draw the core and run the whole sign-off, then run the tests:
+Icarus Verilog, OpenVAF, Magic, KLayout's Python module, Yosys and OpenROAD with OpenROAD-flow-scripts in
+$FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). The commands below set up the Python side, build everything, draw
+the core and run the whole sign-off, write the datasheet from that run, then run the tests:
 
 ```
-python3 -m pip install pytest numpy klayout && make signoff
+python3 -m pip install pytest numpy klayout matplotlib && make signoff
+make datasheet
 make test
 ```
 
@@ -98,7 +100,7 @@ CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule che
 
 | Target | What it does |
 |---|---|
-| make all | netlists the xschem leaf cells into build/xschem and builds the trim search for d_cosim (build/cosim) |
+| make all | netlists the xschem leaf cells into build/xschem, builds the trim search for d_cosim (build/cosim) and compiles the Verilog-A model with OpenVAF (build/model/annbuf.osdi) |
 | make sim CORNER=slow SPEED=fast | runs the step and loop-gain benches at one corner in one range and prints settling time, phase margin and gain |
 | make trim CORNER=typ SEED=4 | runs the whole buffer with the trim search in ngspice through d_cosim and Verilator, and prints the chosen code and the residual offset (SEED=0 is the nominal run) |
 | make layout | draws annbuf_ota with layout/annbuf_ota.tcl in Magic into build/layout, and renders doc/annbuf_ota_layout.png |
@@ -106,7 +108,12 @@ CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule che
 | make rules | our own check of LU.b and the wide-line spacing rules on build/layout/annbuf_ota.gds (after make layout) |
 | make test | the unit tests of the measurement code and the rule check (pytest) |
 | make signoff | builds everything and runs the whole sign-off of both configurations |
-| make model-check, make datasheet | not built yet, listed in signoff/pending |
+| make model-check CORNER=typ | fits the Verilog-A model to block runs of the buffer at that corner (extracted amplifier), then prints the fitted parameters and the fast-range settling of the model and of the transistors |
+| make model-sweep CORNER=typ | the same fit, then sweeps the step size and the source resistance through the model (table in build/model/typ/sweep.md) |
+| make logic | runs the trim search in Verilator against the model for 40 offsets, at both ends of the slicer's threshold range, and prints the failed checks |
+| make reset-test | runs the reset test of annbuf_trim in Icarus and prints the outputs left unknown |
+| make flow | takes annbuf_trim through the kit's OpenROAD flow (build/flow) and prints its violations and worst slacks |
+| make datasheet | writes [doc/datasheet.md](doc/datasheet.md) and its plots from the last make signoff |
 
 CORNER is one of the corners of `signoff/annbuf.limits.toml` (typ, slow, fast). Any other name stops with a
 message before anything runs.
@@ -119,4 +126,4 @@ the whole buffer at the corners and mismatch samples of the specification, with 
 extracted layout and the other blocks from their schematics, and holds each figure to its row.
 `signoff run signoff/annbuf_ota.toml` checks the drawn amplifier alone: the kit's DRC, LVS against the schematic,
 extraction, and its gain row. SIGNOFF OPEN means that everything that failed is on the list of open items,
-`signoff/pending`, which also names every part not built yet.
+`signoff/pending`.

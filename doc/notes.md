@@ -364,3 +364,123 @@ stepping failed too. With `rshunt=1e12` in the simulator options (1 TOhm from ev
 orders of magnitude above the output resistance of 2.5 MOhm) source stepping completes in each analysis, and
 the run gives 66.97 dB and 73.7 degrees there (scratch copy of that run). The option is set for every bench in
 `signoff/annbuf.toml` and `signoff/annbuf_ota.toml` and for `make trim`.
+
+## Trim logic through the OpenROAD flow
+
+`make flow` takes annbuf_trim through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty, and flow/constraint.sdc derates every delay by 5% (0.95 early, 1.05 late). Yosys reads
+the RTL with its built-in slang front end. The figures below come from `FLOW_CORES=2 make flow` on the RTL of
+this commit, and were the same through `signoff sim signoff/annbuf.toml flow`.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis | 121 (2190 um2, 27 flip-flops, the state machine recoded one-hot) |
+| Cells after the flow | 146 (2433 um2), with 22 repair and port buffers and 5 clock buffers, plus 904 fill cells |
+| Die and core | 160.32 by 160.02 um, core 120 by 117.18 um (31 rows), 17% utilisation |
+| Worst setup slack | 9.723 ns (slow), 9.887 ns (fast) |
+| Worst hold slack | 0.381 ns (slow), 0.129 ns (fast) |
+| Routing and antenna violations | 0 |
+| Run time | under a minute on 2 cores |
+
+The platform's power ring sets the die, because it needs a core of at least 100 um. The worst setup path is
+the 10 ns bound from start and cmp to their first synchroniser flop. Register-to-register paths keep 97.6 ns,
+and the outputs 18.9 ns of the 20 ns that the SDC gives them. The worst hold path is the open register feeding
+back to itself at the fast corner, and hold repair added four delay buffers on the removal paths of rst_n.
+
+rst_n is an asynchronous reset with no synchroniser of its own, so the SDC times its recovery and removal as
+released on a clock edge. The processor's reset logic must release it synchronously to clk.
+
+A few traps were met on the way. The stock final report gives one setup slack over both corners and no hold
+slack, so flow/slack.tcl adds each corner's worst slacks to 6_finish.rpt. The flow exits 0 with violations
+left (with DETAILED_ROUTE_END_ITERATION = 1 it finished with 4 in 5_route_drc.rpt), so flow/flow.py counts the
+entries of the router's DRC report and the antenna report and treats a missing report as a failure. Inputs
+bounded only by set_max_delay show as unconstrained endpoints, so start and cmp also get an input delay of 0.
+The router's DRC report is written before fill, and KLayout's DRC of the flow's GDS is not run.
+
+## Logic bench decisions near a code boundary
+
+The logic bench runs annbuf_trim in Verilator against the Verilog-A model (typical fit, LSB set to 0.516 mV,
+the least that an 8 mV span allows), with the slicer's threshold at both ends of its measured range. A DC sweep
+of the slicer's schematic put that threshold at 0.4257 V (typ), 0.4680 V (slow) and 0.3478 V (fast), in
+`make logic`.
+
+In the first cases, with the threshold at 0.468 V and an offset 0.25 LSB below a code's centre, the search
+ended one code low. Open loop, the model's output leaves the input level with the time constant rout cout
+(6.7 us) towards 68 dB times the offset, and the search reads cmp two clocks before open falls, so within the
+2.4 us it carries only 30% of the way. A kept bit therefore needs about 0.150 mV (0.29 LSB) to lift out by the
+0.118 V from the input to that threshold, and the search nulls the input to that decision offset, not to zero.
+This is the decision bias of the trim, which the transistor trim runs hold within the offset row. The bench's
+reference now takes the decision offset from the model's own parameters (decision_offset in annbuf/logic.py:
+-0.003 mV at the low end of the threshold range and 0.150 mV at the high end), and the cases sit evenly on both
+sides of each code's centre (-0.35 to 0.35 LSB). Where an offset lies within 0.1 LSB of a decision point,
+either code beside it is accepted. `make logic` then gave 0 failures in 40 cases at both thresholds.
+
+## Verilog-A model and its fit
+
+model/annbuf.va is fitted at each corner by `python3 -m annbuf.model`, in sign-off and in `make model-check`.
+Every parameter comes from a block run of the whole buffer at that corner with out and fb held by sources:
+gm and Gm(f), rout and cout, the slewing currents, the offsets at codes 16, 0 and 31 and at 16 with trim high,
+the slicer's threshold, the output swing, the input capacitance and the supply current, in both ranges. The
+second pole is the single pole that gives Gm the phase lag it has at the loop crossover of benches/loopgain.sp,
+and the fit stops where gm rout differs from that run's DC gain by more than 1 dB. The figures below come from
+`signoff sim signoff/annbuf.toml model --corner CORNER`, with the amplifier extracted and the other blocks on
+the schematic.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Model settling, rising / falling | 28.20 / 27.62 ns | 41.98 / 39.97 ns | 18.25 / 17.91 ns |
+| Transistor settling, rising / falling | 27.84 / 25.70 ns | 42.50 / 36.76 ns | 18.48 / 16.85 ns |
+| settle_error_pct (worse edge, falling at each corner) | 7.48 | 8.74 | 6.28 |
+| gm | 981.6 uS | 805.8 uS | 1161 uS |
+| rout | 2.653 MOhm | 3.139 MOhm | 1.442 MOhm |
+| gm rout, and the loop-gain run's DC gain | 68.31 / 68.29 dB | 68.06 / 68.06 dB | 64.47 / 64.34 dB |
+| islew, rising / falling | 87.0 / 98.4 uA | 57.6 / 62.2 uA | 132.6 / 158.0 uA |
+| cout / cin | 2.515 pF / 62 fF | 2.750 pF / 63 fF | 2.291 pF / 63 fF |
+| fp2 (phase lag of Gm at the crossover, deg) | 191.3 MHz (32.75) | 169.9 MHz (24.71) | 181.4 MHz (42.26) |
+| Slow range: gm, rout, islew, fp2 | 332 uS, 9.96 MOhm, 24.2 / 24.9 uA, 102.1 MHz | 265 uS, 12.74 MOhm, 15.7 / 15.8 uA, 87.2 MHz | 401 uS, 3.77 MOhm, 40.3 / 39.9 uA, 108.7 MHz |
+| lsb / lsb_slow | 785 / 599 uV | 647 / 509 uV | 1016 / 772 uV |
+| vth | 425.7 mV | 467.9 mV | 347.8 mV |
+| vos / vshift | -89 / +181 uV | -9 / +94 uV | -173 / +489 uV |
+| Supply, fast / slow range | 288.6 / 104.9 uA | 189.2 / 68.4 uA | 458.5 / 175.7 uA |
+
+The LSBs agree with the trim bench's spans (12.2, 10.0 and 15.7 mV) and the thresholds with the slicer's DC
+sweep. The half-LSB unit fits at +0.50 LSB at typ, the sign that xschem/annbuf_dac.sch gives (the unit goes to
+foldr, which raises out).
+
+The model follows the rising edge within 1.3% at typ but is 7.5% (typ), 8.7% (slow) and 6.3% (fast) slower
+than the transistors on the falling edge, which misses the 5% we aimed at and holds the 15% row. During the step
+foldr moves by 50 to 60 mV and the booster's loop makes the output current ring near 150 MHz, which the single
+second pole does not reproduce. A pole pair fitted to the peaking of Gm (1.38 times at 141 MHz) made the model
+slower instead (30.4 and 29.9 ns at typ, 9.0% and 16.3% off), so the single pole matched at the crossover was
+kept.
+
+A planted fault moves the model and the transistors alike, so model_settling cannot catch it. The own row
+model_settle_fast holds the model's own prediction of the fast-range settling to 50 ns at every corner (41.98 ns
+at worst, slow). With C1 drawn 56 um square instead of 40 um (about 4.7 pF, tests/faults/output_cap_drawn_large.patch),
+cout_pf reads 4.82, 5.29 and 4.37 pF, and the model settles in 45.1, 64.0 and 31.9 ns (typ, slow, fast) against
+45.9, 65.5 and 32.6 ns on the transistors, so the row fails at the slow corner (scratch fault run of a copy of
+signoff/annbuf.toml). The same slip in the schematic is not caught, because every bench simulates the extracted
+amplifier.
+
+## Step size and source resistance through the model
+
+`make model-sweep CORNER=...` runs the fitted model in the step bench, fast range, with the source a 1 um wide
+rppd scaled from the 1 kOhm source. Each of the 96 cases (three corners) settles within 50 ns, the tightest 49.4 ns
+for the full-range rising step at the slow corner. The source barely matters, because the model's input
+capacitance in closed loop is only 62 fF. The model does not hold the pair's capacitance while it slews, so the
+10 kOhm rows are the least certain. No case failed.
+
+| Step | Direction | Source | typ | slow | fast |
+|---|---|---|---|---|---|
+| 0.34 to 0.36 V | rising | 0.3 to 3 kOhm / 10 kOhm | 26.9 / 27.1 ns | 39.0 / 39.2 ns | 17.5 / 17.7 ns |
+| 0.36 to 0.34 V | falling | 0.3 to 10 kOhm | 26.8 to 27.0 ns | 38.6 to 38.8 ns | 17.5 to 17.7 ns |
+| 0.325 to 0.375 V | rising | 0.3 to 10 kOhm | 27.2 to 27.4 ns | 39.8 to 39.9 ns | 17.7 to 17.8 ns |
+| 0.375 to 0.325 V | falling | 0.3 to 10 kOhm | 27.0 to 27.2 ns | 38.9 to 39.0 ns | 17.6 to 17.7 ns |
+| 0.30 to 0.40 V | rising | 0.3 to 10 kOhm | 28.2 to 28.3 ns | 42.0 ns | 18.2 to 18.4 ns |
+| 0.40 to 0.30 V | falling | 0.3 to 10 kOhm | 27.6 to 27.7 ns | 40.0 ns | 17.9 to 18.0 ns |
+| 0.25 to 0.45 V | rising | 0.3 to 10 kOhm | 31.2 to 31.3 ns | 49.3 to 49.4 ns | 20.0 to 20.1 ns |
+| 0.45 to 0.25 V | falling | 0.3 to 10 kOhm | 29.8 to 29.9 ns | 44.0 to 44.1 ns | 19.1 ns |
+
+A first smallest step of 0.345 to 0.355 V failed at the slow corner with 10 kOhm, because the settling measure
+refuses steps under 10 mV and that step measured just under 10 mV. The smallest step is now
+20 mV.
