@@ -32,6 +32,8 @@ SOURCES = {
     "reset": "RTL in Icarus",
     "flow": "routed trim logic (OpenROAD)",
 }
+# Benches with no corner of the limits file, which signoff files under the typical corner
+NO_CORNER = {"logic": "no corner", "reset": "no corner", "flow": "the flow's slow and fast corners"}
 
 
 class DatasheetError(Exception):
@@ -213,6 +215,7 @@ def _row_lines(config, rows, values, pending, spec):
             figure, where, origin = "not measured", "", ""
         else:
             figure, where, origin = f"{number(entry[1])} {unit}".strip(), describe(entry[0]), source(spec, bench)
+            where = NO_CORNER.get(bench, where)
         if key in pending:
             status = "open, see below"
         elif entry is None:
@@ -295,17 +298,14 @@ def logic_section(values):
 
 
 def model_section(spec):
-    lines, names = [], []
-    for corner in CORNERS:
-        folder = Path(spec) / "model" / corner
-        if not folder.is_dir():
-            continue
-        figures = read_figures(folder / "command.log")
-        names = names or list(figures)
-        lines.append((corner, *(number(figures.get(name, float("nan"))) for name in names)))
-    if not lines:
+    runs = {corner: read_figures(Path(spec) / "model" / corner / "command.log")
+            for corner in CORNERS if (Path(spec) / "model" / corner).is_dir()}
+    if not runs:
         return "The model bench has no run in this sign-off."
-    return table(("Corner", *names), lines) + (
+    names = list(next(iter(runs.values())))
+    lines = [(name, *(number(figures[name]) if name in figures else "not printed" for figures in runs.values()))
+             for name in names]
+    return table(("Figure", *runs), lines) + (
         "\n\nEach parameter is fitted from block simulations of the extracted amplifier at that corner, in the same"
         " run. settle_ns is the model's fast-range settling in the step bench's environment and transistor_settle_ns"
         " that of the transistors.")

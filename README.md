@@ -45,14 +45,17 @@ described in [layout/README.md](layout/README.md), and the design notes in [doc/
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3e6785f in a fresh clone with an empty HOME, which ran
-`signoff run` on both configurations (9 minutes in all on 8 cores, 442 s of it the buffer's simulations). In
-every bench the amplifier is its extracted layout (Magic, capacitance only) and the other blocks are their
-schematics, which signoff labels "on the schematic" because not every cell is drawn. Each figure is the worst
-over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10
-mismatch samples a corner where the row has samples. A reported figure is given as its range.
+The full table of rows, the reported figures and the main curves are in the datasheet,
+[doc/datasheet.md](doc/datasheet.md), which `make datasheet` writes from the last sign-off run. The figures below
+come from the `.ci/run` of commit 6420075 in a fresh clone with an empty HOME, which ran `signoff run` on both
+configurations (14 minutes in all on 8 cores, 506 s of it the buffer's rows and 289 s its planted faults).
+`signoff/annbuf.toml` ended with SIGNOFF PASS. In every bench of the buffer the amplifier is its extracted
+layout (Magic, capacitance only) and the other blocks are their schematics, which signoff labels "on the
+schematic" because not every cell is drawn. Each figure is the worst over the typical (tt, 1.20 V, 27 C), slow
+(ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10 mismatch samples a corner where the row has
+samples.
 
-| Figure | Specification | annbuf (extracted amplifier) | Where the worst is | Status |
+| Figure | Specification | annbuf | Where the worst is | Status |
 |---|---|---|---|---|
 | Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 42.5 ns | slow, rising | met |
 | Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 138 ns | slow, rising | met |
@@ -61,26 +64,32 @@ mismatch samples a corner where the row has samples. A reported figure is given 
 | Offset after trim, fast range | at most 1.0 mV | 0.547 mV | fast, sample 5 | met |
 | Trim DAC span at the input | at least 8 mV | 10.0 mV (15.7 mV at fast) | slow | met |
 | Supply current, fast range | at most 400 uA | 289 uA | typical only | met |
+| Verilog-A model against the transistors, fast-range settling | within 15% | 7.5% (model 28.2 ns, transistors 27.8 ns rising, 25.7 ns falling) | typical only, falling edge | met |
 | Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.24 mV | fast | met |
 | Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.11 us | slow, 1 us ramp | met |
+| Trim search around the model: failed checks, offsets tried | 0, at least 32 | 0 failures in 40 offsets | both ends of the slicer's threshold range | met |
+| Reset test in Icarus: outputs unknown after reset | 0 | 0 | 13 scenarios | met |
+| Trim logic through the OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.72 ns, 0.129 ns | the flow's slow and fast corners, 5% derate | met |
 | Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.3 nV/rtHz | fast | met |
 | Offset after trim (stretch) | at most 0.5 mV | 0.547 mV (2 of 30 samples above 0.5 mV) | fast, sample 5 | missed |
 | Offset before trim, code 16 | reported | 1.32 to 1.39 mV sigma, 10 samples a corner | over typ, slow and fast | |
 | Offset shift from the fast to the slow range | reported | -5.4 to 5.9 mV (mean and 3 sigma) | typ and slow | |
 | Static gain error, 0.25 to 0.45 V | reported | -0.04 to -0.07% | over typ, slow and fast | |
 | Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.47 mV | typical, 3 samples | met |
+| Model's own fast-range settling, fitted at each corner | at most 50 ns (own row) | 42.0 ns | slow | met |
 
 The drawn amplifier has no DRC error and matches its schematic in LVS (`signoff run signoff/annbuf_ota.toml`,
-same CI run, 6342 um2). Its own gain row, ota_dc_gain, reads 58.3 dB at worst (fast, 0.25 V) but stays open,
-because its bench biases the amplifier from the schematics of the bias block and the DAC, and signoff holds a
-row of a drawn block only once every cell of its bench is drawn. Both planted faults are caught: a feedback-gate
-NMOS entered at a tenth of its width fails phase_margin, and a via stack left out of the input pair's well tie
-fails LVS.
+same CI run, 6342 um2). Its own gain row, ota_dc_gain, reads 58.3 dB at worst (fast, 0.25 V) but stays open, so
+that configuration ends with SIGNOFF OPEN, because its bench biases the amplifier from the schematics of the
+bias block and the DAC, and signoff holds a row of a drawn block only once every cell of its bench is drawn.
+Every planted fault is caught. A feedback-gate NMOS entered at a tenth of its width fails phase_margin, C1
+drawn 56 um square instead of 40 um fails the model's own settling row at the slow corner, a search that never
+applies its last decision fails the logic bench, and a via stack left out of the input pair's well tie fails
+LVS.
 
 The design notes ([doc/notes.md](doc/notes.md)) keep the schematic figures behind each change, the operating
-points, and the crossings of the corners, run once outside CI. The Verilog-A model, the logic bench, the reset
-test, the OpenROAD flow of the trim logic, the datasheet and the model and logic faults are not built yet. They
-are listed in `signoff/pending` with their reasons.
+points, the crossings of the corners (run once outside CI), the model's fit and its sweep of step size and
+source resistance, the logic bench's decision offset and the flow's figures.
 
 ## Setting up and running
 

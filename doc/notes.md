@@ -484,3 +484,9 @@ capacitance in closed loop is only 62 fF. The model does not hold the pair's cap
 A first smallest step of 0.345 to 0.355 V failed at the slow corner with 10 kOhm, because the settling measure
 refuses steps under 10 mV and that step measured just under 10 mV. The smallest step is now
 20 mV.
+
+## CI time with the model, the logic and the flow
+
+The `.ci/run` of commit 6420075 in a fresh clone with an empty HOME took 14 minutes on 8 cores. The buffer's
+rows took 506 s, with the model bench at three corners and the logic bench, the reset test and the flow once
+each, and its three planted faults 289 s. The flow ran on 2 cores (FLOW_CORES in `.ci/run`).
