@@ -7,7 +7,6 @@ import math
 import os
 import re
 import string
-import subprocess
 import sys
 from pathlib import Path
 
@@ -257,7 +256,7 @@ def _fill(template, **fields):
 
 def case_deck(header, offset, threshold, table, lsb=LSB, times=TIMES):
     vdd = "{vdd}"
-    return _fill(DECK, header=header, root=ROOT, stdcells=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim.STDCELLS,
+    return _fill(DECK, header=header, root=ROOT, stdcells=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / corners.STDCELLS,
                  model=MODEL, level=trim.VCM, offset=f"{offset:.6g}", lsb=f"{lsb:.6g}", threshold=f"{threshold:.6g}",
                  reset=trim.step_source("Vreset", "reset_in", 0, [(times.reset, vdd)]),
                  start=trim.step_source("Vstart", "start_in", 0, [(times.start, vdd), (times.start + times.pulse, 0)]),
@@ -268,31 +267,19 @@ def case_deck(header, offset, threshold, table, lsb=LSB, times=TIMES):
 def simulate(folder, run, environment):
     """One ngspice run; its table, or BenchError when it can't run."""
     (folder / f"{run.name}.sp").write_text(run.deck)
-    with open(folder / f"{run.name}.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
-    return collect(folder, run, done.returncode)
+    try:
+        corners.ngspice(folder, f"{run.name}.sp", environment)
+    except corners.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return collect(folder, run)
 
 
-def collect(folder, run, returncode):
-    """The table of a finished run, once its exit code and log show no error."""
-    log = folder / f"{run.name}.log"
-    errors = ngspice_errors(log)
-    if returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {run.name} (exit {returncode}): {'; '.join(errors[:3])}; see {log}")
+def collect(folder, run):
+    """The table of a finished run."""
     try:
         return waves.read_table(folder / run.table, run.columns)
     except waves.WaveError as error:
         raise BenchError(str(error)) from None
-
-
-def ngspice_errors(log):
-    """Error lines of an ngspice log; a missing log is an error too."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError:
-        return [f"{log} is missing"]
-    return [line.strip() for line in text.splitlines() if trim.FAILURE.search(line)]
 
 
 def _setup(folder):

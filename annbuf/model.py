@@ -186,7 +186,7 @@ def worst_error(model, transistors):
 # Decks
 
 def includes(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / trim.STDCELLS}"']
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / corners.STDCELLS}"']
 
 
 def from_bench(deck, header, netlist, params, replace=None, osdi=None, model=None):
@@ -333,14 +333,10 @@ def simulate(folder, deck_text, name="run.sp", environment=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck_text)
-    log = folder / (Path(name).stem + ".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment or os.environ)
-    text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if trim.FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        raise FitError(f"ngspice failed on {folder / name} (exit {done.returncode}): {'; '.join(failures[:3])}")
+    try:
+        corners.ngspice(folder, name, environment)
+    except corners.SpiceError as error:
+        raise FitError(str(error)) from None
 
 
 def ac_table(path, names):
@@ -543,7 +539,7 @@ def main(argv=None):
         try:
             supply = corners.corner(args.corner)["vdd"]
             folder = Path(args.folder or ROOT / "build" / "model" / args.corner).resolve()
-            header, netlist, environment = trim.local_run(folder, args.corner)
+            header, netlist, environment = corners.local_run(folder, args.corner)
         except corners.CornerError as error:
             print(f"model: {error}", file=sys.stderr)
             return 2

@@ -3,9 +3,7 @@
 import argparse
 import dataclasses
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +11,10 @@ from . import corners, measure, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "annbuf_trim_cosim.so"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VCM = 0.35
 SAMPLES = (0.25, 0.45, 0.35)
 BITS = ("code4", "code3", "code2", "code1", "code0")
 CLOCK = 100e-9
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|doAnalyses:")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -115,7 +111,7 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "annbuf.spice"}"',
         f'.include "{ROOT / "benches" / "bench_env.spice"}"',
-        f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
+        f'.include "{Path(os.environ["PDK_ROOT"]) / corners.STDCELLS}"',
         "",
         "* supplies",
         f"Vdd vdd 0 pwl(0 0 {times.ramp:.6g} {vdd})",
@@ -241,21 +237,6 @@ def figures(table, nominal, times=None):
     return result
 
 
-def local_run(folder, corner, seed=None):
-    """Header, cells and start-up file for a run outside signoff.
-
-    The paths are made absolute because ngspice runs inside the folder and would not find a relative include.
-    """
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner, seed))
-    netlist = folder / "cells.spice"
-    netlist.write_text(corners.cells())
-    corners.spiceinit(folder)
-    return header, netlist, os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m annbuf.trim")
     parser.add_argument("--corner", help="a corner of the limits file, for a run outside signoff")
@@ -271,7 +252,7 @@ def main(argv=None):
             parser.error(str(error))
         folder = Path(args.folder or ROOT / "build" / "trim" / f"{args.corner}-{args.seed or 'nominal'}")
         try:
-            header, netlist, environment = local_run(folder, args.corner, args.seed)
+            header, netlist, environment = corners.local_run(folder, args.corner, args.seed)
         except corners.CornerError as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
@@ -291,14 +272,12 @@ def main(argv=None):
         return 1
     times = Timeline(nominal=seed is None)
     (folder / "trim.sp").write_text(deck(header, netlist, speed, times=times))
-    with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / "trim.log").read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        print(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {folder / 'trim.log'}", file=sys.stderr)
+    try:
+        corners.ngspice(folder, "trim.sp", environment)
+    except corners.SpiceError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         table = waves.read_table(folder / "trim.txt", ["time", "v(in)", "v(out)", "v(cs)", "v(dvdd)", "v(done_a)", *(f"v({bit}_a)" for bit in BITS)])
         result = figures(table, nominal=seed is None, times=times)

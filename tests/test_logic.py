@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -238,24 +239,36 @@ def run_in(folder, log, table_file=None):
 def test_a_garbled_table_fails(tmp_path):
     run = run_in(tmp_path, "logic_clean.log", "logic_garbled.txt")
     with pytest.raises(logic.BenchError, match="no number"):
-        logic.collect(tmp_path, run, 0)
+        logic.collect(tmp_path, run)
 
 
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(logic.BenchError, match="missing"):
-        logic.collect(tmp_path, run_in(tmp_path, "logic_clean.log"), 0)
+        logic.collect(tmp_path, run_in(tmp_path, "logic_clean.log"))
 
 
-def test_an_ngspice_error_fails(tmp_path):
-    run = run_in(tmp_path, "logic_error.log", "logic_garbled.txt")
+def fake_ngspice(monkeypatch, log, code):
+    """ngspice that writes a case's log and exits with code."""
+    def run(command, cwd, stdout, **options):
+        stdout.write((CASES / log).read_text())
+        return subprocess.CompletedProcess(command, code)
+
+    monkeypatch.setattr(logic.corners.subprocess, "run", run)
+
+
+def test_an_ngspice_error_fails(tmp_path, monkeypatch):
+    run = logic.Run("case00_low", "* deck\n", "case00_low.txt", logic.COLUMNS)
+    shutil.copy(CASES / "logic_garbled.txt", tmp_path / "case00_low.txt")
+    fake_ngspice(monkeypatch, "logic_error.log", 0)
     with pytest.raises(logic.BenchError, match="couldn't be loaded"):
-        logic.collect(tmp_path, run, 0)
+        logic.simulate(tmp_path, run, {})
+    fake_ngspice(monkeypatch, "logic_clean.log", 1)
     with pytest.raises(logic.BenchError, match="exit 1"):
-        logic.collect(tmp_path, run_in(tmp_path, "logic_clean.log", "logic_garbled.txt"), 1)
+        logic.simulate(tmp_path, run, {})
 
 
 def test_a_missing_log_fails(tmp_path):
-    assert logic.ngspice_errors(tmp_path / "none.log") == [f"{tmp_path / 'none.log'} is missing"]
+    assert logic.corners.log_errors(tmp_path / "none.log") == [f"{tmp_path / 'none.log'} is missing"]
 
 
 def test_a_missing_model_stops_the_bench(tmp_path, monkeypatch, capsys):

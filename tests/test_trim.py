@@ -103,8 +103,8 @@ def test_forced_codes_in_the_deck():
 
 def test_a_relative_run_folder_gives_includes_that_ngspice_finds(tmp_path, monkeypatch):
     kit = tmp_path / "pdk"
-    (kit / trim.STDCELLS).parent.mkdir(parents=True)
-    (kit / trim.STDCELLS).write_text("* cells\n")
+    (kit / trim.corners.STDCELLS).parent.mkdir(parents=True)
+    (kit / trim.corners.STDCELLS).write_text("* cells\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
     monkeypatch.setattr(trim.corners, "cells", lambda: "* leaf cells\n")
     (tmp_path / "cosim.so").write_bytes(b"")
@@ -118,7 +118,7 @@ def test_a_relative_run_folder_gives_includes_that_ngspice_finds(tmp_path, monke
         seen["init"] = env["SPICE_USERINIT_DIR"]
         return subprocess.CompletedProcess(command, 1)
 
-    monkeypatch.setattr(trim.subprocess, "run", ngspice)
+    monkeypatch.setattr(trim.corners.subprocess, "run", ngspice)
     trim.main(["--corner", "typ", "--seed", "4", "--folder", "build/trim/typ-4"])
 
     includes = [line.split('"')[1] for line in seen["deck"].splitlines() if line.startswith(".include")]
