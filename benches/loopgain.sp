@@ -31,6 +31,11 @@ Iprobe 0 out dc 0 ac 0
 
 Xadc out cs hold_in dvdd 0 bench_adc
 
+* With the switch open the ADC's converter holds its capacitor, so cs gets a DC level. Left floating, it kept
+* ngspice's gmin and source stepping from the operating point at the slow corner.
+Xhold hold_in hold dvdd 0 bench_logic
+XMdischarge cs hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
 .control
 op
 print v(out) v(in)
