@@ -99,6 +99,33 @@ def log_interpolate(frequency, density, at):
     return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density)))
 
 
+def rejection_db(response):
+    """Gain from a 1 V supply ripple to the output in dB; more negative is better rejection."""
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the supply response has a zero or an invalid point")
+    return 20 * np.log10(magnitude)
+
+
+def interpolate_log_f(frequency, value, at):
+    """A value at one frequency, interpolated linearly in value against log frequency."""
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the sweep needs rising frequencies")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(frequency), value))
+
+
+def peak(frequency, value):
+    """Largest value of a sweep and its frequency; a peak at the sweep's top end is an error, since it may go on rising."""
+    if len(frequency) < 3:
+        raise MeasureError("the sweep is too short")
+    index = int(np.argmax(value))
+    if index == len(value) - 1:
+        raise MeasureError(f"the largest value lies at the end of the sweep ({frequency[-1]:.3g} Hz)")
+    return float(value[index]), float(frequency[index])
+
+
 def startup_time(time, supply, current, level=0.9, fraction=0.05, window=1e-6):
     """Time from the supply's level crossing to the current's last exit from fraction of its final value."""
     rail = final_value(time, supply, window)

@@ -37,7 +37,17 @@ def noise(folder):
     return {"vn_1mhz_nv": measure.log_interpolate(table["frequency"], table["inoise_spectrum"], 1e6) * 1e9}
 
 
-BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise}
+def psrr(folder):
+    table = waves.read_table(folder / "psrr.txt", ["frequency", "real(v(cs))", "imag(v(cs))"])
+    frequency = table["frequency"]
+    rejection = measure.rejection_db(table["real(v(cs))"] + 1j * table["imag(v(cs))"])
+    worst_db, worst_hz = measure.peak(frequency, rejection)
+    return {"psrr_1khz_db": measure.interpolate_log_f(frequency, rejection, 1e3),
+            "psrr_1mhz_db": measure.interpolate_log_f(frequency, rejection, 1e6),
+            "psrr_worst_db": worst_db, "psrr_worst_mhz": worst_hz / 1e6}
+
+
+BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise, "psrr": psrr}
 
 
 def main(argv=None):
