@@ -22,10 +22,13 @@ PLOTS = {
     "step": "datasheet_step.png",
     "loopgain": "datasheet_loopgain.png",
     "offset": "datasheet_offset.png",
+    "hold": "datasheet_hold.png",
 }
+# the ADC's sampling capacitor, which the output slews together with the amplifier's own capacitance
+SAMPLE_PF = 2.0
 WORDS = {
     "speed=1": "fast range", "speed=0": "slow range", "falling=0": "rising", "falling=1": "falling",
-    "closed=1": "switch closed", "closed=0": "switch open",
+    "closed=1": "switch closed", "closed=0": "switch open", "rising=1": "speed rising", "rising=0": "speed falling",
 }
 SOURCES = {
     "logic": "RTL in Verilator, around the model",
@@ -126,6 +129,8 @@ def describe(where):
             parts.append(f"{word[4:]} V in")
         elif word.startswith("ramp_us="):
             parts.append(f"{word[8:]} us ramp")
+        elif word.startswith("code="):
+            parts.append(f"code {word[5:]}")
         elif parts and parts[-1] == "sample":
             parts[-1] = f"sample {word}"
         else:
@@ -264,11 +269,101 @@ def reported_section(values, spec):
         " row bounds. Supply currents are the mean over a quiet 200 ns of the step bench with the code at 16.")
 
 
+def worst_entry(values, row, corner=None, largest=True):
+    """The entry of a row with the largest (or smallest) value, at one corner or over all."""
+    entries = [entry for entry in values.get(row, []) if corner is None or entry[0].startswith(corner)]
+    if not entries:
+        return None
+    return (max if largest else min)(entries, key=lambda entry: entry[1])
+
+
+def dynamic_section(values, spec):
+    """Supply rejection, the range change and the slew rates at each corner."""
+    lines = []
+    for corner in CORNERS:
+        psrr = {row: worst_entry(values, row, corner) for row in ("psrr_1khz", "psrr_1mhz", "psrr_worst")}
+        recovery = worst_entry(values, "range_change", corner)
+        excursion = worst_entry(values, "range_excursion", corner)
+        fit = Path(spec) / "model" / corner / "command.log"
+        slew = "not measured"
+        if fit.is_file():
+            figures = read_figures(fit)
+            load = figure(figures, "cout_pf", fit) + SAMPLE_PF
+            slew = (f"{number(figure(figures, 'islew_rise_ua', fit) / load)} / "
+                    f"{number(figure(figures, 'islew_fall_ua', fit) / load)} V/us")
+        peak = Path(spec) / "psrr" / corner / "post.log"
+        at = f" at {number(figure(read_figures(peak), 'psrr_worst_mhz', peak))} MHz" if peak.is_file() else ""
+        lines.append((
+            corner,
+            *(f"{number(psrr[row][1])} dB" if psrr[row] else "not measured" for row in ("psrr_1khz", "psrr_1mhz")),
+            f"{number(psrr['psrr_worst'][1])} dB{at}" if psrr["psrr_worst"] else "not measured",
+            f"{number(recovery[1])} ns ({describe(recovery[0])})" if recovery else "not measured",
+            f"{number(excursion[1])} mV" if excursion else "not measured",
+            slew,
+        ))
+    text = table(("Corner", "Supply rejection, 1 kHz", "1 MHz", "Worst", "Recovery after a range change (worst)",
+                  "Excursion on the 2 pF (worst)", "Slew rate, rising / falling, fast range"), lines)
+    return text + (
+        "\n\nSupply rejection is out over a ripple on vdd with the loop closed, the fast range and the switch closed on"
+        " 2 pF (psrr bench). The range change holds 0.35 V at the input through 1 kOhm, switch closed, and moves speed"
+        " up or down with the code forced at 0, 16 and 31 (range bench). The recovery runs from speed's edge to the"
+        " last exit of the sampling capacitor from 0.1 mV around its final value. The slew rates come from the model's"
+        " fit at each corner, its slewing currents over its output capacitance plus the 2 pF behind the switch.")
+
+
+def hold_samples(spec, corner="typ"):
+    """(sample, figures) of the hold bench's runs at one corner, nominal first as sample 0."""
+    runs = []
+    for folder in sorted((Path(spec) / "hold").glob(f"{corner}*")):
+        match = re.fullmatch(rf"{corner}(?:_sample_(\d+))?", folder.name)
+        if match and folder.is_dir():
+            runs.append((int(match[1] or 0), read_figures(folder / "command.log")))
+    if not runs:
+        raise DatasheetError(f"{Path(spec) / 'hold'} holds no run at {corner}")
+    for sample, figures in runs:
+        missing = {"code", "offset_cold_mv", "offset_mv", "offset_hot_mv", "residual_mv"} - set(figures)
+        if missing:
+            raise DatasheetError(f"hold run {corner} sample {sample} prints no {', '.join(sorted(missing))}")
+    return sorted(runs, key=lambda run: run[0])
+
+
+def hold_section(spec):
+    runs = hold_samples(spec)
+    lines = [("nominal" if sample == 0 else f"sample {sample}", f"{figures['code']:.0f}",
+              *(f"{number(figures[name])} mV" for name in ("offset_cold_mv", "offset_mv", "offset_hot_mv", "residual_mv")))
+             for sample, figures in runs]
+    text = table(("Run, typ", "Code found at 27 C", "Offset at -20 C", "Offset at 27 C", "Offset at 105 C",
+                  "Worst magnitude, -20 and 105 C"), lines)
+    return text + (
+        "\n\nThe search runs at 27 C on the whole buffer, then its code is held and out - in is taken at -20 and 105 C"
+        " with the same mismatch draw (hold bench, fast range, switch closed).")
+
+
+def usage_section(values, spec):
+    recovery = worst_entry(values, "range_change")
+    held = worst_entry(values, "offset_held")
+    wait = (f"The output is back within 0.1 mV of its final value {number(recovery[1])} ns after speed changes at"
+            f" worst ({describe(recovery[0])}), so the ADC should wait that long, rounded up, before it samples."
+            if recovery else "The range change was not measured in this run.")
+    hold = (f"A code found at 27 C keeps the offset within {number(held[1])} mV from -20 to 105 C over the nominal run"
+            " and 10 mismatch samples at the typical corner, so one search at power-up serves the whole temperature"
+            " range. Run the search again after a supply or reference change, or when the ADC's own calibration asks"
+            " for it." if held else "The temperature hold was not measured in this run.")
+    return "\n\n".join([
+        "Hold rst_n low until clk runs, then release it on a clock edge, because annbuf_trim has no reset"
+        " synchroniser of its own. Raise start for at least two clocks. The search raises trim within three clocks, so"
+        " the buffer runs in its fast range with the slicer powered whatever speed says, and it raises done 14.9 us later on"
+        " the 10 MHz clock. The code is then held until the next start. The ADC must not sample between start and"
+        " done, because the loop is opened for every bit.",
+        hold, wait])
+
+
 def plots_section(ident, layout_png):
     captions = {
         "step": "Step response on the sampling capacitor, fast range, 0.30 to 0.40 V through 1 kOhm, at the three corners.",
         "loopgain": "Loop gain at the typical corner, fast range, 0.35 V in, with the ADC's switch closed on 2 pF and open.",
         "offset": "Offset before trim (code 16) and after trim, fast range, for each mismatch sample at each corner.",
+        "hold": "Offset with the code found at 27 C held, at -20, 27 and 105 C, for the nominal run and each mismatch sample at the typical corner.",
     }
     text = []
     for name, png in PLOTS.items():
@@ -360,6 +455,9 @@ def build(run, ota, template, readme, pending_path, layout_png):
         "diagram": diagram(readme),
         "rows": rows_section(configs, pending),
         "reported": reported_section(values, spec),
+        "dynamic": dynamic_section(values, spec),
+        "hold": hold_section(spec),
+        "usage": usage_section(values, spec),
         "plots": plots_section(ident, layout_png),
         "logic": logic_section(values),
         "model": model_section(spec),
@@ -393,6 +491,7 @@ def main(argv=None):
         plots.step(spec, out.parent / PLOTS["step"], label)
         plots.loopgain(spec, out.parent / PLOTS["loopgain"], label)
         plots.offset(spec, out.parent / PLOTS["offset"], label)
+        plots.hold(spec, out.parent / PLOTS["hold"], label)
     except (DatasheetError, waves.WaveError, measure.MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure, waves  # noqa: E402
-from .datasheet import CORNERS, DatasheetError, read_figures  # noqa: E402
+from .datasheet import CORNERS, DatasheetError, hold_samples, read_figures  # noqa: E402
 
 COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 SIZE = (6.4, 3.6)
@@ -95,4 +95,19 @@ def offset(spec, png, label):
     low, high = axes.get_ylim()
     axes.set_ylim(low, high + 0.45 * (high - low))
     axes.legend(fontsize=6, ncol=3, loc="upper center")
+    _save(figure, png, label)
+
+
+def hold(spec, png, label, corner="typ"):
+    """Offset against temperature with the code found at 27 C held, one line a run."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    temperatures = (-20, 27, 105)
+    for sample, figures in hold_samples(spec, corner):
+        offsets = [figures[name] for name in ("offset_cold_mv", "offset_mv", "offset_hot_mv")]
+        style = dict(color="k", linewidth=1.6, label="nominal") if sample == 0 else dict(color="tab:blue", alpha=0.5, linewidth=0.9)
+        axes.plot(temperatures, offsets, "o-", ms=3, **style)
+    for level in (1.0, -1.0):
+        axes.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="temperature (C)", ylabel="offset, out - in (mV)", title=f"{corner}, code found at 27 C and held")
+    axes.legend(fontsize=7)
     _save(figure, png, label)
