@@ -156,3 +156,88 @@ cascode, was read again against the specification in the same way as the first p
        corner), and the booster's gain reaches 30 or more at the fast corner.
      - dc_gain at the fast corner and 0.25 V; the operating points and the crossing at ss, 1.08 V, 105 C in
        doc/notes.md
+
+Third review: mode changes and temperature
+------------------------------------------
+
+Once the buffer signed off at its three corners, the built circuit was tried where the rows do not look, in short
+runs of the extracted amplifier and by reading the netlists: a range change while buffering, a code found at 27 C
+used at 105 C, the booster's own loop and the supply. The plan was changed and read again against the
+specification and the netlists, and trial runs of the schematic with ideal elements tested the booster and
+range-change fixes before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - A code found at 27 C and then held (typical process, 1.20 V, fast range): the DAC's input-referred step
+       is proportional to absolute temperature (0.664, 0.785 and 0.988 mV at -20, 27 and 105 C), so a 4.1 mV
+       offset leaves -1.05 mV at 105 C and 0.76 mV at -20 C, and an 8 mV offset -2.08 mV at 105 C. The code is
+       found once at power-up and the die then heats.
+     - serious
+     - The DAC reference is a PTAT part from the beta multiplier plus a CTAT part (a VGS across a resistor of
+       R1's type), weighted so that the step stays flat within 5% over temperature.
+     - offset_held (hold bench: search at 27 C, code held at -20 and 105 C, typical corner, 10 samples); the
+       step against temperature at three processes in doc/notes.md
+   * - DR18
+     - speed raised while buffering 0.35 V into the closed switch: 58.3 mV on the sampling capacitor at the slow
+       corner, back within 0.1 mV only after 205 ns (28.7 mV and 142 ns at typical). The parked legs' gates share
+       their charge with vbn_fold and vbp_tail, which move by 0.2 to 0.26 V. The falling edge gives 5.7 mV and
+       102 ns.
+     - serious
+     - The switched lines get more conductance during the change. With every switched line moved by ideal
+       sources within 1 ns the same run gave 13.9 mV and 34 ns, the floor of this amplifier.
+     - range_change (range bench: speed rising and falling, codes 0, 16 and 31, every corner, 100 ns);
+       range_excursion reported; the crossings in doc/notes.md
+   * - DR19
+     - The booster's own loop has 23 to 30 degrees of margin in the fast range and 34 to 40 in the slow range,
+       and no row showed it. Supply rejection peaks at -22 dB near its 158 MHz crossover.
+     - serious
+     - boost and casc become two ports of annbuf_ota, joined in the top level, so that a bench can break the
+       booster's loop.
+     - booster_margin (boostloop bench, every corner, both ranges, switch closed and open, three input
+       levels); psrr_worst reported
+   * - DR20
+     - Half of the booster's signal passes its load mirror, whose pole near 100 MHz and zero near 200 MHz lag
+       16 to 20 degrees around any crossover from 73 to 200 MHz, with the folding pole close above. Capacitance
+       at boost that moved the crossover to 100 MHz cost the main loop 4 to 6 degrees.
+     - serious
+     - A capacitor from the booster's tail to vdd grounds the tail at the crossover, so the signal no longer
+       passes the mirror there. A dominant pole at boost was left out, because it gave an 84 ns settling tail.
+     - booster_margin with phase_margin, dc_gain and settle_fast at every corner
+   * - DR21
+     - Charge reservoirs on the switched lines: the integral of a line's error is Q / g whatever the reservoir,
+       about 0.7 pC over 0.085 mS at the slow corner, so a few tens of pF make the recovery longer. Holding 2 mV
+       at 100 ns would take about 350 pF.
+     - serious
+     - No reservoirs alone. The lines get more conductance during the change, within the supply current row.
+     - range_change at the slow corner; supply_current
+   * - DR22
+     - The DAC reference in a range change: the speed-switched reference legs park about 64 um2 of gate that
+       joins nbias (about 119 um2), so nbias drops by 0.10 to 0.15 V and everything fed from it starves, and
+       vbp_dac must move about 0.1 V on 3.1 uA. At code 22, 0.1 mV is 2.4% of the DAC's correction.
+     - serious
+     - The reference legs that speed adds stay on and have their current steered, and vbp_dac gets the same
+       low-impedance drive as the other lines.
+     - range_change at codes 0 and 31
+   * - DR23
+     - Once annbuf_fbsw is drawn, the planted fault that narrows the feedback gate's NMOS in its schematic is no
+       longer seen, because the buffer's configuration simulates the extraction and runs no LVS.
+     - serious
+     - A circuit fault in a drawn block patches its schematic and its drawing script alike and is built with
+       both.
+     - the faults check of signoff/annbuf.toml, once annbuf_fbsw is drawn (open in signoff/pending with the
+       leaf itself)
+   * - DR24
+     - The hold over temperature claimed for any offset within the DAC's range: with the step flat only within
+       10%, an 8 mV offset moves by 0.8 mV, and with half an LSB (0.39 mV) the error reaches 1.19 mV.
+     - moderate
+     - The step is flattened within 5%, the hold is claimed only for the offsets of the samples measured, and
+       the drift of a code found at 27 C is reported.
+     - offset_held and the hold table and plot of the datasheet
