@@ -95,12 +95,11 @@ source resistance, the logic bench's decision offset and the flow's figures.
 
 Everything builds from source on a machine with the tools of the chip kind (ngspice 45, xschem, Verilator,
 Icarus Verilog, OpenVAF, Magic, KLayout's Python module, Yosys and OpenROAD with OpenROAD-flow-scripts in
-$FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). The commands below set up the Python side, build everything, draw
-the core and run the whole sign-off, write the datasheet from that run, then run the tests:
+$FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). The first command sets up the Python side, builds everything,
+draws the core, runs the whole sign-off and writes the datasheet from that run. The second runs the tests:
 
 ```
-python3 -m pip install pytest numpy klayout matplotlib && make signoff
-make datasheet
+python3 -m pip install pytest numpy klayout matplotlib && make signoff datasheet
 make test
 ```
 
