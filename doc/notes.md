@@ -49,10 +49,9 @@ commit 44b58f3, the same way, took 35 minutes in all, 2086 s of it the spec chec
 seconds (382 s mean). Both are well inside CI's 120 minutes but above the 30 minutes aimed at. The trim runs
 set the time, and "Trim runs of 300 to 580 CPU seconds" below tells how they were shortened.
 
-The loop-gain runs at the slow corner with the switch open reach their operating point only through
-ngspice's transient fallback after gmin stepping fails (with the switch closed, source stepping now finds it).
-The point they reach is the right one (out within 0.11 mV of in, with the bias running), and the figures
-agree with the scratch runs.
+The loop-gain runs at the slow corner with the switch open and 0.25 V in used to reach their operating point
+only through ngspice's transient fallback, after gmin and source stepping failed. "Loop-gain operating point
+with the switch open" below gives the cause and the fix.
 
 ## DC gain near 40 dB instead of 55 dB
 
@@ -364,6 +363,20 @@ stepping failed too. With `rshunt=1e12` in the simulator options (1 TOhm from ev
 orders of magnitude above the output resistance of 2.5 MOhm) source stepping completes in each analysis, and
 the run gives 66.97 dB and 73.7 degrees there (scratch copy of that run). The option is set for every bench in
 `signoff/annbuf.toml` and `signoff/annbuf_ota.toml` and for `make trim`.
+
+## Loop-gain operating point with the switch open
+
+With the switch open, the sampling capacitor's node cs has no DC path but the switch's leakage and the 1 TOhm
+of rshunt. At the slow corner and 0.25 V in (both ranges) every method of ngspice's own failed on it, and the
+operating point came from the transient fallback, at cs = 0.041 V. A .nodeset of every node of the deck at
+the fallback's solution did not help, and neither did itl1 = 1000. A 1 GOhm resistor from cs to ground, or a
+tighter vntol and abstol, let source stepping complete, so the floating node was the cause (scratch copies
+of the run of `signoff sim signoff/annbuf.toml loopgain --corner slow`, extracted amplifier).
+
+In use, the ADC's converter holds its capacitor while the switch is open, so the bench now does the same with
+a kit NMOS (1 um by 0.13 um) from cs to ground, gated by the buffered hold signal. Source stepping then finds
+the operating point in all 12 slow-corner runs, with no transient fallback, and the figures move by less than
+0.01 dB and 0.01 degrees (same command, before and after).
 
 ## Trim logic through the OpenROAD flow
 
