@@ -234,7 +234,7 @@ def block_deck(header, netlist, supply):
         *(f"V{bit} {bit}_in 0 {supply if bit == 'code4' else 0}" for bit in BITS),
         *(f"X{pin} {pin}_in {pin} dvdd 0 bench_logic" for pin in ("speed", "trim", "open", *BITS)),
         "",
-        "Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp annbuf_core",
+        "Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp boost boost annbuf_core",
         f"Vout out 0 {VCM} ac 0",
         f"Vfb fb 0 {VCM} ac 0",
         "",

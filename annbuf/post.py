@@ -1,4 +1,4 @@
-"""Figures from the tables that the step, loop-gain and start-up decks write into their run folder."""
+"""Figures from the tables that the step, loop-gain, booster-loop and start-up decks write into their run folder."""
 
 import argparse
 import os
@@ -27,6 +27,16 @@ def loopgain(folder):
     return {"gain_db": gain_db, "ugf_mhz": unity / 1e6, "pm_deg": margin}
 
 
+def boostloop(folder):
+    names = ["frequency", "real(ac1.v(boost))", "imag(ac1.v(boost))", "real(ac1.v(casc))", "imag(ac1.v(casc))",
+             "real(ac2.i(vprobe))", "imag(ac2.i(vprobe))"]
+    table = waves.read_table(folder / "boostloop.txt", names)
+    boost, casc, probe = (table[f"real({name})"] + 1j * table[f"imag({name})"]
+                          for name in ("ac1.v(boost)", "ac1.v(casc)", "ac2.i(vprobe)"))
+    _, unity, margin = measure.loop_figures(table["frequency"], measure.loop_gain(boost, casc, probe))
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
 def startup(folder):
     table = waves.read_table(folder / "startup.txt", ["time", "v(vdd)", "i(vdd)"])
     return {"time_us": measure.startup_time(table["time"], table["v(vdd)"], -table["i(vdd)"]) * 1e6}
@@ -37,7 +47,7 @@ def noise(folder):
     return {"vn_1mhz_nv": measure.log_interpolate(table["frequency"], table["inoise_spectrum"], 1e6) * 1e9}
 
 
-BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise}
+BENCHES = {"step": step, "loopgain": loopgain, "boostloop": boostloop, "startup": startup, "noise": noise}
 
 
 def main(argv=None):

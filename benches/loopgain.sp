@@ -25,7 +25,7 @@ Xcode1 low_in code1 dvdd 0 bench_logic
 Xcode0 low_in code0 dvdd 0 bench_logic
 
 * loop broken between out and the feedback gate, voltage probe and current probe
-Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp annbuf_core
+Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp boost boost annbuf_core
 Vprobe fb out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 

@@ -26,7 +26,7 @@ Xbias vdd 0 speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac annbuf_bias
 Xdac vdd 0 vbp_dac trim code4 code3 code2 code1 code0 foldl foldr annbuf_dac
 
 * out fed straight back to inm, the loop broken by the voltage and current probes
-Xdut vdd 0 in fb out speed vbp_tail vbn_fold vbn_casc vbp_casc foldl foldr annbuf_ota
+Xdut vdd 0 in fb out speed vbp_tail vbn_fold vbn_casc vbp_casc foldl foldr boost boost annbuf_ota
 Vprobe fb out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 

@@ -9,8 +9,9 @@ array set size {
     mirror  {16 0.5 2}
     pcasc   {32 0.5 4}
     btail   {18 0.5 2}
-    bpair   {96 0.5 12}
+    bpair   {48 0.5 6}
     bmirror {8 2 1}
+    bcap    {130 1 26}
     MI1     {1 0.13 1}
     MI2     {0.5 0.13 1}
     MS1     {8 0.13 1}
@@ -241,6 +242,7 @@ set half_c [row_half ncasc bmirror]
 set half_f [row_half fold]
 set half_p [row_half pair bpair]
 set half_t [row_half tail btail]
+set half_bc [row_half bcap]
 
 # the output capacitor sits under the amplifier, between the substrate ring and the lower n-well tie
 set cap_half [expr {$cap_side / 2.0 + 0.6}]
@@ -254,7 +256,9 @@ set y_p2 [expr {$y_f + $half_f + $channel + $half_p}]
 set y_ntap_tail [expr {$y_p2 + $half_p + $channel / 2.0}]
 set y_p1 [expr {$y_p2 + 2 * $half_p + $channel}]
 set y_t [expr {$y_p1 + $half_p + $channel + $half_t}]
-set y_ntap_top [expr {$y_t + $half_t + 2.0}]
+set y_ntap_mid [expr {$y_t + $half_t + $channel / 2.0}]
+set y_bc [expr {$y_t + $half_t + $channel + $half_bc}]
+set y_ntap_top [expr {$y_bc + $half_bc + 2.0}]
 set y_ring_top [expr {$y_ntap_top + 1.8}]
 
 set half_fold [half_width [expr {8 * $ng(fold)}] $len(fold)]
@@ -286,6 +290,11 @@ set nbt [expr {4 * $ng(btail)}]
 set gates [concat [repeat $ng(btail) tail_sw] [repeat $ng(btail) vbp_tail] [repeat [expr {2 * $ng(btail)}] tail_sw]]
 set x_mbt [expr {[half_width [expr {2 * [llength $order]}] $len(tail)] + 1.5 + [half_width $nbt $len(btail)]}]
 block MBT sg13_lv_pmos $fw(btail) $len(btail) [alternate $nbt vdd btail] $gates $x_mbt $y_t
+
+# Booster's tail capacitor in a row of its own above, centred on the tail row: gate on btail, source,
+# drain and well on vdd
+set x_mbc [expr {([colx MT 0] + $x_mbt + [half_width $nbt $len(btail)]) / 2.0}]
+block MBC sg13_lv_pmos $fw(bcap) $len(bcap) [repeat [expr {$ng(bcap) + 1}] vdd] [repeat $ng(bcap) btail] $x_mbc $y_bc
 
 # Input pair in two rows, A B B A over B A A B, a dummy at each end tied to tail
 proc pair_row {name units y} {
@@ -339,7 +348,7 @@ block MF sg13_lv_nmos $fw(fold) $len(fold) $cols $gates 0 $y_f
 # NMOS cascodes, and the booster's NMOS mirror
 set x_casc [expr {[half_width $ng(ncasc) $len(ncasc)] + 5.3}]
 block MCL sg13_lv_nmos $fw(ncasc) $len(ncasc) [alternate $ng(ncasc) foldl mirg] [repeat $ng(ncasc) vbn_casc] [expr {-$x_casc}] $y_c
-block MCR sg13_lv_nmos $fw(ncasc) $len(ncasc) [alternate $ng(ncasc) foldr out] [repeat $ng(ncasc) boost] $x_casc $y_c
+block MCR sg13_lv_nmos $fw(ncasc) $len(ncasc) [alternate $ng(ncasc) foldr out] [repeat $ng(ncasc) casc] $x_casc $y_c
 set cols [pair_cols $ng(bmirror) bmir vss boost]
 set x_mbn [expr {$x_casc + [half_width $ng(ncasc) $len(ncasc)] + 1.5 + [half_width [expr {[llength $cols] - 1}] $len(bmirror)]}]
 block MBN sg13_lv_nmos $fw(bmirror) $len(bmirror) $cols [repeat [expr {[llength $cols] - 1}] bmir] $x_mbn $y_c
@@ -377,13 +386,16 @@ foreach {name model dx line} {
 
 set x_left_end [expr {$lane_vdd - 0.3}]
 set hw_m_right [expr {$x_casc + [half_width $ng(pcasc) $len(pcasc)]}]
-set hw_t_right [expr {$x_mbt + [half_width $nbt $len(btail)]}]
+set hw_t_right [expr {max($x_mbt + [half_width $nbt $len(btail)], $x_mbc + [half_width $ng(bcap) $len(bcap)])}]
 
 rect nwell [expr {$x_left_end - 0.3}] [expr {$y_ntap_bottom - 0.8}] [expr {$hw_m_right + 0.5}] [expr {$y_m + $fw(pcasc) / 2.0 + 0.5}]
 tie n $x_left_end [expr {$y_ntap_bottom - 0.5}] [expr {$hw_m_right + 0.2}] [expr {$y_ntap_bottom + 0.5}]
 
 rect nwell [expr {$x_left_end - 0.3}] [expr {$y_t - $fw(tail) / 2.0 - 0.5}] [expr {$hw_t_right + 0.5}] [expr {$y_ntap_top + 0.8}]
 tie n $x_left_end [expr {$y_ntap_top - 0.5}] [expr {$hw_t_right + 0.2}] [expr {$y_ntap_top + 0.5}]
+# The capacitor row moved the top tie more than LU.a's 20 um from the booster's legs, so a second tie
+# runs between the two rows.
+tie n $x_left_end [expr {$y_ntap_mid - 0.5}] [expr {$hw_t_right + 0.2}] [expr {$y_ntap_mid + 0.5}]
 
 # the PMOS switches share the upper well, with a tie of their own
 set x_line1_left [expr {$x0 - 0.9}]
@@ -481,9 +493,12 @@ set x_btail [expr {$x_island + 0.5}]
 set x_vdd_boost [expr {$x_btail + 0.8}]
 set x_bmir [expr {$x_btail + 1.6}]
 set x_boost [expr {$x_btail + 2.4}]
-jump $x_btail [sdbus BP2 btail 0 $x_btail] [sdbus BP1 btail 0 $x_btail] [sdbus MBT btail -1 $x_btail]
+jump $x_btail [sdbus BP2 btail 0 $x_btail] [sdbus BP1 btail 0 $x_btail] [sdbus MBT btail -1 $x_btail] [gatebus MBC btail bottom $x_btail]
 jump $x_bmir [sdbus BP1 bmir -1 $x_bmir] [sdbus BP2 bmir -1 $x_bmir] [gatebus MBN bmir top $x_bmir] [sdbus MBN bmir -1 $x_bmir]
-jump $x_boost [sdbus BP1 boost 1 $x_boost] [sdbus BP2 boost 1 $x_boost] [sdbus MBN boost 1 $x_boost] [gatebus MCR boost bottom $x_boost]
+set y_boost_bp [sdbus BP2 boost 1 $x_boost]
+set y_boost_mbn [sdbus MBN boost 1 $x_boost]
+jump $x_boost [sdbus BP1 boost 1 $x_boost] $y_boost_bp $y_boost_mbn
+set y_casc [gatebus MCR casc bottom]
 set y [sdbus MBN vss 0]
 jump $x_mbn $y $y_ptap
 stack $x_mbn $y_ptap 1 3
@@ -498,10 +513,17 @@ vwire m3 $x_gap $y_tail_sw [gatebus MBT tail_sw top $x_gap]
 vwire m3 $x_gap $y_vbp_tail [gatebus MBT vbp_tail bottom $x_gap]
 set y [sdbus MT vdd 3]
 foreach x [list [expr {-$x_casc}] 0 $x_casc] {
-    jump $x $y $y_ntap_top
+    jump $x $y $y_ntap_mid $y_ntap_top
+    stack $x $y_ntap_mid 1 3
     stack $x $y_ntap_top 1 3
 }
 jump $x_vdd_boost $y_ntap_tail [sdbus MBT vdd 1 $x_vdd_boost] $y_ntap_top
+set y [sdbus MBC vdd 1]
+foreach i [list 1 [expr {$ng(bcap) / 2}] [expr {$ng(bcap) - 1}]] {
+    set x [colx MBC $i]
+    jump $x $y $y_ntap_top
+    stack $x $y_ntap_top 1 3
+}
 stack $x_vdd_boost $y_ntap_tail 1 3
 stack $x_vdd_boost $y_ntap_top 1 3
 
@@ -560,6 +582,8 @@ label_port vbn_casc metal3 [expr {-$x_casc}] $y_vbn_casc
 label_port vbp_casc metal3 0 $y_vbp_casc
 label_port foldl metal4 $x_fl $y_f
 label_port foldr metal4 $x_fr $y_f
+label_port boost metal4 $x_boost [expr {($y_boost_bp + $y_boost_mbn) / 2.0}]
+label_port casc metal3 [fingx MCR 0] $y_casc
 
 select top cell
 box 0 0 0 0

@@ -16,6 +16,8 @@ C {ipin.sym} -400 -280 0 0 {name=p9 lab=vbn_casc}
 C {ipin.sym} -400 -240 0 0 {name=p10 lab=vbp_casc}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=foldl}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=foldr}
+C {opin.sym} -400 -120 0 0 {name=p13 lab=boost}
+C {ipin.sym} -400 -80 0 0 {name=p14 lab=casc}
 T {tail, 1 fixed leg and 3 switched legs} 0 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MT0 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l13 sig_type=std_logic lab=tail}
@@ -103,10 +105,10 @@ C {lab_pin.sym} 20 250 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {gm/ID 23, short L keeps the folding pole high} -60 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 250 0 0 {name=MCR l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 220 0 1 {name=l73 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 250 0 0 {name=l74 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 240 250 0 0 {name=l74 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 280 280 0 1 {name=l75 sig_type=std_logic lab=foldr}
 C {lab_pin.sym} 280 250 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {same as MCL, gate on the booster} 200 295 0 0 0.2 0.2 {}
+T {same as MCL, gate on casc, joined to boost above} 200 295 0 0 0.2 0.2 {}
 T {gain booster, tail of 1 fixed leg and 3 switched legs} 2300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MBT0 l=0.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -570 0 1 {name=l141 sig_type=std_logic lab=btail}
@@ -114,6 +116,12 @@ C {lab_pin.sym} 2280 -600 0 0 {name=l142 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 2320 -630 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 -600 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {7 uA leg, scales with speed like the core} 2240 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -600 0 0 {name=MBC l=1u w=130u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 -570 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 -600 0 0 {name=l178 sig_type=std_logic lab=btail}
+C {lab_pin.sym} 3360 -630 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3360 -600 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {1.1 pF at ss -20 C grounds btail at the booster crossover, short fingers keep it fast} 3280 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -600 0 0 {name=MBT1 l=0.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -570 0 1 {name=l145 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 2540 -600 0 0 {name=l146 sig_type=std_logic lab=tail_sw}
@@ -130,18 +138,18 @@ C {lab_pin.sym} 3060 -600 0 0 {name=l154 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 3100 -630 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3100 -600 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {booster pair, n-well on vdd for 0.4 to 0.5 V of VSG} 2300 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -330 0 0 {name=MB1 l=0.5u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -330 0 0 {name=MB1 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -300 0 1 {name=l157 sig_type=std_logic lab=bmir}
 C {lab_pin.sym} 2280 -330 0 0 {name=l158 sig_type=std_logic lab=foldl}
 C {lab_pin.sym} 2320 -360 0 1 {name=l159 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 2320 -330 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {reference side, wide for gm/ID 18 at ff 105 C} 2240 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -330 0 0 {name=MB2 l=0.5u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference side, half the gate on foldl of 96 um for the booster loop's margin} 2240 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -330 0 0 {name=MB2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -300 0 1 {name=l161 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 2540 -330 0 0 {name=l162 sig_type=std_logic lab=foldr}
 C {lab_pin.sym} 2580 -360 0 1 {name=l163 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 2580 -330 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {same as MB1, keeps 0.19 V VSD at ff 0.25 V out} 2500 -285 0 0 0.2 0.2 {}
+T {same as MB1, its gate loads foldr} 2500 -285 0 0 0.2 0.2 {}
 T {booster load mirror} 2300 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MBN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l165 sig_type=std_logic lab=bmir}

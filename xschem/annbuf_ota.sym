@@ -22,6 +22,8 @@ B 5 -102.5 37.5 -97.5 42.5 {name=vbn_casc dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbp_casc dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=foldl dir=inout}
 B 5 -102.5 97.5 -97.5 102.5 {name=foldr dir=inout}
+B 5 97.5 77.5 102.5 82.5 {name=boost dir=out}
+B 5 97.5 97.5 102.5 102.5 {name=casc dir=in}
 L 4 -100 -100 -80 -100 {}
 T {vdd} -75 -106 0 0 0.2 0.2 {}
 L 4 -100 -80 -80 -80 {}
@@ -46,3 +48,7 @@ L 4 -100 100 -80 100 {}
 T {foldr} -75 94 0 0 0.2 0.2 {}
 L 4 100 -100 80 -100 {}
 T {out} 75 -106 0 1 0.2 0.2 {}
+L 4 100 80 80 80 {}
+T {boost} 75 74 0 1 0.2 0.2 {}
+L 4 100 100 80 100 {}
+T {casc} 75 94 0 1 0.2 0.2 {}

@@ -1,0 +1,46 @@
+* annbuf booster loop gain, Middlebrook injection between boost and casc, main loop closed
+
+.include ../spice/annbuf.spice
+.include bench_env.spice
+
+.param speed=1 closed=1 vcm=0.35
+
+Vdd vdd 0 {vdd}
+Vlogic dvdd 0 {vdd}
+
+Vsrc src 0 {vcm}
+Xsource src in 0 bench_source
+
+Vspeed speed_in 0 {speed*vdd}
+Vhold hold_in 0 {(1-closed)*vdd}
+Vlow low_in 0 0
+Vhigh high_in 0 {vdd}
+Xspeed speed_in speed dvdd 0 bench_logic
+Xtrim low_in trim dvdd 0 bench_logic
+Xopen low_in open dvdd 0 bench_logic
+Xcode4 high_in code4 dvdd 0 bench_logic
+Xcode3 low_in code3 dvdd 0 bench_logic
+Xcode2 low_in code2 dvdd 0 bench_logic
+Xcode1 low_in code1 dvdd 0 bench_logic
+Xcode0 low_in code0 dvdd 0 bench_logic
+
+* fb on out, the booster's loop broken between boost and the cascode's gate
+Xdut vdd 0 in out out speed trim open code4 code3 code2 code1 code0 cmp boost casc annbuf_core
+Vprobe casc boost dc 0 ac 1
+Iprobe 0 boost dc 0 ac 0
+
+Xadc out cs hold_in dvdd 0 bench_adc
+
+.control
+op
+print v(out) v(in) v(boost)
+ac dec 40 100 10g
+alter @Vprobe[acmag]=0
+alter @Iprobe[acmag]=1
+ac dec 40 100 10g
+set wr_singlescale
+set wr_vecnames
+wrdata boostloop.txt real(ac1.v(boost)) imag(ac1.v(boost)) real(ac1.v(casc)) imag(ac1.v(casc)) real(ac2.i(vprobe)) imag(ac2.i(vprobe))
+.endc
+
+.end

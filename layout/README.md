@@ -20,6 +20,7 @@ or drain column and to each gate.
 
 | Row | Devices | Arrangement |
 |---|---|---|
+| Booster's tail capacitor | MBC | One row of 26 fingers of 5 um by 1 um above the tail row, centred on it, gate on btail and source, drain and well on vdd. An n-well tie runs between the two rows. |
 | Tail | MT0 to MT3, MBT0 to MBT3 | Two fingers per drain column, the four legs interleaved pair by pair and symmetric about the middle of the row. The booster's legs sit at the right end. |
 | Input pair | M1 (A), M2 (B) | Two rows in units of four fingers, A B B A over B A A B, with a dummy finger at each end. The dummies have gate, source and drain on tail. The pair has its own n-well on tail. |
 | Booster pair | MB1 (A), MB2 (B) | Right of the input pair in the same two rows, A B B A A B ... over B A A B B A ..., in an n-well on vdd joined to the tail row's. |
@@ -32,9 +33,10 @@ or drain column and to each gate.
 Every source and drain column carries the generator's metal2 stripe. Metal3 tracks run across each device
 and take the columns of one net each, with the gate buses on metal3 along the gate pads. Metal4 runs
 vertically between the rows. The lanes at the left edge bring the bias lines and vdd, and lanes over the
-booster pair take bmir and boost down across the folding sources to the NMOS mirror. C1's top plate
-reaches the output on TopMetal1. A ring of substrate ties surrounds the block, a second strip of them lies
-between the two NMOS rows, and each n-well has ties 1 um wide.
+booster pair take bmir and boost down across the folding sources to the NMOS mirror, and btail up to the
+booster's legs and the gate bus of its capacitor. C1's top plate reaches the output on TopMetal1. A ring of
+substrate ties surrounds the block, a second strip of them lies between the two NMOS rows, and each n-well
+has ties 1 um wide.
 
 ## Ports
 
@@ -51,6 +53,8 @@ Each port is labelled on metal in the top cell.
 | vbn_casc | Metal3 | MCL's gate bus |
 | vbp_casc | Metal3 | gate bus of MQL and MQR |
 | foldl, foldr | Metal4 | trunks from the pair down to the cascodes |
+| boost | Metal4 | lane from the booster pair's output columns down to MBN2 |
+| casc | Metal3 | MCR's gate bus, joined to boost only in the top level |
 
 ## Building and checking
 
