@@ -108,7 +108,7 @@ C {lab_pin.sym} 280 220 0 1 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 240 250 0 0 {name=l74 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 280 280 0 1 {name=l75 sig_type=std_logic lab=foldr}
 C {lab_pin.sym} 280 250 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {same as MCL, gate on casc, joined to boost above} 200 295 0 0 0.2 0.2 {}
+T {same as MCL, gate on casc, which the top level joins to boost} 200 295 0 0 0.2 0.2 {}
 T {gain booster, tail of 1 fixed leg and 3 switched legs} 2300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MBT0 l=0.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -570 0 1 {name=l141 sig_type=std_logic lab=btail}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 2320 -300 0 1 {name=l157 sig_type=std_logic lab=bmir}
 C {lab_pin.sym} 2280 -330 0 0 {name=l158 sig_type=std_logic lab=foldl}
 C {lab_pin.sym} 2320 -360 0 1 {name=l159 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 2320 -330 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {reference side, half the gate on foldl of 96 um for the booster loop's margin} 2240 -285 0 0 0.2 0.2 {}
+T {half of 96 um, less gate on the folding nodes for the booster loop margin} 2240 -285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -330 0 0 {name=MB2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -300 0 1 {name=l161 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 2540 -330 0 0 {name=l162 sig_type=std_logic lab=foldr}
 C {lab_pin.sym} 2580 -360 0 1 {name=l163 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 2580 -330 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {same as MB1, its gate loads foldr} 2500 -285 0 0 0.2 0.2 {}
+T {same as MB1} 2500 -285 0 0 0.2 0.2 {}
 T {booster load mirror} 2300 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MBN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l165 sig_type=std_logic lab=bmir}

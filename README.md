@@ -36,8 +36,10 @@ code while the amplifier runs open loop against an inverter slicer.
 ```
 
 Inside annbuf_ota the booster is a PMOS pair (MB1 on foldl, MB2 on foldr) with an NMOS mirror load and a tail of
-one fixed and three switched legs. Its output (boost) drives the gate of the output-side cascode MCR, while the
-mirror-side cascode MCL keeps vbn_casc. The I R replica behind vbn_casc is built of rhigh, whose negative
+one fixed and three switched legs. Its output (boost) drives the gate of the output-side cascode MCR (casc), while
+the mirror-side cascode MCL keeps vbn_casc. boost and casc are separate ports of the amplifier, joined only in the
+top level, so that the boostloop bench can break the booster's own loop. A PMOS capacitor from the booster's tail
+to vdd keeps that loop above 45 degrees of phase margin. The I R replica behind vbn_casc is built of rhigh, whose negative
 temperature coefficient holds the folding nodes between 0.10 and 0.14 V over the corners. The drawn core is
 described in [layout/README.md](layout/README.md), and the design notes in [doc/notes.md](doc/notes.md).
 

@@ -490,3 +490,119 @@ refuses steps under 10 mV and that step measured just under 10 mV. The smallest 
 The `.ci/run` of commit 6420075 in a fresh clone with an empty HOME took 14 minutes on 8 cores. The buffer's
 rows took 506 s, with the model bench at three corners and the logic bench, the reset test and the flow once
 each, and its three planted faults 289 s. The flow ran on 2 cores (FLOW_CORES in `.ci/run`).
+
+## Phase margin of the booster's own loop
+
+The booster's loop had only 23 to 40 degrees ("Open-switch margin lost to the booster" above), and the locked
+row booster_margin asks for 45 degrees at every corner, in both ranges, with the switch closed and open and at
+0.25, 0.35 and 0.45 V. We now take it in sign-off. annbuf_ota brings the booster's output and the output
+cascode's gate out as two ports, which only the top level joins, the same way as fb and out:
+
+| Port of annbuf_ota | Direction | Net inside | Joined in annbuf to |
+|---|---|---|---|
+| boost | out | drains of MB2 and MBN2 | casc |
+| casc | in | gate of MCR | boost |
+
+annbuf_core has both as ports too, and every bench and deck of the Python code that instantiates annbuf_core or
+annbuf_ota ties them together. benches/boostloop.sp is the loopgain bench with fb tied to out and the
+Middlebrook injection moved between boost and casc (a voltage run, then a current run). `python3 -m
+annbuf.post boostloop` gives pm_deg and ugf_mhz through the same loop_gain and loop_figures as the main loop.
+Its tests feed it a two-pole loop of 30 / ((1 + s / 5 MHz)(1 + s / 200 MHz)), which must read 59.9 degrees at
+126.6 MHz, the same loop with its sign swapped, and a garbled table, both of which must fail.
+
+Through the new bench the booster as it was read 22.7 to 27.4 degrees in the fast range at 164 to 172 MHz and
+33.0 to 36.1 degrees in the slow range at 64 to 67 MHz, at typ on the schematic (`signoff sim
+signoff/annbuf.toml boostloop --corner typ --schematic --samples 0 -j 2`), as in the scratch runs before.
+
+### Attempts
+
+The trial runs of the design review put a capacitor from btail to vdd, so that the booster's tail is grounded
+at its crossover and the half of the signal that passes the load mirror leaves the loop. That gave about 3
+degrees to spare. We probed it again, then the folding node, which limits next, in scratch copies of the
+schematic netlist with the capacitor as an ideal element (`signoff sim signoff/annbuf.toml boostloop loopgain
+--corner typ,fast --at speed=1 --schematic --samples 0 -j 2` in a copy of the project). The last line ran at
+all three corners and in both ranges. The main loop's margin is the worst of phase_margin's cases at that
+corner and range, and its gain that of dc_gain.
+
+| Change | Booster's margin, typ | Booster's margin, fast | Main loop, fast | Gain, fast, 0.25 V |
+|---|---|---|---|---|
+| 2 pF from btail to vdd (slow corner: 48.6 deg) | 48.4 deg | 51.0 deg | 62.7 deg | 58.2 dB |
+| 4 pF from btail to vdd | 47.0 deg | 49.8 deg | 62.7 deg | 58.2 dB |
+| 2 pF, booster's tail legs 12 um instead of 18 um | 50.0 deg | 51.9 deg | 60.6 deg | 58.2 dB |
+| 2 pF, booster pair 64 um instead of 96 um | 52.3 deg | 55.4 deg | 63.9 deg | 57.7 dB |
+| 1 pF, booster pair 64 um | 51.5 deg | 53.3 deg | 64.7 deg | 57.7 dB |
+| 2 pF, booster pair 48 um | 55.1 deg | 58.4 deg | 64.5 deg | 57.3 dB |
+| 126 um by 1 um PMOS from btail to vdd, pair 48 um (slow corner: 54.7 deg) | 55.6 deg | 58.6 deg | 64.6 deg | 57.3 dB |
+
+More capacitance on the tail gives nothing past 2 pF. A smaller tail current lowers the booster's crossover,
+but that brings it nearer the main loop's and costs the main loop 2 degrees. The booster pair's gates are the
+part of the folding node's capacitance that we can take away without touching the main signal path, and
+halving the pair raised both margins. Halving it costs 0.9 dB of gain at the fast corner and 0.25 V, where the
+row still holds by 2.3 dB. The pair's offset grows to 0.45 mV sigma a device (2.2 mV um over the root of 48 um
+by 0.5 um), which the DAC trims with the rest.
+
+### The tail capacitor as a MOS device
+
+A MIM capacitor of 1 to 2 pF takes 670 to 1330 um2, so the tail capacitor is a PMOS with its gate on btail and
+its source, drain and n-well on vdd, in inversion at VSG = vdd - btail. btail sits at 0.606 V (typ), 0.618 V
+(slow) and 0.575 V (fast) in the fast range (operating point of the boostloop bench with the pair at 48 um,
+schematic, switch open), so VSG is lowest at the slow corner. We characterised the device at those points, with
+the gate driven at 100 MHz (scratch deck, the kit's corner models, run once outside CI):
+
+| Device | typ, VSG 0.594 V | slow, VSG 0.462 V | fast, VSG 0.745 V |
+|---|---|---|---|
+| PMOS 10 um by 10 um | 1.15 pF (11.5 fF/um2) | 0.88 pF (8.8 fF/um2) | 1.22 pF (12.2 fF/um2) |
+| NMOS 10 um by 10 um, gate on btail, the rest on vss, for comparison | 1.18 pF | 1.15 pF | 1.20 pF |
+| MBC as built, PMOS 130 um by 1 um in 26 fingers | 1.50 pF | 1.13 pF | 1.59 pF |
+
+The PMOS keeps 76% of its capacitance at the slow corner, where it is only just inverted, and the slow corner
+still gets 1.1 pF, about what the 1 pF trial had. The models are quasi-static and show no channel resistance,
+so the fingers are 1 um long. The channel of 130 um by 1 um then has about 100 Ohm at 0.1 V of overdrive (a
+square-law estimate, fed from both ends), against the 800 Ohm reactance of 1.1 pF at 180 MHz. The trial's
+126 um in 14 fingers became 130 um in 26 fingers of 5 um, so that MBC fills a row of its own above the tail
+row. An n-well tie runs between the two rows, because the new row moved the top tie more than LU.a's 20 um
+from the booster's legs. The drawn amplifier grew from 6342 to 6831 um2.
+
+### Results on the extracted amplifier
+
+`signoff run signoff/annbuf_ota.toml` ends with SIGNOFF OPEN: DRC, LVS, extraction and the planted layout fault
+pass, and the only open row is ota_dc_gain, at 57.4 dB worst (fast, 0.25 V). Both layout faults still apply.
+The figures below come from `signoff sim signoff/annbuf.toml boostloop loopgain --corner CORNER --samples 0
+-j 2`, the amplifier extracted and the other blocks on their schematics (signoff calls the rows "met on the
+schematic" for that reason):
+
+| Corner | Booster, fast range: margin, crossover | Booster, slow range: margin, crossover | booster_margin (worst) | phase_margin (worst) | dc_gain (worst) |
+|---|---|---|---|---|---|
+| typ | 56.4 to 60.1 deg, 153 to 164 MHz | 61.3 to 63.5 deg, 65 to 68 MHz | 56.4 deg | 70.7 deg | 66.4 dB |
+| slow | 54.8 to 58.1 deg, 132 to 137 MHz | 60.1 to 62.3 deg, 54 to 56 MHz | 54.8 deg | 73.6 deg | 66.3 dB |
+| fast | 58.8 to 66.1 deg, 146 to 171 MHz | 67.4 to 70.8 deg, 68 to 73 MHz | 58.8 deg | 63.7 deg | 57.3 dB |
+
+The worst booster case is the switch open in the fast range at every corner. The worst main-loop case is
+still the fast corner, fast range, switch open, at 0.25 V. It has 63.7 degrees against 64.9 before, so the
+tail capacitor costs the main loop 1.2 degrees on the extracted amplifier. The booster's crossover is 13 to 18%
+lower on the extracted amplifier than on the schematic, because of the wiring at boost.
+
+| Figure | Run | Result |
+|---|---|---|
+| settle_fast, slow corner | `signoff sim signoff/annbuf.toml step --corner slow --samples 0 -j 2` | 43.3 ns rising, 37.5 ns falling (42.5 ns before) |
+| settle_slow, slow corner | same run | 138.6 ns rising, 133.1 ns falling |
+| model_settling, typ | `signoff sim signoff/annbuf.toml model --corner typ -j 2` | 3.7% (model 28.2 ns, transistors 29.3 ns rising, 27.2 ns falling) |
+| model_settle_fast, typ | same run | 28.2 ns |
+| booster_margin at ss, 1.08 V, 105 C | `signoff sim signoff/annbuf.toml boostloop --corner slow --at temp=105 --samples 0 -j 2` | 59.2 deg (fast range, switch open, 0.45 V, 134 to 140 MHz) |
+| booster_margin at ff, 1.08 V, 105 C | `signoff sim signoff/annbuf.toml boostloop --corner fast --at vdd=1.08 --samples 0 -j 2` | 59.0 deg (fast range, switch open, 0.35 V, 119 to 159 MHz) |
+| phase_margin and dc_gain at ff, 1.08 V, 105 C, fast range | `signoff sim signoff/annbuf.toml loopgain --corner fast --at vdd=1.08 --at speed=1 --samples 0 -j 2` | 63.4 deg (switch open, 0.25 V), 56.4 dB (0.25 V) |
+
+The model is closer to the transistors than before (7.5% at typ). The transistors' falling edge now takes
+27.2 ns instead of 25.7 ns, nearer the model with its single second pole, which fits a better-damped booster,
+although we did not look at the waveform. At the ff, 1.08 V, 105 C crossing the gain is 56.4 dB, 0.4 dB
+below what the schematic had there before and 1.4 dB above the row.
+
+The booster's row holds by 9.8 degrees at its worst and the main loop's by 3.7, so the few fF that the drawn
+DAC adds at foldl and foldr should leave both rows met, but both must be taken again once it is drawn. If
+the main loop needs more room, a smaller MBC is the lever: with the 64 um pair, 1 pF instead of 2 pF gave the
+main loop 0.8 degrees and cost the booster 0.8 to 2.1.
+
+Not run for this change: the trim rows (offset_after_trim, dac_span, function), noise, start-up, the supply
+current at typ and the planted faults of signoff/annbuf.toml. The booster's current did not change, and MBC
+draws none. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
+the trim runs above.
