@@ -586,6 +586,9 @@ lower on the extracted amplifier than on the schematic, because of the wiring at
 |---|---|---|
 | settle_fast, slow corner | `signoff sim signoff/annbuf.toml step --corner slow --samples 0 -j 2` | 43.3 ns rising, 37.5 ns falling (42.5 ns before) |
 | settle_slow, slow corner | same run | 138.6 ns rising, 133.1 ns falling |
+| settle_fast and settle_slow, typ and fast | `signoff sim signoff/annbuf.toml step --corner CORNER --samples 0 -j 2` | 29.3 and 96.6 ns (typ), 20.2 and 70.9 ns (fast), rising the worse |
+| supply_current, typ | same run at typ | 288.5 uA (459 uA at fast, where the row does not apply) |
+| Nominal trim run, typ | `signoff sim signoff/annbuf.toml trim --corner typ --samples 0 -j 2` | code 16, residual 0.042 mV, span 12.2 mV, error_mv 0.090 mV |
 | model_settling, typ | `signoff sim signoff/annbuf.toml model --corner typ -j 2` | 3.7% (model 28.2 ns, transistors 29.3 ns rising, 27.2 ns falling) |
 | model_settle_fast, typ | same run | 28.2 ns |
 | booster_margin at ss, 1.08 V, 105 C | `signoff sim signoff/annbuf.toml boostloop --corner slow --at temp=105 --samples 0 -j 2` | 59.2 deg (fast range, switch open, 0.45 V, 134 to 140 MHz) |
@@ -602,7 +605,6 @@ DAC adds at foldl and foldr should leave both rows met, but both must be taken a
 the main loop needs more room, a smaller MBC is the lever: with the 64 um pair, 1 pF instead of 2 pF gave the
 main loop 0.8 degrees and cost the booster 0.8 to 2.1.
 
-Not run for this change: the trim rows (offset_after_trim, dac_span, function), noise, start-up, the supply
-current at typ and the planted faults of signoff/annbuf.toml. The booster's current did not change, and MBC
-draws none. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
+Not run for this change: the trim runs at the slow and fast corners and the mismatch samples of
+offset_after_trim, noise, start-up and the planted faults of signoff/annbuf.toml. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
 the trim runs above.
