@@ -588,6 +588,8 @@ lower on the extracted amplifier than on the schematic, because of the wiring at
 | settle_slow, slow corner | same run | 138.6 ns rising, 133.1 ns falling |
 | settle_fast and settle_slow, typ and fast | `signoff sim signoff/annbuf.toml step --corner CORNER --samples 0 -j 2` | 29.3 and 96.6 ns (typ), 20.2 and 70.9 ns (fast), rising the worse |
 | supply_current, typ | same run at typ | 288.5 uA (459 uA at fast, where the row does not apply) |
+| startup, both ramps | `signoff sim signoff/annbuf.toml startup --corner CORNER --samples 0 -j 2` | 0.100 us (typ), 0.107 us (slow), 0 us (fast), all from the 1 us ramp |
+| noise_1mhz, fast | `signoff sim signoff/annbuf.toml noise --corner fast --samples 0 -j 2` | 15.4 nV/rtHz |
 | Nominal trim run, typ | `signoff sim signoff/annbuf.toml trim --corner typ --samples 0 -j 2` | code 16, residual 0.042 mV, span 12.2 mV, error_mv 0.090 mV |
 | model_settling, typ | `signoff sim signoff/annbuf.toml model --corner typ -j 2` | 3.7% (model 28.2 ns, transistors 29.3 ns rising, 27.2 ns falling) |
 | model_settle_fast, typ | same run | 28.2 ns |
@@ -606,5 +608,5 @@ the main loop needs more room, a smaller MBC is the lever: with the 64 um pair, 
 main loop 0.8 degrees and cost the booster 0.8 to 2.1.
 
 Not run for this change: the trim runs at the slow and fast corners and the mismatch samples of
-offset_after_trim, noise, start-up and the planted faults of signoff/annbuf.toml. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
+offset_after_trim, noise at typ and slow, and the planted faults of signoff/annbuf.toml. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
 the trim runs above.
