@@ -15,6 +15,14 @@ XMswitch out gate cs vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 XCsample cs vss cap_cmim w=36.5u l=36.5u m=1
 .ends bench_adc
 
+* The same, with the converter holding its capacitor while the switch is open, so cs has a DC level in AC
+* benches. Left floating, it kept ngspice's gmin and source stepping from the operating point.
+.subckt bench_adc_held out cs hold vdd vss
+Xadc out cs hold vdd vss bench_adc
+Xhold hold held vdd vss bench_logic
+XMdischarge cs held vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends bench_adc_held
+
 * digital input through two kit inverters, for real edges and drive
 .subckt bench_logic a y vdd vss
 Xfirst mid a vdd vss sg13g2_inv_1

@@ -25,16 +25,11 @@ Xcode1 low_in code1 dvdd 0 bench_logic
 Xcode0 low_in code0 dvdd 0 bench_logic
 
 * loop broken between out and the feedback gate, voltage probe and current probe
-Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp annbuf_core
+Xdut vdd 0 in out fb speed trim open code4 code3 code2 code1 code0 cmp boost boost annbuf_core
 Vprobe fb out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
-Xadc out cs hold_in dvdd 0 bench_adc
-
-* With the switch open the ADC's converter holds its capacitor, so cs gets a DC level. Left floating, it kept
-* ngspice's gmin and source stepping from the operating point at the slow corner.
-Xhold hold_in hold dvdd 0 bench_logic
-XMdischarge cs hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xadc out cs hold_in dvdd 0 bench_adc_held
 
 .control
 op
