@@ -55,6 +55,24 @@ def settle_time(time, vin, vout, fraction=1e-3, window=20e-9):
     return last_exit(time, vout, target, fraction * abs(step), middle) - middle
 
 
+def range_recovery(time, control, vout, band=1e-4, window=50e-9):
+    """Recovery of vout after a logic edge on control: seconds from the edge's 50% crossing to the last exit from
+    band around the final value, and the largest distance from that value after the edge (volts)."""
+    start, end = control[0], control[-1]
+    if abs(end - start) < 0.5:
+        raise MeasureError(f"the control moves by {end - start:.3g} V, which is no logic edge")
+    edge = crossing(time, control, (start + end) / 2, rising=end > start)
+    if time[-1] - window <= edge:
+        raise MeasureError("the run ends too soon after the edge for a final value")
+    target = final_value(time, vout, window)
+    after = time >= edge
+    excursion = float(np.max(np.abs(vout[after] - target)))
+    # An output that never leaves the band has recovered at the edge.
+    if excursion <= band:
+        return 0.0, excursion
+    return last_exit(time, vout, target, band, edge) - edge, excursion
+
+
 def loop_gain(voltage_out, voltage_fb, current_probe):
     """Loop gain by Middlebrook's method, from an injection between out and fb.
 

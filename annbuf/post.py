@@ -1,4 +1,4 @@
-"""Figures from the tables that the step, loop-gain and start-up decks write into their run folder."""
+"""Figures from the tables that the step, loop-gain, start-up, noise and range decks write into their run folder."""
 
 import argparse
 import os
@@ -32,12 +32,18 @@ def startup(folder):
     return {"time_us": measure.startup_time(table["time"], table["v(vdd)"], -table["i(vdd)"]) * 1e6}
 
 
+def range_change(folder):
+    table = waves.read_table(folder / "range.txt", ["time", "v(speed)", "v(cs)"])
+    recovery, excursion = measure.range_recovery(table["time"], table["v(speed)"], table["v(cs)"])
+    return {"recovery_ns": recovery * 1e9, "excursion_mv": excursion * 1e3}
+
+
 def noise(folder):
     table = waves.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
     return {"vn_1mhz_nv": measure.log_interpolate(table["frequency"], table["inoise_spectrum"], 1e6) * 1e9}
 
 
-BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise}
+BENCHES = {"step": step, "loopgain": loopgain, "startup": startup, "noise": noise, "range": range_change}
 
 
 def main(argv=None):

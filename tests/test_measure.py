@@ -132,3 +132,66 @@ def test_log_interpolate_on_a_power_law():
         measure.log_interpolate(frequency, density, 1e9)
     with pytest.raises(measure.MeasureError):
         measure.log_interpolate(frequency, -density, 1e6)
+
+
+def range_edge(rising=True, bump=10e-3, tau=10e-9, stop=800e-9, points=80001):
+    """Speed switching at 100 ns with a 1 ns edge, the output kicked by bump at the edge's middle and decaying."""
+    time = np.linspace(0, stop, points)
+    ramp = np.clip((time - 100e-9) / 1e-9, 0, 1)
+    control = 1.2 * (ramp if rising else 1 - ramp)
+    edge = 100.5e-9
+    vout = 0.35 + np.where(time > edge, bump * np.exp(-(time - edge) / tau), 0)
+    return time, control, vout
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("bump", [10e-3, -10e-3])
+def test_range_recovery_of_a_single_pole(rising, bump):
+    time, control, vout = range_edge(rising, bump)
+    recovery, excursion = measure.range_recovery(time, control, vout)
+    assert recovery == pytest.approx(10e-9 * math.log(100), rel=0.01)
+    assert excursion == pytest.approx(10e-3, rel=0.01)
+
+
+def test_range_recovery_scales_with_the_time_constant_and_the_band():
+    time, control, vout = range_edge(tau=20e-9)
+    assert measure.range_recovery(time, control, vout)[0] == pytest.approx(20e-9 * math.log(100), rel=0.01)
+    assert measure.range_recovery(time, control, vout, band=1e-3)[0] == pytest.approx(20e-9 * math.log(10), rel=0.01)
+
+
+def test_range_recovery_times_from_the_edge_and_ignores_what_came_before():
+    time, control, vout = range_edge()
+    early = vout + 50e-3 * ((time > 20e-9) & (time < 60e-9))
+    recovery, excursion = measure.range_recovery(time, control, early)
+    assert recovery == pytest.approx(10e-9 * math.log(100), rel=0.01)
+    assert excursion == pytest.approx(10e-3, rel=0.01)
+    # The same kick 200 ns after the edge moves the recovery with it.
+    late = np.where(time > 300.5e-9, 10e-3 * np.exp(-(time - 300.5e-9) / 10e-9), 0)
+    recovery, _ = measure.range_recovery(time, control, 0.35 + late)
+    assert recovery == pytest.approx(200e-9 + 10e-9 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, -9e-3), (-9e-3, 4e-3), (9e-3, -4e-3), (-4e-3, 9e-3)])
+def test_range_excursion_keeps_the_larger_side_in_either_order(first, second):
+    time, control, vout = range_edge(bump=0)
+    vout = vout + first * ((time > 110e-9) & (time < 120e-9)) + second * ((time > 130e-9) & (time < 140e-9))
+    _, excursion = measure.range_recovery(time, control, vout)
+    assert excursion == pytest.approx(max(abs(first), abs(second)))
+
+
+def test_range_recovery_of_an_undisturbed_output_is_zero():
+    time, control, vout = range_edge(bump=50e-6)
+    recovery, excursion = measure.range_recovery(time, control, vout)
+    assert recovery == 0
+    assert excursion == pytest.approx(50e-6, rel=0.01)
+
+
+def test_range_recovery_refuses_a_ringing_output_a_flat_control_and_a_short_run():
+    time, control, vout = range_edge()
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery(time, control, vout + 1e-3 * np.sin(2 * np.pi * time / 7e-9))
+    with pytest.raises(measure.MeasureError, match="no logic edge"):
+        measure.range_recovery(time, np.full_like(control, 1.2), vout)
+    short = time < 130e-9
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery(time[short], control[short], vout[short])
