@@ -79,119 +79,119 @@ C {lab_pin.sym} 880 -320 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 -350 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {kicks pbias down from zero current} 800 -305 0 0 0.2 0.2 {}
 T {tail and folding gate lines} 1200 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT l=0.5u w=25.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT l=0.5u w=76.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 1 {name=l51 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 1180 -600 0 0 {name=l52 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 1220 -630 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -600 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {tail leg density, 10 uA for a stiff line} 1140 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=MNC l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail leg density at 30 uA, so the line takes a range change's charge} 1140 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=MNC l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -380 0 1 {name=l55 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 1180 -350 0 0 {name=l56 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1220 -320 0 1 {name=l57 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1220 -350 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {same as MN3} 1140 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNT l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three MN3 widths} 1140 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNT l=4u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l59 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1180 -100 0 0 {name=l60 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 -70 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -100 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {mirrors MN2 at 10 uA} 1140 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -600 0 0 {name=MPF l=0.5u w=12.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three copies of MN2, 30 uA} 1140 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -600 0 0 {name=MPF l=0.5u w=51.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -570 0 1 {name=l63 sig_type=std_logic lab=vbn_fold}
 C {lab_pin.sym} 1440 -600 0 0 {name=l64 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 1480 -630 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -600 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {tail leg copy, so folding tracks the tail} 1400 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -350 0 0 {name=MBC l=0.5u w=12.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four tail leg copies, so folding tracks the tail} 1400 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -350 0 0 {name=MBC l=0.5u w=51.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -380 0 1 {name=l67 sig_type=std_logic lab=vbn_fold}
 C {lab_pin.sym} 1440 -350 0 0 {name=l68 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1480 -320 0 1 {name=l69 sig_type=std_logic lab=nfold}
 C {lab_pin.sym} 1480 -350 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {holds MBF at the folding VDS} 1400 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=MBF l=0.8u w=8.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds MBF at the folding VDS, scaled with it} 1400 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=MBF l=0.8u w=35.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -130 0 1 {name=l71 sig_type=std_logic lab=nfold}
 C {lab_pin.sym} 1440 -100 0 0 {name=l72 sig_type=std_logic lab=vbn_fold}
 C {lab_pin.sym} 1480 -70 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -100 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {folding leg density, 5 uA} 1400 -55 0 0 0.2 0.2 {}
+T {folding leg density at 20 uA, so the line takes a range change's charge} 1400 -55 0 0 0.2 0.2 {}
 T {NMOS cascode line, replica at the cascode density} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l75 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} -20 300 0 0 {name=l76 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 20 270 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {2.5 uA leg} -60 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7.5 uA leg, three times the line's conductance} -60 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 1 {name=l79 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 240 300 0 0 {name=l80 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 280 270 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l83 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 500 300 0 0 {name=l84 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 540 270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 330 0 1 {name=l87 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 760 300 0 0 {name=l88 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 800 270 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 300 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=MCR l=0.5u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=MCR l=0.5u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 520 0 1 {name=l91 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1080 550 0 0 {name=l92 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1120 580 0 1 {name=l93 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1120 550 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {NMOS cascode at 1/5 scale} 1040 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1360 580 0 0 {name=R2 w=1u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {NMOS cascode at 3/5 scale} 1040 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1360 580 0 0 {name=R2 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 550 0 1 {name=l95 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1360 610 0 1 {name=l96 sig_type=std_logic lab=nseg1}
-T {rhigh, whose -2300 ppm/K flattens the PTAT I R (foldl 0.10 to 0.14 V)} 1300 625 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 580 0 0 {name=R3 w=1u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rhigh 3 um wide for the tripled current, whose -2300 ppm/K flattens the PTAT I R (foldl 0.10 to 0.14 V)} 1300 625 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 580 0 0 {name=R3 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 550 0 1 {name=l97 sig_type=std_logic lab=nseg1}
 C {lab_pin.sym} 1560 610 0 1 {name=l98 sig_type=std_logic lab=nseg2}
-C {sg13g2_pr/rhigh.sym} 1760 580 0 0 {name=R4 w=1u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 580 0 0 {name=R4 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 550 0 1 {name=l99 sig_type=std_logic lab=nseg2}
 C {lab_pin.sym} 1760 610 0 1 {name=l100 sig_type=std_logic lab=nseg3}
-C {sg13g2_pr/rhigh.sym} 1960 580 0 0 {name=R5 w=1u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1960 580 0 0 {name=R5 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1960 550 0 1 {name=l101 sig_type=std_logic lab=nseg3}
 C {lab_pin.sym} 1960 610 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 850 0 0 {name=MCB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 850 0 0 {name=MCB l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 820 0 1 {name=l103 sig_type=std_logic lab=nseg1}
 C {lab_pin.sym} 1340 850 0 0 {name=l104 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1380 880 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 850 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {fast range shorts R3 to R5, so I R stays put} 1300 895 0 0 0.2 0.2 {}
 T {PMOS cascode line} 0 1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 1 {name=l107 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1080 1100 0 0 {name=l108 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1120 1070 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 1100 0 1 {name=l110 sig_type=std_logic lab=vdd}
 T {sets VSD of the mirror} 1040 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1350 0 0 {name=MQR l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1350 0 0 {name=MQR l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1380 0 1 {name=l111 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1080 1350 0 0 {name=l112 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1120 1320 0 1 {name=l113 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1120 1350 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {PMOS cascode at 1/5 scale} 1040 1395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MQS0 l=0.8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS cascode at 3/5 scale} 1040 1395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MQS0 l=0.8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=l115 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} -20 1350 0 0 {name=l116 sig_type=std_logic lab=vbn_fold}
 C {lab_pin.sym} 20 1380 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1350 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {2.5 uA leg} -60 1395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1350 0 0 {name=MQS1 l=0.8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA leg, three times the line's conductance} -60 1395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1350 0 0 {name=MQS1 l=0.8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1320 0 1 {name=l119 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 240 1350 0 0 {name=l120 sig_type=std_logic lab=fold_sw}
 C {lab_pin.sym} 280 1380 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1350 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1350 0 0 {name=MQS2 l=0.8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1350 0 0 {name=MQS2 l=0.8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1320 0 1 {name=l123 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 500 1350 0 0 {name=l124 sig_type=std_logic lab=fold_sw}
 C {lab_pin.sym} 540 1380 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1350 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1350 0 0 {name=MQS3 l=0.8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1350 0 0 {name=MQS3 l=0.8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1320 0 1 {name=l127 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 760 1350 0 0 {name=l128 sig_type=std_logic lab=fold_sw}
 C {lab_pin.sym} 800 1380 0 1 {name=l129 sig_type=std_logic lab=vss}
