@@ -490,3 +490,162 @@ refuses steps under 10 mV and that step measured just under 10 mV. The smallest 
 The `.ci/run` of commit 6420075 in a fresh clone with an empty HOME took 14 minutes on 8 cores. The buffer's
 rows took 506 s, with the model bench at three corners and the logic bench, the reset test and the flow once
 each, and its three planted faults 289 s. The flow ran on 2 cores (FLOW_CORES in `.ci/run`).
+
+## Recovery after a range change
+
+When speed rises while the buffer drives the closed switch, three of the four tail legs and three of the four
+folding legs join their gate lines from the rails, with the booster's tail legs and the legs of the bias block's
+cascode lines. Their gates take their charge from vbp_tail and vbn_fold, whose diodes carried only a few uA, so
+the lines sagged for a few hundred ns and out followed them. The range bench (benches/range.sp, `range`
+in signoff/annbuf.toml) holds the input at 0.35 V, closes the switch on 2 pF, forces the code through the bench
+logic and changes speed 3 us after the supply ramp. annbuf.post prints recovery_ns, from speed's 50% crossing to
+the last exit of v(cs) from 0.1 mV around its value over the last 50 ns of the run, and excursion_mv, the largest
+distance from that value after the edge. The own row range_change holds recovery_ns to 100 ns in both directions
+at codes 0, 16 and 31 at every corner, and range_excursion prints the excursion.
+
+The fix gives every switched line more conductance by running its diode and the current that feeds it at three
+to four times the old current in both ranges, with the diode widened by the same factor, so each line keeps its
+level:
+
+| Line | Devices | Change | Current at typ, fast range, from the mirror ratios |
+|---|---|---|---|
+| vbp_tail | MBT fed by MNC and MNT | three times | 30 uA |
+| vbn_fold | MBF and MBC fed by MPF | four times | 20 uA |
+| vbn_casc | MCS0 to MCS3 into MCR and the rhigh replica | three times, R2 to R5 3 um wide | 30 uA |
+| vbp_casc | MQS0 to MQS3 out of MQR and MQT | three times | about 27 uA |
+
+The DAC reference (MD0 to MD15, MDS0 to MDS3, MS5, MS6, nbias_sw, vbp_dac) and annbuf_ota are unchanged. The
+supply current at typ in the fast range rose from 289 uA to 361 uA.
+
+### Conductance and charge of the lines
+
+We characterised the lines at the slow corner, which decides the row, in scratch copies of the range run with
+speed held and an AC current injected into each line (ss, 1.08 V, -20 C, schematic of the bias block with the
+extracted amplifier, old sizes). The conductance is the real part of the admittance at 1 kHz, the capacitance
+its imaginary part at 100 MHz.
+
+| Line | Slow range: level, g, C | Fast range: level, g, C |
+|---|---|---|
+| vbp_tail | 0.627 V, 0.162 mS, 0.45 pF | 0.627 V, 0.162 mS, 0.66 pF |
+| vbn_fold | 0.320 V, 0.086 mS, 0.46 pF | 0.318 V, 0.091 mS, 1.45 pF |
+| vbn_casc | 0.392 V, 0.014 mS, 0.20 pF | 0.436 V, 0.053 mS, 0.18 pF |
+| vbp_casc | 0.485 V, 0.017 mS, 0.14 pF | 0.339 V, 0.035 mS, 0.14 pF |
+| vbp_dac | 0.586 V, 0.019 mS, 0.62 pF | 0.481 V, 0.043 mS, 0.71 pF |
+
+The parked gates hold 0.45 pF on the amplifier's tail_sw and 0.52 pF on its fold_sw, and 0.05 and 0.03 pF on the
+bias block's own, while off. Switched on, fold_sw and the line behind it read 1.75 pF and tail_sw 0.96 pF, so the
+parked gates hold about 1.3 pF (folding) and 0.5 pF (tail) once on. Taken between the two ends, the charge moved
+onto vbn_fold is about 0.3 pC (0.32 V across 0.5 to 1.3 pF) and out of vbp_tail about 0.2 to 0.3 pC (0.45 V
+across 0.5 pF), less than the 0.7 pC estimated from the gate area, because the legs sit in weak inversion. The
+time constant of vbn_fold once the legs have joined is 16 ns (1.45 pF on 0.091 mS), and the cascode lines and
+the DAC reference take 8 to 33 ns in the slow range, where the falling edge leaves them.
+
+The same characterisation of the built lines (scratch, slow corner) gives the conductance the change bought.
+The levels of vbp_tail, vbn_fold and vbp_casc moved by under 3 mV, and vbn_casc by 5 mV (0.387 and 0.431 V),
+because the wider rhigh segments lose a little to their ends.
+
+| Line | Slow range: g, C, time constant | Fast range: g, C, time constant |
+|---|---|---|
+| vbp_tail | 0.487 mS, 0.75 pF, 1.5 ns | 0.487 mS, 1.03 pF, 2.1 ns |
+| vbn_fold | 0.340 mS, 0.59 pF, 1.7 ns | 0.361 mS, 1.66 pF, 4.6 ns |
+| vbn_casc | 0.044 mS, 0.29 pF, 6.6 ns | 0.164 mS, 0.30 pF, 1.8 ns |
+| vbp_casc | 0.051 mS, 0.18 pF, 3.5 ns | 0.104 mS, 0.18 pF, 1.8 ns |
+
+### Before the change
+
+With the old sizes the row missed everywhere (`signoff sim signoff/annbuf.toml range --corner CORNER -j 2`,
+extracted amplifier, other blocks on the schematic):
+
+| Corner | Rising, codes 0 / 16 / 31 | Falling, codes 0 / 16 / 31 |
+|---|---|---|
+| typ | 164.1 / 141.4 / 119.0 ns (20.5 / 28.9 / 31.6 mV) | 172.1 / 86.7 / 173.0 ns (16.5 / 5.6 / 22.7 mV) |
+| slow | 211.8 / 205.5 / 199.6 ns (27.2 / 57.0 / 71.1 mV) | 191.7 / 102.0 / 192.5 ns (11.6 / 4.9 / 15.9 mV) |
+| fast | 154.4 / 94.7 / 149.5 ns (5.4 / 5.7 / 7.9 mV) | 162.0 / 79.0 / 162.6 ns (22.9 / 7.6 / 32.5 mV) |
+
+At code 16 the slow corner's rising edge reproduces the review's 58.3 mV and 205 ns. At codes 0 and 31 the
+falling edge also takes about 190 ns, which is vbp_dac (33 ns time constant in the slow range) and nbias after
+the reference legs' gates leave it.
+
+### Attempts
+
+Each attempt was run at the slow corner, code 16, in scratch copies of the range run (ss, 1.08 V, -20 C,
+extracted amplifier, schematic bias). In these copies the DAC reference is emulated as it will be rebuilt: two
+fixed copies of it sit on nbias (one and four sink legs), so nbias shares no charge, and vbp_dac follows the
+copy of the present range through an ideal source that switches with the range select.
+
+| Attempt | Rising | Falling | Supply, slow corner, fast range |
+|---|---|---|---|
+| Old sizes, DAC reference emulated | 181.7 ns, 50.2 mV | 75.7 ns, 4.0 mV | 190 uA |
+| Old sizes with an ideal conductance of three times the line's own added on vbp_tail and vbn_fold (a current g (v - level) towards the line's level) | 35.0 ns, 3.5 mV | 71.5 ns, 3.5 mV | 190 uA |
+| The same on all four lines, the cascode lines' levels switched with the range | 32.3 ns, 3.9 mV | 57.1 ns, 1.9 mV | 190 uA |
+| Transistors: vbp_tail twice, vbn_fold four times, cascode lines three times | 81.0 ns, 18.4 mV | 63.8 ns, 3.4 mV | 230 uA |
+| Transistors: vbp_tail four times, vbn_fold four times, cascode lines three times | 63.0 ns, 15.4 mV | 64.3 ns, 3.4 mV | 243 uA |
+| Transistors as built: vbp_tail three times, vbn_fold four times, cascode lines three times | 67.6 ns, 16.7 mV | 64.1 ns, 3.4 mV | 236 uA |
+
+Conductance on the two gate lines is what the rising edge needs, and the cascode lines then set the falling edge.
+The transistors stay short of the ideal conductance on the rising edge (63 to 81 ns against 35 ns). We think
+the reason is that the current feeding vbn_fold's diode comes from vbp_tail through MPF and sags with it, while
+the ideal source pulled towards a fixed level. vbp_tail at three times was taken as the balance between the rising edge and the supply
+current.
+
+### As built
+
+The figures below come from the built schematic of the bias block with the extracted amplifier. The first
+column of each pair is the sign-off bench with this branch's own DAC reference (`signoff sim signoff/annbuf.toml
+range --corner CORNER -j 2`), the second a scratch copy of the same runs with the DAC reference emulated as
+above. Each cell gives recovery_ns and, in parentheses, excursion_mv, for codes 0, 16 and 31.
+
+| Corner | Rising, own DAC reference | Rising, emulated | Falling, own DAC reference | Falling, emulated |
+|---|---|---|---|---|
+| typ | 170.6 / 80.6 / 175.2 ns (13.9 / 8.9 / 11.2 mV) | 51.6 / 48.2 / 48.8 ns (6.6 / 11.9 / 25.4 mV) | 171.6 / 86.8 / 172.3 ns (16.6 / 4.8 / 22.5 mV) | 36.5 / 53.4 / 57.9 ns (9.2 / 3.8 / 4.7 mV) |
+| slow | 181.7 / 99.5 / 188.4 ns (12.4 / 13.1 / 16.4 mV) | 71.7 / 67.6 / 76.5 ns (7.8 / 16.7 / 25.1 mV) | 191.1 / 100.2 / 191.9 ns (11.8 / 4.3 / 15.9 mV) | 41.8 / 64.1 / 72.1 ns (7.3 / 3.4 / 3.2 mV) |
+| fast | 171.8 / 63.8 / 173.8 ns (8.9 / 4.3 / 10.5 mV) | 39.1 / 35.9 / 34.0 ns (14.4 / 8.5 / 7.0 mV) | 161.5 / 79.4 / 162.0 ns (23.3 / 6.9 / 32.4 mV) | 44.3 / 46.8 / 48.1 ns (9.3 / 5.2 / 8.3 mV) |
+
+With the DAC reference emulated every case recovers within 76.5 ns (slow, rising, code 31), so the four lines of
+this change hold the row with 23 ns to spare. With this branch's own DAC reference the row is still missed at
+codes 0 and 31 in both directions (160 to 192 ns), where vbp_dac sets the recovery, and just missed at code 16
+falling at the slow corner (100.2 ns), most likely because the reference legs' gates leaving nbias disturb the
+tail reference MNT (the same case takes 64.1 ns with the reference emulated). Both wait for the rebuilt DAC reference. Note that the fast corner's rising edge at codes 0 and 31 went from
+154 and 150 ns to 172 and 174 ns. We think this is because MNT now puts three times its gate on nbias, which
+recovers through MN2 alone after the reference legs share their charge with it, so it should go once nbias
+shares no charge.
+
+On the rising edge with the DAC reference emulated, out dips by 17 mV at code 16 and by 25 mV at code 31 about
+40 ns after the edge at the slow corner, and rises by 8 mV at code 0. The dependence on the code suggests that
+part of it is the DAC's current, which the emulated reference switches within a nanosecond while the legs join
+over tens of ns. We have not separated the two.
+
+The other rows, from `signoff sim signoff/annbuf.toml step startup --corner CORNER -j 2` and `signoff sim
+signoff/annbuf.toml loopgain --corner slow --at closed=0 -j 2` (and `--corner fast --at speed=1` for the gain and
+the open-switch margin), extracted amplifier:
+
+| Row | typ | slow | fast | Before |
+|---|---|---|---|---|
+| settle_fast, rising / falling | 28.5 / 28.4 ns | 43.0 / 38.8 ns | 18.7 / 18.0 ns | 42.5 ns worst (slow, rising) |
+| settle_slow, rising / falling | 95.0 / 93.0 ns | 137.2 / 131.6 ns | 68.7 / 68.0 ns | 138 ns worst |
+| supply_current, fast range | 361.1 uA | 235.2 uA | 575.4 uA | 289 uA at typ |
+| startup, 1 us and 100 us ramps | 0 and 0 us | 0 and 0 us | 0 and 0 us | 0.11 us worst |
+| phase_margin, switch open, slow range / fast range | | 79.4 to 79.8 / 73.4 to 74.6 deg | 64.5 to 65.6 deg (fast range) | 64.9 deg worst (fast, open, 0.25 V) |
+| dc_gain, 0.25 / 0.35 / 0.45 V | | | 58.3 / 63.9 / 64.5 dB | 58.2 dB worst |
+
+The nominal trim runs (`signoff sim signoff/annbuf.toml trim --corner CORNER --samples 0 -j 1`) ended at code 16
+with residuals of 0.097, 0.007 and 0.209 mV, spans of 12.2, 10.0 and 15.7 mV and error_mv of 0.135, 0.079 and
+0.273 mV (typ, slow, fast), as before.
+
+The supply current at typ leaves 39 uA of the 400 uA for the rebuilt DAC reference. The fast corner draws
+575 uA, which no row bounds. Not run for this change: the mismatch samples of the trim bench, the noise and model
+benches, phase_margin at typ and with the switch closed at the slow corner, and booster_margin, whose bench is not
+in this branch.
+
+The two crossings ran once outside CI (`signoff sim signoff/annbuf.toml range --corner slow --at temp=105 -j 2`
+and `--corner fast --at vdd=1.08`), and again in scratch copies with the DAC reference emulated:
+
+| Crossing | Rising, codes 0 / 16 / 31 | Falling, codes 0 / 16 / 31 |
+|---|---|---|
+| ss, 1.08 V, 105 C, own DAC reference | 199.3 / 80.6 / 202.4 ns (11.5 / 6.3 / 8.9 mV) | 197.2 / 105.6 / 197.8 ns (19.4 / 4.6 / 25.0 mV) |
+| ss, 1.08 V, 105 C, emulated | 54.4 / 53.6 / 51.2 ns (10.0 / 9.4 / 15.5 mV) | 50.5 / 66.5 / 72.5 ns (8.9 / 3.3 / 5.0 mV) |
+| ff, 1.08 V, 105 C, own DAC reference | 175.4 / 34.6 / 175.7 ns (8.6 / 3.8 / 9.5 mV) | 165.6 / 81.9 / 166.1 ns (22.6 / 5.9 / 30.4 mV) |
+| ff, 1.08 V, 105 C, emulated | 40.1 / 37.3 / 35.6 ns (13.7 / 7.7 / 6.4 mV) | 44.2 / 47.5 / 49.1 ns (8.6 / 4.2 / 8.1 mV) |
+
+The emulated runs hold 100 ns at both crossings (72.5 ns worst). With the own DAC reference the crossings miss
+the same cases as the corners, and code 16 falling at ss, 1.08 V, 105 C as well (105.6 ns).
