@@ -196,7 +196,7 @@ C {lab_pin.sym} 800 1320 0 1 {name=l127 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 760 1350 0 0 {name=l128 sig_type=std_logic lab=fold_sw}
 C {lab_pin.sym} 800 1380 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1350 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {DAC reference, sixteen unit devices} 0 1550 0 0 0.3 0.3 {}
+T {DAC reference, sixteen unit devices fed by PTAT and CTAT legs} 0 1550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=MD0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1680 0 1 {name=l131 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} -20 1650 0 0 {name=l132 sig_type=std_logic lab=vbp_dac}
@@ -278,27 +278,106 @@ C {lab_pin.sym} 1840 1930 0 1 {name=l191 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1800 1900 0 0 {name=l192 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1840 1870 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 1900 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=8u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2120 0 1 {name=l195 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} -20 2150 0 0 {name=l196 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 2180 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2150 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {4 Iu leg, sets a 10 mV span at ss cold} -60 2195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=8u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2120 0 1 {name=l199 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 240 2150 0 0 {name=l200 sig_type=std_logic lab=nbias_sw}
+T {PTAT leg, 0.3 of the old 2.65u/8u leg, weighted against the CTAT legs for a flat step} -60 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2120 0 1 {name=l199 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 240 2150 0 0 {name=l200 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 2180 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2150 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=8u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2120 0 1 {name=l203 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 500 2150 0 0 {name=l204 sig_type=std_logic lab=nbias_sw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2120 0 1 {name=l203 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 500 2150 0 0 {name=l204 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 2180 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2150 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=8u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2120 0 1 {name=l207 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 760 2150 0 0 {name=l208 sig_type=std_logic lab=nbias_sw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2120 0 1 {name=l207 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 760 2150 0 0 {name=l208 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 2180 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2150 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {PTAT legs steered by speed, so nbias never sees their gates switch} 1040 2050 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2150 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2120 0 1 {name=l261 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1020 2150 0 0 {name=l262 sig_type=std_logic lab=speed}
+C {lab_pin.sym} 1060 2180 0 1 {name=l263 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 1060 2150 0 1 {name=l264 sig_type=std_logic lab=vss}
+T {fast range: to the DAC diode} 980 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2150 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2120 0 1 {name=l265 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 2150 0 0 {name=l266 sig_type=std_logic lab=speedb}
+C {lab_pin.sym} 1320 2180 0 1 {name=l267 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 1320 2150 0 1 {name=l268 sig_type=std_logic lab=vss}
+T {slow range: to vdd} 1240 2195 0 0 0.2 0.2 {}
+T {CTAT reference, VGS of MCG across RC1 to RC6} 1800 1550 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2150 0 0 {name=MCI l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2120 0 1 {name=l269 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 2150 0 0 {name=l270 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1820 2180 0 1 {name=l271 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1820 2150 0 1 {name=l272 sig_type=std_logic lab=vdd}
+T {0.6 uA into MCG from the beta multiplier} 1740 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2350 0 0 {name=MCG l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2320 0 1 {name=l273 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1780 2350 0 0 {name=l274 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1820 2380 0 1 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2350 0 1 {name=l276 sig_type=std_logic lab=vss}
+T {weak inversion, VGS falls about 1.2 mV/K} 1740 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 2320 0 1 {name=l277 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2060 2380 0 1 {name=l278 sig_type=std_logic lab=rc1}
+T {rppd like R1, so R spread cancels with the pair's gm; 371 squares in all sets the CTAT weight} 2000 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 2350 0 0 {name=RC2 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 2320 0 1 {name=l279 sig_type=std_logic lab=rc1}
+C {lab_pin.sym} 2260 2380 0 1 {name=l280 sig_type=std_logic lab=rc2}
+C {sg13g2_pr/rppd.sym} 2460 2350 0 0 {name=RC3 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 2320 0 1 {name=l281 sig_type=std_logic lab=rc2}
+C {lab_pin.sym} 2460 2380 0 1 {name=l282 sig_type=std_logic lab=rc3}
+C {sg13g2_pr/rppd.sym} 2660 2350 0 0 {name=RC4 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2660 2320 0 1 {name=l283 sig_type=std_logic lab=rc3}
+C {lab_pin.sym} 2660 2380 0 1 {name=l284 sig_type=std_logic lab=rc4}
+C {sg13g2_pr/rppd.sym} 2860 2350 0 0 {name=RC5 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2860 2320 0 1 {name=l285 sig_type=std_logic lab=rc4}
+C {lab_pin.sym} 2860 2380 0 1 {name=l286 sig_type=std_logic lab=rc5}
+C {sg13g2_pr/rppd.sym} 3060 2350 0 0 {name=RC6 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3060 2320 0 1 {name=l287 sig_type=std_logic lab=rc5}
+C {lab_pin.sym} 3060 2380 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2650 0 0 {name=MCD0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 2620 0 1 {name=l289 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 2040 2650 0 0 {name=l290 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2080 2680 0 1 {name=l291 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2080 2650 0 1 {name=l292 sig_type=std_logic lab=vss}
+T {carries VGS / RC, a quarter to the DAC diode} 2000 2695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2650 0 0 {name=MCD1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 2620 0 1 {name=l293 sig_type=std_logic lab=csteer}
+C {lab_pin.sym} 2300 2650 0 0 {name=l294 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2340 2680 0 1 {name=l295 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2340 2650 0 1 {name=l296 sig_type=std_logic lab=vss}
+T {the quarter that speed adds} 2260 2695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 2650 0 0 {name=MCD2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2600 2620 0 1 {name=l297 sig_type=std_logic lab=csteer}
+C {lab_pin.sym} 2560 2650 0 0 {name=l298 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2600 2680 0 1 {name=l299 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2600 2650 0 1 {name=l300 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2650 0 0 {name=MCD3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 2620 0 1 {name=l301 sig_type=std_logic lab=csteer}
+C {lab_pin.sym} 2820 2650 0 0 {name=l302 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2860 2680 0 1 {name=l303 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2860 2650 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2650 0 0 {name=MSC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2620 0 1 {name=l305 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 3080 2650 0 0 {name=l306 sig_type=std_logic lab=speed}
+C {lab_pin.sym} 3120 2680 0 1 {name=l307 sig_type=std_logic lab=csteer}
+C {lab_pin.sym} 3120 2650 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {fast range: to the DAC diode} 3040 2695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2650 0 0 {name=MSC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 2620 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 2650 0 0 {name=l310 sig_type=std_logic lab=speedb}
+C {lab_pin.sym} 3380 2680 0 1 {name=l311 sig_type=std_logic lab=csteer}
+C {lab_pin.sym} 3380 2650 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {slow range: to vdd, so ca and cb stay put} 3300 2695 0 0 0.2 0.2 {}
 T {speed inverter and leg gate switches} 0 2420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 1 {name=l211 sig_type=std_logic lab=speedb}
@@ -342,18 +421,6 @@ C {lab_pin.sym} 500 2700 0 0 {name=l236 sig_type=std_logic lab=speedb}
 C {lab_pin.sym} 540 2730 0 1 {name=l237 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2700 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {parks legs at vss} 460 2745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2500 0 0 {name=MS5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2470 0 1 {name=l239 sig_type=std_logic lab=nbias_sw}
-C {lab_pin.sym} 760 2500 0 0 {name=l240 sig_type=std_logic lab=speed}
-C {lab_pin.sym} 800 2530 0 1 {name=l241 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 800 2500 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {passes nbias} 720 2545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2700 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2670 0 1 {name=l243 sig_type=std_logic lab=nbias_sw}
-C {lab_pin.sym} 760 2700 0 0 {name=l244 sig_type=std_logic lab=speedb}
-C {lab_pin.sym} 800 2730 0 1 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 2700 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {parks legs at vss} 720 2745 0 0 0.2 0.2 {}
 T {wire-load estimates} 1200 2450 0 0 0.3 0.3 {}
 C {capa.sym} 1200 2550 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 2520 0 1 {name=l247 sig_type=std_logic lab=vbp_tail}
