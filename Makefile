@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SPEED_fast := 1
 SPEED_slow := 0
 
-.PHONY: all netlist sim trim test signoff check-corner layout extract datasheet clean
+.PHONY: all netlist sim trim hold test signoff check-corner layout extract datasheet clean
 
 all: netlist cosim model
 
@@ -55,6 +55,9 @@ sim: check-corner all layout
 
 trim: check-corner all $(EXTRACTED)
 	$(PYTHON) -m annbuf.trim --corner $(CORNER) $(if $(filter-out 0,$(SEED)),--seed $(SEED)) --folder $(BUILD)/trim/$(CORNER)-$(SEED)
+
+hold: check-corner all $(EXTRACTED)
+	$(PYTHON) -m annbuf.hold --corner $(CORNER) $(if $(filter-out 0,$(SEED)),--seed $(SEED)) --folder $(BUILD)/hold/$(CORNER)-$(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -102,8 +102,15 @@ def step_source(name, node, start, changes, edge=1e-9):
     return f"{name} {node} 0 {pwl(points)}"
 
 
-def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
-    """The whole run as an ngspice deck. The supply ramps from zero, so nothing rests on an operating point."""
+TABLE = ["v(in)", "v(out)", "v(cs)", "v(dvdd)", "v(done_a)", *(f"v({bit}_a)" for bit in BITS)]
+CONTROL = ["run", "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt " + " ".join(TABLE)]
+
+
+def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES, control=CONTROL):
+    """The whole run as an ngspice deck. The supply ramps from zero, so nothing rests on an operating point.
+
+    control holds the lines of the .control block, so that another bench can run more passes in the same session.
+    """
     vdd = "{vdd}"
     lines = [
         "* annbuf trim search, whole buffer",
@@ -158,10 +165,7 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES):
         f".tran 2n {times.stop:.6g} 0 5n",
         "",
         ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata trim.txt v(in) v(out) v(cs) v(dvdd) v(done_a) " + " ".join(f"v({bit}_a)" for bit in BITS),
+        *control,
         ".endc",
         ".end",
     ]
@@ -245,26 +249,11 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        try:
-            corners.corner(args.corner)
-        except corners.CornerError as error:
-            parser.error(str(error))
-        folder = Path(args.folder or ROOT / "build" / "trim" / f"{args.corner}-{args.seed or 'nominal'}")
-        try:
-            header, netlist, environment = corners.local_run(folder, args.corner, args.seed)
-        except corners.CornerError as error:
-            print(f"trim: {error}", file=sys.stderr)
-            return 1
-        folder = folder.resolve()
-        seed = args.seed
-    else:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-        if missing:
-            parser.error(f"give --corner, or run under signoff ({', '.join(missing)} unset)")
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
-        environment = os.environ
+    try:
+        folder, header, netlist, environment, seed = run_setup(parser, args, "trim")
+    except corners.CornerError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     speed = args.speed if args.speed is not None else int(float(os.environ.get("SIGNOFF_SPEED", "1")))
 
     if not COSIM.is_file():
@@ -279,7 +268,7 @@ def main(argv=None):
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        table = waves.read_table(folder / "trim.txt", ["time", "v(in)", "v(out)", "v(cs)", "v(dvdd)", "v(done_a)", *(f"v({bit}_a)" for bit in BITS)])
+        table = waves.read_table(folder / "trim.txt", ["time", *TABLE])
         result = figures(table, nominal=seed is None, times=times)
     except (waves.WaveError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -288,6 +277,24 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def run_setup(parser, args, bench):
+    """Run folder, header, cells, environment and seed, from --corner and --seed or from signoff's variables."""
+    if args.corner:
+        try:
+            corners.corner(args.corner)
+        except corners.CornerError as error:
+            parser.error(str(error))
+        folder = Path(args.folder or ROOT / "build" / bench / f"{args.corner}-{args.seed or 'nominal'}")
+        header, netlist, environment = corners.local_run(folder, args.corner, args.seed)
+        return folder.resolve(), header, netlist, environment, args.seed
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        parser.error(f"give --corner, or run under signoff ({', '.join(missing)} unset)")
+    folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+    return folder, header, netlist, os.environ, seed
 
 
 if __name__ == "__main__":
