@@ -19,7 +19,8 @@ def held_file(temp):
 def control(times=TIMES):
     """Search at 27 C, then one short pass a temperature with the search's code on the forced inputs.
 
-    option temp and alter leave the parsed deck alone, so every pass sees the mismatch draw of the first.
+    option temp and alter leave the parsed deck alone, so every pass sees the mismatch draw of the first. The
+    comparison is written gt, because ngspice takes > in a control line as a redirection to a file.
     The held passes end at the handover, while the multiplexers still pass the forced code.
     """
     lines = [f"option temp={SEARCH_TEMP}", "run", "set wr_singlescale", "set wr_vecnames",
@@ -28,7 +29,7 @@ def control(times=TIMES):
              f"meas tran supply find v(dvdd) at={times.trimmed:.6g}"]
     for bit in trim.BITS:
         lines += [f"meas tran found_{bit} find v({bit}_a) at={times.trimmed:.6g}",
-                  f"let level_{bit} = supply * (found_{bit} > 0.5 * supply)",
+                  f"let level_{bit} = supply * (found_{bit} gt (0.5 * supply))",
                   f"alter vforce_{bit} dc = $&level_{bit}"]
     for temp in HELD_TEMPS.values():
         lines += ["", f"option temp={temp}", f"tran 2n {times.handover:.6g} 0 5n",

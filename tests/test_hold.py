@@ -101,3 +101,4 @@ def test_the_control_block_holds_the_found_code_at_each_temperature():
     assert max(index for index, line in enumerate(lines) if line.startswith("alter ")) < first_pass
     assert all(line.split()[2] == f"{TIMES.handover:.6g}" for line in lines if line.startswith("tran "))
     assert not any(line.startswith(("reset", "alterparam", "source")) for line in lines)
+    assert not any(">" in line or "<" in line for line in lines)
