@@ -318,13 +318,13 @@ C {lab_pin.sym} 1820 2120 0 1 {name=l269 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 2150 0 0 {name=l270 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1820 2180 0 1 {name=l271 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1820 2150 0 1 {name=l272 sig_type=std_logic lab=vdd}
-T {0.6 uA into MCG from the beta multiplier} 1740 2195 0 0 0.2 0.2 {}
+T {0.7 uA into MCG from the beta multiplier} 1740 2195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2350 0 0 {name=MCG l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2320 0 1 {name=l273 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1780 2350 0 0 {name=l274 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1820 2380 0 1 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2350 0 1 {name=l276 sig_type=std_logic lab=vss}
-T {weak inversion, VGS falls about 1.2 mV/K} 1740 2395 0 0 0.2 0.2 {}
+T {weak inversion, VGS 0.27 V at -20 C to 0.22 V at 105 C (tt)} 1740 2395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 2320 0 1 {name=l277 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2060 2380 0 1 {name=l278 sig_type=std_logic lab=rc1}

@@ -504,11 +504,12 @@ The diode of 16 DAC units (MD0 to MD15) is fed by two kinds of sink legs, four o
 
 | Legs | Devices | Current |
 |---|---|---|
-| PTAT | MDS0 to MDS3, 1.3 um by 13.7 um on nbias | 0.3 of the old 2.65 um by 8 um legs, about 0.49 uA each at typ |
-| CTAT | MCD0 to MCD3, 2 um by 1 um, gate cb, source ca | a quarter each of VGS(MCG) / (RC1 to RC6) |
+| PTAT | MDS0 to MDS3, 1.3 um by 13.7 um on nbias | 0.3 of the old 2.65 um by 8 um legs, 0.45 uA each at typ, 27 C |
+| CTAT | MCD0 to MCD3, 2 um by 1 um, gate cb, source ca | a quarter each of VGS(MCG) / (RC1 to RC6), 0.69 uA each at typ, 27 C |
 
-MCG (2 um by 2 um) is fed 0.6 uA from pbias by MCI and runs in weak inversion, so its VGS falls by about 1.2 mV/K
-at typ. The four MCD legs hold that VGS across six rppd segments of 61.8 squares (371 squares, about 96 kOhm at
+MCG (2 um by 2 um) is fed 0.68 uA from pbias by MCI and runs in weak inversion. At typ its VGS is 0.274, 0.255
+and 0.223 V at -20, 27 and 105 C, and a CTAT leg carries 0.75, 0.69 and 0.58 uA (operating points of the whole
+buffer, scratch run /tmp/hold/op). The four MCD legs hold that VGS across six rppd segments of 61.8 squares (371 squares, about 96 kOhm at
 typ), of R1's type, so the resistor corner scales the CTAT current as it scales the pair's gm. MDS0 and MCD0
 always feed the DAC diode. The other three legs of each kind stay on in both ranges, and speed steers their
 current to the diode (MSP1, MSC1) in the fast range or to vdd (MSP2, MSC2) in the slow range, so the diode's
