@@ -563,11 +563,11 @@ Codes 0 and 31 give the same times with opposite signs.
 | Probe: a 4 um by 0.5 um PMOS diode beside the 16 units | -0.71 uA | -2.35 uA | 52 ns | 99.5 ns |
 | Probe: the same, with every leg scaled by 3.4 to restore the current | -2.36 uA | -7.92 uA | 33 ns | 52.6 ns |
 
-nbias now stays within 0.2 mV through both edges, where it fell by 0.10 to 0.15 V before, so the rising edge
-settles twice as fast. What is left is vbp_dac itself. It must move by 0.10 V (0.584 V in the slow range, 0.482 V
+nbias now stays within 0.2 mV through both edges, where it fell by 58 mV after speed rose in the same bench
+before, so the rising edge settles twice as fast. What is left is vbp_dac itself. It must move by 0.10 V (0.584 V in the slow range, 0.482 V
 in the fast), and the only drive it has is the DAC diode, whose gm at the unit density of the range is small
 against the gates of 48 units of 4 um length (about 1.5 pF, from the initial slope after the rising edge). The
-line settles with a time constant near 20 ns after speed rises and near 45 ns after it falls, where 0.5% in
+line settles with a time constant near 20 ns after speed rises and 25 to 30 ns after it falls, where 0.5% in
 50 ns needs about 9 ns. A diode of the DAC's own 4 um length at the unit density of the slow range is about as
 slow as that on its own, before the gates of the 32 DAC units load it, so a wider diode does not help. This part
 of the range change is still short.
@@ -583,9 +583,9 @@ was tried here.
 
 The last two probes are a diode whose own current follows speed, in transistors: a short diode (MH, 4 um by
 0.5 um) beside the 16 units has far more gm for its gate capacitance, and it takes a share of the reference in
-both ranges. Alone it took 70% of the current. With the PTAT legs 3.4 times wider, RC cut to 18.2 um a segment
-and MCD 6.8 um wide, the DAC current came back to within 1% and the line settled in 33 and 52.6 ns, still short
-of 50 ns after speed falls. It also costs 11.6 uA at typ, and it undoes the flat step (0.587 to 0.536 mV from
+both ranges. Alone it took two thirds of the current. With the PTAT legs 3.4 times wider, RC cut to 18.2 um a
+segment and MCD 6.8 um wide, the DAC current came back within 1% in the fast range (10% high in the slow range)
+and the line settled in 33 and 52.6 ns, still short of 50 ns after speed falls. It also costs 11.6 uA at typ, and it undoes the flat step (0.587 to 0.536 mV from
 -20 to 105 C at tt, 9.6%), because the short diode's share of the current moves with its own threshold. A
 wider MH with a new weighting of the two parts is the next step, with the step checked again at the three
 processes, and it was not taken here because every figure below would have had to be run again.
