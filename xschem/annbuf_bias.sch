@@ -196,7 +196,7 @@ C {lab_pin.sym} 800 1320 0 1 {name=l127 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 760 1350 0 0 {name=l128 sig_type=std_logic lab=fold_sw}
 C {lab_pin.sym} 800 1380 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1350 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {DAC reference, sixteen unit devices fed by PTAT and CTAT legs} 0 1550 0 0 0.3 0.3 {}
+T {DAC reference, sixteen unit devices and MH fed by PTAT and CTAT legs} 0 1550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=MD0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1680 0 1 {name=l131 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} -20 1650 0 0 {name=l132 sig_type=std_logic lab=vbp_dac}
@@ -278,28 +278,34 @@ C {lab_pin.sym} 1840 1930 0 1 {name=l191 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1800 1900 0 0 {name=l192 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1840 1870 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 1900 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2120 0 1 {name=l195 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} -20 2150 0 0 {name=l196 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 2180 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2150 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {PTAT leg, 0.3 of the old 2.65u/8u leg, weighted against the CTAT legs for a flat step} -60 2195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PTAT leg, weighted against the CTAT legs and MH's share for a flat step} -60 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2120 0 1 {name=l199 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 240 2150 0 0 {name=l200 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 2180 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2150 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2120 0 1 {name=l203 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 500 2150 0 0 {name=l204 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 2180 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2150 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=13.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2120 0 1 {name=l207 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 760 2150 0 0 {name=l208 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 2180 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2150 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {PTAT legs steered by speed, so nbias never sees their gates switch} 1040 2050 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2150 0 0 {name=MH l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2120 0 1 {name=l500 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 2150 0 0 {name=l501 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1580 2180 0 1 {name=l502 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1580 2150 0 1 {name=l503 sig_type=std_logic lab=vdd}
+T {short diode, takes about 3/4 of the reference; its gm per gate area settles vbp_dac within 40 ns of a range change} 1500 2195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2150 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2120 0 1 {name=l261 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1020 2150 0 0 {name=l262 sig_type=std_logic lab=speed}
@@ -325,43 +331,43 @@ C {lab_pin.sym} 1780 2350 0 0 {name=l274 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1820 2380 0 1 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2350 0 1 {name=l276 sig_type=std_logic lab=vss}
 T {weak inversion, VGS 0.27 V at -20 C to 0.22 V at 105 C (tt)} 1740 2395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 2320 0 1 {name=l277 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2060 2380 0 1 {name=l278 sig_type=std_logic lab=rc1}
-T {rppd like R1, so R spread cancels with the pair's gm; 371 squares in all sets the CTAT weight} 2000 2395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2260 2350 0 0 {name=RC2 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd like R1, so R spread cancels with the pair's gm; 134 squares in all set the CTAT weight} 2000 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 2350 0 0 {name=RC2 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2260 2320 0 1 {name=l279 sig_type=std_logic lab=rc1}
 C {lab_pin.sym} 2260 2380 0 1 {name=l280 sig_type=std_logic lab=rc2}
-C {sg13g2_pr/rppd.sym} 2460 2350 0 0 {name=RC3 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2460 2350 0 0 {name=RC3 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 2320 0 1 {name=l281 sig_type=std_logic lab=rc2}
 C {lab_pin.sym} 2460 2380 0 1 {name=l282 sig_type=std_logic lab=rc3}
-C {sg13g2_pr/rppd.sym} 2660 2350 0 0 {name=RC4 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2660 2350 0 0 {name=RC4 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 2320 0 1 {name=l283 sig_type=std_logic lab=rc3}
 C {lab_pin.sym} 2660 2380 0 1 {name=l284 sig_type=std_logic lab=rc4}
-C {sg13g2_pr/rppd.sym} 2860 2350 0 0 {name=RC5 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2860 2350 0 0 {name=RC5 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2860 2320 0 1 {name=l285 sig_type=std_logic lab=rc4}
 C {lab_pin.sym} 2860 2380 0 1 {name=l286 sig_type=std_logic lab=rc5}
-C {sg13g2_pr/rppd.sym} 3060 2350 0 0 {name=RC6 w=1u l=61.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3060 2350 0 0 {name=RC6 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3060 2320 0 1 {name=l287 sig_type=std_logic lab=rc5}
 C {lab_pin.sym} 3060 2380 0 1 {name=l288 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2650 0 0 {name=MCD0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2650 0 0 {name=MCD0 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 2620 0 1 {name=l289 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 2040 2650 0 0 {name=l290 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2080 2680 0 1 {name=l291 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2080 2650 0 1 {name=l292 sig_type=std_logic lab=vss}
 T {carries VGS / RC, a quarter to the DAC diode} 2000 2695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2650 0 0 {name=MCD1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2650 0 0 {name=MCD1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 2620 0 1 {name=l293 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2300 2650 0 0 {name=l294 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2340 2680 0 1 {name=l295 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2340 2650 0 1 {name=l296 sig_type=std_logic lab=vss}
 T {the quarter that speed adds} 2260 2695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 2650 0 0 {name=MCD2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 2650 0 0 {name=MCD2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2600 2620 0 1 {name=l297 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2560 2650 0 0 {name=l298 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2600 2680 0 1 {name=l299 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2600 2650 0 1 {name=l300 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2650 0 0 {name=MCD3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2650 0 0 {name=MCD3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 2620 0 1 {name=l301 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2820 2650 0 0 {name=l302 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2860 2680 0 1 {name=l303 sig_type=std_logic lab=ca}
