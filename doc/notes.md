@@ -496,25 +496,26 @@ each, and its three planted faults 289 s. The flow ran on 2 cores (FLOW_CORES in
 The trim code is found once at power-up, and the die then heats or cools with the code held. Until now the DAC
 unit current was a copy of the beta multiplier's current, which is PTAT, while the pair's gm tracks 1/R1, so the
 input-referred step grew in proportion to absolute temperature. The DAC reference in annbuf_bias now adds a CTAT
-part to a smaller PTAT part, weighted so that the step stays flat.
+part to a PTAT part, weighted so that the step stays flat, and the legs that speed adds stay on.
 
 ### The reference
 
-The diode of 16 DAC units (MD0 to MD15) is fed by two kinds of sink legs, four of each:
+The reference current flows into the diode of 16 DAC units (MD0 to MD15) and a short diode beside them (MH).
+It comes from two kinds of sink legs, four of each:
 
-| Legs | Devices | Current |
+| Device | Size | Purpose |
 |---|---|---|
-| PTAT | MDS0 to MDS3, 1.3 um by 13.7 um on nbias | 0.3 of the old 2.65 um by 8 um legs, 0.45 uA each at typ, 27 C |
-| CTAT | MCD0 to MCD3, 2 um by 1 um, gate cb, source ca | a quarter each of VGS(MCG) / (RC1 to RC6), 0.69 uA each at typ, 27 C |
+| MDS0 to MDS3 | 9.6 um by 13.7 um, gate nbias | PTAT legs |
+| MCG | 2 um by 2 um, fed 0.68 uA by MCI from pbias | weak-inversion VGS (0.274, 0.255 and 0.223 V at -20, 27 and 105 C, tt) |
+| RC1 to RC6 | rppd, 1 um by 22.3 um each, 134 squares in all (about 35 kOhm at typ) | carries VGS(MCG), the CTAT current |
+| MCD0 to MCD3 | 10 um by 1 um, gate cb, source ca | CTAT legs, a quarter of VGS / RC each |
+| MSP1, MSP2, MSC1, MSC2 | 1 um by 0.13 um | steer three legs of each kind to vbp_dac (fast range) or vdd (slow range) |
+| MH | PMOS diode, 8 um by 0.5 um | takes about three quarters of the reference and drives vbp_dac through a range change |
 
-MCG (2 um by 2 um) is fed 0.68 uA from pbias by MCI and runs in weak inversion. At typ its VGS is 0.274, 0.255
-and 0.223 V at -20, 27 and 105 C, and a CTAT leg carries 0.75, 0.69 and 0.58 uA (operating points of the whole
-buffer, scratch run /tmp/hold/op). The four MCD legs hold that VGS across six rppd segments of 61.8 squares (371 squares, about 96 kOhm at
-typ), of R1's type, so the resistor corner scales the CTAT current as it scales the pair's gm. MDS0 and MCD0
-always feed the DAC diode. The other three legs of each kind stay on in both ranges, and speed steers their
-current to the diode (MSP1, MSC1) in the fast range or to vdd (MSP2, MSC2) in the slow range, so the diode's
-current still changes by four. MS5, MS6 and the parked nbias_sw line are gone, so nbias no longer takes the
-charge of 64 um2 of parked gate when the range changes.
+RC is of R1's type, so the resistor corner scales the CTAT current as it scales the pair's gm. MDS0 and MCD0
+always feed the diodes. The other three legs of each kind stay on in both ranges, and speed steers their current,
+so the diodes' current still changes by four while nbias, ca and cb see no switched gate. MS5, MS6 and the parked
+nbias_sw line are gone.
 
 ### Characterisation and sizing
 
@@ -530,23 +531,35 @@ hbt wcs; ff 1.32 V with bcs), each at every temperature. These are the scratch r
 | ss, 1.08 V | 0.647 | 0.697 | 0.766 | 0.824 | 0.901 | 0.966 | 49.3% |
 | ff, 1.32 V | 0.686 | 0.738 | 0.809 | 0.869 | 0.949 | 1.015 | 48.0% |
 
-A run with the PTAT legs alone (the old legs, pure PTAT) and one with CTAT legs alone (230 squares of rppd) gave
-the two parts. The PTAT part rises by 0.33 mV over the range at every process. The CTAT part falls by 0.128 (ff),
-0.156 (tt) and 0.195 mV (ss), and its size depends on the process through the NMOS threshold (0.468, 0.547 and
-0.645 mV at 27 C). No one weight flattens all three processes, so the weight was chosen to tilt ss down and ff up
-by the same share. A first sizing (CTAT 0.614 of the 230-square run, PTAT legs 0.30) left the ff step rising by
-5.0% and ss falling by 2.8%. A 6% larger CTAT weight balanced them, and both parts were then scaled by 0.95 to
-bring the fast corner's span to 8.4 mV:
+The spread is (largest - smallest) / smallest. A run with the old PTAT legs alone and one with CTAT legs alone
+(230 squares of rppd, no MH) gave the two parts. The PTAT part rises by 0.33 mV over the range at every process.
+The CTAT part falls by 0.128 (ff), 0.156 (tt) and 0.195 mV (ss), and its size follows the NMOS threshold (0.468,
+0.547 and 0.645 mV at 27 C). No one weight flattens all three processes, so the weight was chosen to tilt ss
+down and ff up by the same share. The first sizing, without MH (PTAT legs 1.3 um by 13.7 um, 371 squares of RC,
+MCD 2 um wide), gave:
 
-| Step (mV), after | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
+| Step (mV), first sizing | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
 |---|---|---|---|---|---|---|---|
 | tt, 1.20 V | 0.573 | 0.571 | 0.570 | 0.570 | 0.571 | 0.574 | 0.8% |
 | ss, 1.08 V | 0.642 | 0.634 | 0.626 | 0.622 | 0.619 | 0.618 | 3.9% |
 | ff, 1.32 V | 0.522 | 0.524 | 0.527 | 0.531 | 0.537 | 0.542 | 3.9% |
 
-The spread is (largest - smallest) / smallest. At the limit file's corners the same runs give a span (15.5
-steps) of 8.83 mV at typ, 9.95 mV at slow (ss, -20 C) and 8.41 mV at fast (ff, 105 C), against 12.2, 10.0 and
-15.7 mV before. The supply current at typ, fast range, fell from 288.6 to 287.1 uA in these operating points.
+Its spans at the limit file's corners were 8.83 (typ), 9.95 (slow, ss at -20 C) and 8.41 mV (fast, ff at 105 C),
+against 12.2, 10.0 and 15.7 mV before, but it failed the range change (below). MH takes a share of the reference
+that moves with its own threshold, so the legs were weighted again with MH in place, in three rounds at the
+three processes (PTAT legs 6.5, 9.75 and 11.7 um wide against RC of 12.4, 16.5 and 18.3 um a segment; the last
+was flat within 2.0, 4.5 and 0.9% with spans near 10.2 to 10.9 mV), and then scaled by 0.82 to the sizes in the
+table above:
+
+| Step (mV), after | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V | 0.540 | 0.536 | 0.533 | 0.532 | 0.532 | 0.534 | 1.5% |
+| ss, 1.08 V | 0.565 | 0.558 | 0.551 | 0.548 | 0.545 | 0.545 | 3.5% |
+| ff, 1.32 V | 0.533 | 0.531 | 0.530 | 0.531 | 0.533 | 0.536 | 1.2% |
+
+MH also narrows the spread over process, so the spans at the corners are now 8.26 (typ), 8.75 (slow) and
+8.31 mV (fast). The supply current at typ in these operating points is 308.2 uA, against 287.1 uA with the first
+sizing and 288.6 uA before, because the reference is four times larger.
 
 ### Range change of the DAC reference
 
@@ -558,37 +571,28 @@ Codes 0 and 31 give the same times with opposite signs.
 | Slow corner, code 31 | Slow range | Fast range | Speed rises | Speed falls |
 |---|---|---|---|---|
 | Before (gated legs on nbias_sw) | -2.08 uA | -8.06 uA | 202 ns | 194 ns |
-| After (legs steered) | -2.14 uA | -8.00 uA | 98 ns | 181 ns |
-| Probe: the steered legs, an ideal unity buffer from the diode to the DAC's gates | -2.14 uA | -8.00 uA | 27 ns | 48.5 ns |
-| Probe: a 4 um by 0.5 um PMOS diode beside the 16 units | -0.71 uA | -2.35 uA | 52 ns | 99.5 ns |
-| Probe: the same, with every leg scaled by 3.4 to restore the current | -2.36 uA | -7.92 uA | 33 ns | 52.6 ns |
+| 1: legs steered (first sizing) | -2.14 uA | -8.00 uA | 98 ns | 181 ns |
+| 2: probe, an ideal unity buffer from the diode to the DAC's gates | -2.14 uA | -8.00 uA | 27 ns | 48.5 ns |
+| 3: probe, MH 4 um by 0.5 um beside the units | -0.71 uA | -2.35 uA | 52 ns | 99.5 ns |
+| 4: probe, the same with every leg scaled by 3.4 | -2.36 uA | -7.92 uA | 33 ns | 52.6 ns |
+| 5: probe, MH 8 um by 0.5 um, legs scaled by about 5 | -2.20 uA | -7.17 uA | 35 ns | 39.6 ns |
+| After (MH 8 um by 0.5 um, weighted again) | -2.08 uA | -7.04 uA | 26.3 ns | 38.5 ns |
 
-nbias now stays within 0.2 mV through both edges, where it fell by 58 mV after speed rose in the same bench
-before, so the rising edge settles twice as fast. What is left is vbp_dac itself. It must move by 0.10 V (0.584 V in the slow range, 0.482 V
-in the fast), and the only drive it has is the DAC diode, whose gm at the unit density of the range is small
-against the gates of 48 units of 4 um length (about 1.5 pF, from the initial slope after the rising edge). The
-line settles with a time constant near 20 ns after speed rises and 25 to 30 ns after it falls, where 0.5% in
-50 ns needs about 9 ns. A diode of the DAC's own 4 um length at the unit density of the slow range is about as
-slow as that on its own, before the gates of the 32 DAC units load it, so a wider diode does not help. This part
-of the range change is still short.
+With the legs steered, nbias stays within 0.2 mV through both edges, where it fell by 58 mV after speed rose in
+the same bench before, so the rising edge settled twice as fast. What was left was vbp_dac itself. It must move
+by 0.10 V (0.584 V in the slow range, 0.482 V in the fast), and its only drive was the 16-unit diode, whose gm at
+the unit density is small against the gates of 48 units of 4 um length (about 1.5 pF, from the initial slope
+after the rising edge). The line settled with a time constant near 20 ns after speed rose and 25 to 30 ns after
+it fell, where 0.5% in 50 ns needs about 9 ns, because 0.5% of the unit current is only 0.15 mV on the gate.
 
-The probe in the last row (a scratch copy of the bias netlist in which the 16 diode units sit on their own node
-and an ideal voltage-controlled source copies it onto vbp_dac) shows how far a drive can take it. With the DAC's
-gates off its hands, the diode alone still needs 48.5 ns after speed falls, because 0.5% of the unit current is
-0.15 mV on the gate and the diode's own time constant at the slow range's density is about 9 ns. A real buffer
-adds its own settling and an offset that moves the unit current by about 3% a millivolt, so a drive built with
-transistors would land near or beyond 50 ns at the slow corner. Meeting it would take a shorter unit or
-a slow range that does not move vbp_dac (the DAC's units scaled by switching in annbuf_dac instead), and neither
-was tried here.
-
-The last two probes are a diode whose own current follows speed, in transistors: a short diode (MH, 4 um by
-0.5 um) beside the 16 units has far more gm for its gate capacitance, and it takes a share of the reference in
-both ranges. Alone it took two thirds of the current. With the PTAT legs 3.4 times wider, RC cut to 18.2 um a
-segment and MCD 6.8 um wide, the DAC current came back within 1% in the fast range (10% high in the slow range)
-and the line settled in 33 and 52.6 ns, still short of 50 ns after speed falls. It also costs 11.6 uA at typ, and it undoes the flat step (0.587 to 0.536 mV from
--20 to 105 C at tt, 9.6%), because the short diode's share of the current moves with its own threshold. A
-wider MH with a new weighting of the two parts is the next step, with the step checked again at the three
-processes, and it was not taken here because every figure below would have had to be run again.
+Probe 2 (a scratch copy of the bias netlist in which the 16 diode units sit on their own node and an ideal
+voltage-controlled source copies it onto vbp_dac) showed that even with the DAC's gates taken off its hands the
+long diode needs 48.5 ns after speed falls, so a buffer alone could not do it. A short diode has far more gm for
+its gate capacitance, and MH is such a diode whose own current follows speed, since it shares the steered
+reference. Alone (probe 3) it took two thirds of the current and slowed the line. With the reference scaled up to
+restore the DAC current (probes 4 and 5), the line became fast enough with MH 8 um wide, and the weighting above
+restored the flat step. The cost is 21 uA at typ, fast range, and MH's share sets the DAC's gain, so its mismatch
+moves the step of every sample a little.
 
 ### The hold bench
 
@@ -605,14 +609,15 @@ the loop closed and the ADC switch closed. Each offset is out - in over the last
 | offset_mv, offset_cold_mv, offset_hot_mv | signed offset of the held code at 27, -20 and 105 C |
 | residual_mv | the larger magnitude of offset_cold_mv and offset_hot_mv |
 
-The bench fails when a held pass holds another code than the search found, or ends elsewhere than at the
-handover. The row offset_held bounds residual_mv to 1.0 mV at typ with 10 samples.
+The bench fails when ngspice fails, when a table is missing or garbled, when a held pass holds another code
+than the search found, or when a pass ends elsewhere than at the handover. The row offset_held bounds
+residual_mv to 1.0 mV at typ with 10 samples.
 
-All passes run in one ngspice session, and neither option temp nor alter parses the deck again, so the
-agauss draws of the mismatch models are made once. The check is the pass at 27 C: in every one of the 10
-samples at typ it repeats search_mv within 0.01 uV, while the offsets before trim spread 1.3 mV (sigma) from
-sample to sample, so a new draw would show at once. The temperature does act on the devices: ngspice logs
-each pass at its own temperature, and the operating points above move with option temp as expected.
+All passes run in one ngspice session, and neither option temp nor alter parses the deck again, so the agauss
+draws of the mismatch models are made once. The check is the pass at 27 C: in each of the 30 samples at
+the three corners it repeats search_mv within 0.04 uV, while the offsets before trim spread 1.2 mV (sigma) from sample to sample, so a new
+draw would show at once. The temperature does act: ngspice logs each pass at its own temperature, and the
+operating points above move with option temp as expected.
 
 A first cut wrote the level of each found bit as `supply * (found > 0.5 * supply)`. ngspice took the > as a
 redirection (it left an empty file named 0.5 in the run folder), so the level was supply squared. The codes
@@ -621,61 +626,64 @@ were still held right through the bench's inverters, and the comparison is now w
 ### Figures
 
 All figures below are from the extracted amplifier with the other blocks on their schematics (signoff labels
-them "on the schematic"). The hold rows at slow and fast were run once, outside CI.
+them "on the schematic"), on the final sizing with MH. The hold rows at slow and fast were run once, outside CI.
 
-| Hold, code found at 27 C | Run | Nominal: code, offset at -20 / 27 / 105 C | Samples: code | Samples: worst residual_mv |
+| Hold, code found at 27 C | Run | Nominal: code, offset at -20 / 27 / 105 C | Samples: codes | Samples: worst residual_mv |
 |---|---|---|---|---|
-| typ (tt, 1.20 V) | `signoff sim signoff/annbuf.toml hold --corner typ -j 2` | 16, -0.006 / 0.024 / 0.020 mV | 13 to 18 | 0.395 (sample 9) |
-| slow (ss, 1.08 V) | `signoff sim signoff/annbuf.toml hold --corner slow -j 2` | 16, 0.026 / 0.021 / 0.054 mV | 13 to 18 | 0.355 (sample 10) |
-| fast (ff, 1.32 V) | `signoff sim signoff/annbuf.toml hold --corner fast -j 2` | 16, 0.014 / 0.024 / -0.007 mV | 12 to 19 | 0.388 (sample 9) |
+| typ (tt, 1.20 V) | `signoff sim signoff/annbuf.toml hold --corner typ -j 2` | 16, 0.032 / 0.044 / 0.013 mV | 13 to 20 | 0.377 (sample 8) |
+| slow (ss, 1.08 V) | `signoff sim signoff/annbuf.toml hold --corner slow -j 2` | 16, 0.035 / 0.064 / 0.058 mV | 13 to 20 | 0.482 (sample 8) |
+| fast (ff, 1.32 V) | `signoff sim signoff/annbuf.toml hold --corner fast -j 2` | 16, 0.021 / 0.019 / 0.057 mV | 13 to 20 | 0.386 (sample 8) |
 
 The nominal runs are `python3 -m annbuf.hold --corner X`, because the row has samples and signoff runs only
 those. Before the new reference, the nominal run at typ held code 16 at -0.034 / -0.089 / -0.221 mV (the same
-bench on the previous bias block). The row offset_held is met with 0.395 mV against 1.0 mV. The samples at typ:
+bench on the previous bias block). The row offset_held is met at typ with 0.377 mV against 1.0 mV. The samples at typ:
 
 | Sample | code | offset_cold_mv | offset_mv | offset_hot_mv | residual_mv |
 |---|---|---|---|---|---|
-| 1 | 18 | 0.295 | 0.254 | 0.121 | 0.295 |
-| 2 | 15 | -0.157 | -0.152 | -0.185 | 0.185 |
-| 3 | 17 | 0.063 | 0.018 | -0.150 | 0.150 |
-| 4 | 17 | -0.120 | -0.030 | 0.079 | 0.120 |
-| 5 | 13 | 0.021 | -0.031 | -0.149 | 0.149 |
-| 6 | 13 | -0.105 | -0.105 | -0.123 | 0.123 |
-| 7 | 15 | -0.156 | -0.064 | 0.075 | 0.156 |
-| 8 | 16 | 0.163 | 0.222 | 0.272 | 0.272 |
-| 9 | 18 | 0.395 | 0.314 | 0.060 | 0.395 |
-| 10 | 13 | 0.150 | 0.117 | 0.069 | 0.150 |
+| 1 | 16 | 0.182 | 0.174 | 0.113 | 0.182 |
+| 2 | 16 | -0.125 | -0.131 | -0.195 | 0.195 |
+| 3 | 20 | 0.049 | -0.015 | -0.247 | 0.247 |
+| 4 | 14 | 0.213 | 0.222 | 0.231 | 0.231 |
+| 5 | 19 | 0.087 | 0.078 | -0.026 | 0.087 |
+| 6 | 15 | 0.008 | -0.060 | -0.211 | 0.211 |
+| 7 | 14 | -0.140 | -0.160 | -0.219 | 0.219 |
+| 8 | 13 | 0.284 | 0.315 | 0.377 | 0.377 |
+| 9 | 18 | -0.097 | -0.042 | -0.041 | 0.097 |
+| 10 | 15 | 0.359 | 0.319 | 0.209 | 0.359 |
 
 Most of what moves between 27 C and the two ends is the amplifier's own offset drift and the search's residual,
-not the DAC. With the step flat within 4%, a code 3 away from mid-scale (1.6 mV of correction) moves by at most
-0.06 mV.
+not the DAC. With the step flat within 3.5%, a code 4 away from mid-scale (2.1 mV of correction) moves by at
+most 0.08 mV. The first sizing (without MH) gave 0.395, 0.355 and 0.388 mV at typ, slow and fast in the same
+runs, with other draws.
 
-The trim bench at the three corners with the new reference (`signoff sim signoff/annbuf.toml trim --corner X -j 2`,
-10 samples each, and 3 samples with speed = 0):
+The trim bench at the three corners (`signoff sim signoff/annbuf.toml trim --corner X -j 2`, 10 samples each,
+and 3 samples with speed = 0):
 
 | Row | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| dac_span | 8.83 mV | 9.95 mV | 8.41 mV | at least 8 mV |
-| offset_after_trim (worst of 10) | 0.314 mV | 0.522 mV (sample 7) | 0.247 mV | at most 1.0 mV |
-| offset_after_trim_stretch | met | missed, 1 of 10 above 0.5 mV | met | at most 0.5 mV |
-| function (error_mv, nominal) | 0.066 mV | 0.098 mV | 0.138 mV | at most 2.0 mV |
-| offset_after_trim_slow_start (3 samples) | 0.254 mV | 0.499 mV | 0.247 mV | at most 1.0 mV |
-| offset_before_trim (sigma) | 1.24 mV | 1.26 mV | 1.22 mV | reported |
-| offset_shift (3 sigma) | -3.80 mV | -4.04 mV | -2.99 mV | reported |
+| dac_span | 8.26 mV | 8.75 mV | 8.31 mV | at least 8 mV |
+| offset_after_trim (worst of 10) | 0.319 mV (sample 10) | 0.424 mV (sample 9) | 0.255 mV (sample 10) | at most 1.0 mV |
+| offset_after_trim_stretch | met | met | met | at most 0.5 mV |
+| function (error_mv, nominal) | 0.085 mV | 0.058 mV | 0.141 mV | at most 2.0 mV |
+| offset_after_trim_slow_start (3 samples) | 0.174 mV | 0.324 mV | 0.249 mV | at most 1.0 mV |
+| offset_before_trim (sigma) | 1.19 mV | 1.21 mV | 1.16 mV | reported |
+| offset_shift (3 sigma) | -3.85 mV | -4.14 mV | -3.13 mV | reported |
 
 Before, the spans were 12.2, 10.0 and 15.7 mV and 2 of 30 samples missed the stretch row (0.547 mV at fast).
-Now the fast corner's smaller LSB keeps its samples under 0.25 mV, and one slow sample misses by 22 uV. The
-slow corner's span is the largest because the CTAT part follows the NMOS threshold. Note that the new devices
-in annbuf_bias change the order of the mismatch draws, so sample numbers are not comparable with earlier runs.
+With the first sizing one slow sample still missed it (0.522 mV, span 9.95 mV). Now every sample at every corner
+is under 0.5 mV. Note that the new devices in annbuf_bias change the order of the mismatch draws, so sample
+numbers are not comparable with earlier runs.
 
 `signoff sim signoff/annbuf.toml step --corner typ --at speed=1 --samples 0 -j 2` gives supply_current
-287.2 uA (289 before) and settling of 27.8 and 25.8 ns in the fast range. A first call with
-`--at speed=1,falling=0` swept speed over 1 and a second, meaningless value, and its slow-range run was judged
-against settle_fast, so it is not counted.
-
-`signoff sim signoff/annbuf.toml startup --corner typ,slow,fast -j 2` still gives 0.105 us at worst (slow,
-1 us ramp). That row watches the tail current, so the CTAT loop's own start is shown by the scratch range-change
-runs instead, which start from a supply ramp and reach the expected DAC current in both ranges.
+308.3 uA (289 before, 287.2 with the first sizing), which leaves 92 uA below the row for the drivers of the other
+switched lines, and settling of 27.8 and 25.8 ns in the fast range. A first call with `--at speed=1,falling=0`
+swept speed over 1 and a second, meaningless value, and its slow-range run was judged against settle_fast, so it
+is not counted. `signoff sim signoff/annbuf.toml startup --corner typ,slow,fast -j 2` gives 0.206 us at worst
+(slow, 1 us ramp), against 0.105 us with the first sizing, because the larger reference loads the beta
+multiplier's start a little more. That row watches the tail current, so the CTAT loop's own start is shown
+by the scratch range-change runs instead, which start from a supply ramp and reach the expected DAC current in
+both ranges.
 
 Not run here: phase_margin, dc_gain and the model rows, which the DAC reference does not enter, the
-range-change bench that another branch is building, and any run of the drawn leaf configurations.
+range-change bench that another branch is building, and any run of the drawn leaf
+configurations.
