@@ -305,7 +305,7 @@ C {lab_pin.sym} 1580 2120 0 1 {name=l500 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 2150 0 0 {name=l501 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1580 2180 0 1 {name=l502 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1580 2150 0 1 {name=l503 sig_type=std_logic lab=vdd}
-T {short diode, takes about 3/4 of the reference; its gm per gate area settles vbp_dac within 40 ns of a range change} 1500 2195 0 0 0.2 0.2 {}
+T {short diode, takes most of the reference; its gm per gate area settles vbp_dac within 40 ns of a range change} 1500 2195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2150 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2120 0 1 {name=l261 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1020 2150 0 0 {name=l262 sig_type=std_logic lab=speed}

@@ -510,7 +510,7 @@ It comes from two kinds of sink legs, four of each:
 | RC1 to RC6 | rppd, 1 um by 22.3 um each, 134 squares in all (about 35 kOhm at typ) | carries VGS(MCG), the CTAT current |
 | MCD0 to MCD3 | 10 um by 1 um, gate cb, source ca | CTAT legs, a quarter of VGS / RC each |
 | MSP1, MSP2, MSC1, MSC2 | 1 um by 0.13 um | steer three legs of each kind to vbp_dac (fast range) or vdd (slow range) |
-| MH | PMOS diode, 8 um by 0.5 um | takes about three quarters of the reference and drives vbp_dac through a range change |
+| MH | PMOS diode, 8 um by 0.5 um | takes most of the reference and drives vbp_dac through a range change |
 
 RC is of R1's type, so the resistor corner scales the CTAT current as it scales the pair's gm. MDS0 and MCD0
 always feed the diodes. The other three legs of each kind stay on in both ranges, and speed steers their current,
