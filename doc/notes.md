@@ -783,3 +783,200 @@ and `--corner fast --at vdd=1.08`), and again in scratch copies with the DAC ref
 
 The emulated runs hold 100 ns at both crossings (72.5 ns worst). With the own DAC reference the crossings miss
 the same cases as the corners, and code 16 falling at ss, 1.08 V, 105 C as well (105.6 ns).
+
+## DAC step over temperature and the temperature hold
+
+The trim code is found once at power-up, and the die then heats or cools with the code held. Until now the DAC
+unit current was a copy of the beta multiplier's current, which is PTAT, while the pair's gm tracks 1/R1, so the
+input-referred step grew in proportion to absolute temperature. The DAC reference in annbuf_bias now adds a CTAT
+part to a PTAT part, weighted so that the step stays flat, and the legs that speed adds stay on.
+
+### The reference
+
+The reference current flows into the diode of 16 DAC units (MD0 to MD15) and a short diode beside them (MH).
+It comes from two kinds of sink legs, four of each:
+
+| Device | Size | Purpose |
+|---|---|---|
+| MDS0 to MDS3 | 9.6 um by 13.7 um, gate nbias | PTAT legs |
+| MCG | 2 um by 2 um, fed 0.68 uA by MCI from pbias | weak-inversion VGS (0.274, 0.255 and 0.223 V at -20, 27 and 105 C, tt) |
+| RC1 to RC6 | rppd, 1 um by 22.3 um each, 134 squares in all (about 35 kOhm at typ) | carries VGS(MCG), the CTAT current |
+| MCD0 to MCD3 | 10 um by 1 um, gate cb, source ca | CTAT legs, a quarter of VGS / RC each |
+| MSP1, MSP2, MSC1, MSC2 | 1 um by 0.13 um | steer three legs of each kind to vbp_dac (fast range) or vdd (slow range) |
+| MH | PMOS diode, 8 um by 0.5 um | takes most of the reference and drives vbp_dac through a range change |
+
+RC is of R1's type, so the resistor corner scales the CTAT current as it scales the pair's gm. MDS0 and MCD0
+always feed the diodes. The other three legs of each kind stay on in both ranges, and speed steers their current,
+so the diodes' current still changes by four while nbias, ca and cb see no switched gate. MS5, MS6 and the parked
+nbias_sw line are gone.
+
+### Characterisation and sizing
+
+Every step below is (offset at code 0 - offset at code 31) / 31, out - in from an operating point of the whole
+buffer (extracted amplifier, other blocks on the schematic) at 0.35 V in, fast range, trim low and the loop
+closed, with the code and speed on ideal sources. The temperature is swept with option temp in one ngspice
+session a process. The processes are those of the limits file's corners (tt 1.20 V; ss 1.08 V with res, cap and
+hbt wcs; ff 1.32 V with bcs), each at every temperature. These are the scratch runs /tmp/hold/char/char.py.
+
+| Step (mV), before | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V | 0.664 | 0.715 | 0.785 | 0.844 | 0.922 | 0.988 | 48.9% |
+| ss, 1.08 V | 0.647 | 0.697 | 0.766 | 0.824 | 0.901 | 0.966 | 49.3% |
+| ff, 1.32 V | 0.686 | 0.738 | 0.809 | 0.869 | 0.949 | 1.015 | 48.0% |
+
+The spread is (largest - smallest) / smallest. A run with the old PTAT legs alone and one with CTAT legs alone
+(230 squares of rppd, no MH) gave the two parts. The PTAT part rises by 0.33 mV over the range at every process.
+The CTAT part falls by 0.128 (ff), 0.156 (tt) and 0.195 mV (ss), and its size follows the NMOS threshold (0.468,
+0.547 and 0.645 mV at 27 C). No one weight flattens all three processes, so the weight was chosen to tilt ss
+down and ff up by the same share. The first sizing, without MH (PTAT legs 1.3 um by 13.7 um, 371 squares of RC,
+MCD 2 um wide), gave:
+
+| Step (mV), first sizing | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V | 0.573 | 0.571 | 0.570 | 0.570 | 0.571 | 0.574 | 0.8% |
+| ss, 1.08 V | 0.642 | 0.634 | 0.626 | 0.622 | 0.619 | 0.618 | 3.9% |
+| ff, 1.32 V | 0.522 | 0.524 | 0.527 | 0.531 | 0.537 | 0.542 | 3.9% |
+
+Its spans at the limit file's corners were 8.83 (typ), 9.95 (slow, ss at -20 C) and 8.41 mV (fast, ff at 105 C),
+against 12.2, 10.0 and 15.7 mV before, but it failed the range change (below). MH takes a share of the reference
+that moves with its own threshold, so the legs were weighted again with MH in place, in three rounds at the
+three processes (PTAT legs 6.5, 9.75 and 11.7 um wide against RC of 12.4, 16.5 and 18.3 um a segment; the last
+was flat within 2.0, 4.5 and 0.9% with spans near 10.2 to 10.9 mV), and then scaled by 0.82 to the sizes in the
+table above:
+
+| Step (mV), after | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V | 0.540 | 0.536 | 0.533 | 0.532 | 0.532 | 0.534 | 1.5% |
+| ss, 1.08 V | 0.565 | 0.558 | 0.551 | 0.548 | 0.545 | 0.545 | 3.5% |
+| ff, 1.32 V | 0.533 | 0.531 | 0.530 | 0.531 | 0.533 | 0.536 | 1.2% |
+
+MH also narrows the spread over process, so the spans at the corners are now 8.26 (typ), 8.75 (slow) and
+8.31 mV (fast). The supply current at typ in these operating points is 308.2 uA, against 287.1 uA with the first
+sizing and 288.6 uA before, because the reference is four times larger.
+
+### Range change of the DAC reference
+
+The scratch bench /tmp/hold/tran/tran.py holds the bias block and the DAC alone at the slow corner, foldl and
+foldr at 0.12 V on sources, code 31 or 0, and speed through two kit inverters. It takes the DAC's differential
+output current and the time after each edge of speed at which that current last leaves 0.5% of its final value.
+Codes 0 and 31 give the same times with opposite signs.
+
+| Slow corner, code 31 | Slow range | Fast range | Speed rises | Speed falls |
+|---|---|---|---|---|
+| Before (gated legs on nbias_sw) | -2.08 uA | -8.06 uA | 202 ns | 194 ns |
+| 1: legs steered (first sizing) | -2.14 uA | -8.00 uA | 98 ns | 181 ns |
+| 2: probe, an ideal unity buffer from the diode to the DAC's gates | -2.14 uA | -8.00 uA | 27 ns | 48.5 ns |
+| 3: probe, MH 4 um by 0.5 um beside the units | -0.71 uA | -2.35 uA | 52 ns | 99.5 ns |
+| 4: probe, the same with every leg scaled by 3.4 | -2.36 uA | -7.92 uA | 33 ns | 52.6 ns |
+| 5: probe, MH 8 um by 0.5 um, legs scaled by about 5 | -2.20 uA | -7.17 uA | 35 ns | 39.6 ns |
+| After (MH 8 um by 0.5 um, weighted again) | -2.08 uA | -7.04 uA | 26.3 ns | 38.5 ns |
+
+With the legs steered, nbias stays within 0.2 mV through both edges, where it fell by 58 mV after speed rose in
+the same bench before, so the rising edge settled twice as fast. What was left was vbp_dac itself. It must move
+by 0.10 V (0.584 V in the slow range, 0.482 V in the fast), and its only drive was the 16-unit diode, whose gm at
+the unit density is small against the gates of 48 units of 4 um length (about 1.5 pF, from the initial slope
+after the rising edge). The line settled with a time constant near 20 ns after speed rose and 25 to 30 ns after
+it fell, where 0.5% in 50 ns needs about 9 ns, because 0.5% of the unit current is only 0.15 mV on the gate.
+
+Probe 2 (a scratch copy of the bias netlist in which the 16 diode units sit on their own node and an ideal
+voltage-controlled source copies it onto vbp_dac) showed that even with the DAC's gates taken off its hands the
+long diode needs 48.5 ns after speed falls, so a buffer alone could not do it. A short diode has far more gm for
+its gate capacitance, and MH is such a diode whose own current follows speed, since it shares the steered
+reference. Alone (probe 3) it took two thirds of the current and slowed the line. With the reference scaled up to
+restore the DAC current (probes 4 and 5), the line became fast enough with MH 8 um wide, and the weighting above
+restored the flat step. The cost is 21 uA at typ, fast range, and MH's share sets the DAC's gain, so its mismatch
+moves the step of every sample a little.
+
+### The hold bench
+
+`python3 -m annbuf.hold` (bench hold, `make hold CORNER=typ SEED=4`) runs the trim bench's deck for a mismatch
+sample's timeline at the corner's process and vdd, but at 27 C whatever the corner's temperature. After the
+search it reads the code the search left, puts it on the forced code inputs with alter, and runs three short
+passes of 2 us from a supply ramp, at 27, -20 and 105 C (option temp), with the code forced, fast range, trim low,
+the loop closed and the ADC switch closed. Each offset is out - in over the last 200 ns of its pass.
+
+| Figure | Meaning |
+|---|---|
+| code | code found by the search at 27 C |
+| search_mv | signed offset after the search, in the search pass |
+| offset_mv, offset_cold_mv, offset_hot_mv | signed offset of the held code at 27, -20 and 105 C |
+| residual_mv | the larger magnitude of offset_cold_mv and offset_hot_mv |
+
+The bench fails when ngspice fails, when a table is missing or garbled, when a held pass holds another code
+than the search found, or when a pass ends elsewhere than at the handover. The row offset_held bounds
+residual_mv to 1.0 mV at typ with 10 samples.
+
+All passes run in one ngspice session, and neither option temp nor alter parses the deck again, so the agauss
+draws of the mismatch models are made once. The check is the pass at 27 C: in each of the 30 samples at
+the three corners it repeats search_mv within 0.04 uV, while the offsets before trim spread 1.2 mV (sigma) from sample to sample, so a new
+draw would show at once. The temperature does act: ngspice logs each pass at its own temperature, and the
+operating points above move with option temp as expected.
+
+A first cut wrote the level of each found bit as `supply * (found > 0.5 * supply)`. ngspice took the > as a
+redirection (it left an empty file named 0.5 in the run folder), so the level was supply squared. The codes
+were still held right through the bench's inverters, and the comparison is now written with gt.
+
+### Figures
+
+All figures below are from the extracted amplifier with the other blocks on their schematics (signoff labels
+them "on the schematic"), on the final sizing with MH. The hold rows at slow and fast were run once, outside CI.
+
+| Hold, code found at 27 C | Run | Nominal: code, offset at -20 / 27 / 105 C | Samples: codes | Samples: worst residual_mv |
+|---|---|---|---|---|
+| typ (tt, 1.20 V) | `signoff sim signoff/annbuf.toml hold --corner typ -j 2` | 16, 0.032 / 0.044 / 0.013 mV | 13 to 20 | 0.377 (sample 8) |
+| slow (ss, 1.08 V) | `signoff sim signoff/annbuf.toml hold --corner slow -j 2` | 16, 0.035 / 0.064 / 0.058 mV | 13 to 20 | 0.482 (sample 8) |
+| fast (ff, 1.32 V) | `signoff sim signoff/annbuf.toml hold --corner fast -j 2` | 16, 0.021 / 0.019 / 0.057 mV | 13 to 20 | 0.386 (sample 8) |
+
+The nominal runs are `python3 -m annbuf.hold --corner X`, because the row has samples and signoff runs only
+those. Before the new reference, the nominal run at typ held code 16 at -0.034 / -0.089 / -0.221 mV (the same
+bench on the previous bias block). The row offset_held is met at typ with 0.377 mV against 1.0 mV. The samples at typ:
+
+| Sample | code | offset_cold_mv | offset_mv | offset_hot_mv | residual_mv |
+|---|---|---|---|---|---|
+| 1 | 16 | 0.182 | 0.174 | 0.113 | 0.182 |
+| 2 | 16 | -0.125 | -0.131 | -0.195 | 0.195 |
+| 3 | 20 | 0.049 | -0.015 | -0.247 | 0.247 |
+| 4 | 14 | 0.213 | 0.222 | 0.231 | 0.231 |
+| 5 | 19 | 0.087 | 0.078 | -0.026 | 0.087 |
+| 6 | 15 | 0.008 | -0.060 | -0.211 | 0.211 |
+| 7 | 14 | -0.140 | -0.160 | -0.219 | 0.219 |
+| 8 | 13 | 0.284 | 0.315 | 0.377 | 0.377 |
+| 9 | 18 | -0.097 | -0.042 | -0.041 | 0.097 |
+| 10 | 15 | 0.359 | 0.319 | 0.209 | 0.359 |
+
+Most of what moves between 27 C and the two ends is the amplifier's own offset drift and the search's residual,
+not the DAC. With the step flat within 3.5%, a code 4 away from mid-scale (2.1 mV of correction) moves by at
+most 0.08 mV. The first sizing (without MH) gave 0.395, 0.355 and 0.388 mV at typ, slow and fast in the same
+runs, with other draws.
+
+The trim bench at the three corners (`signoff sim signoff/annbuf.toml trim --corner X -j 2`, 10 samples each,
+and 3 samples with speed = 0):
+
+| Row | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| dac_span | 8.26 mV | 8.75 mV | 8.31 mV | at least 8 mV |
+| offset_after_trim (worst of 10) | 0.319 mV (sample 10) | 0.424 mV (sample 9) | 0.255 mV (sample 10) | at most 1.0 mV |
+| offset_after_trim_stretch | met | met | met | at most 0.5 mV |
+| function (error_mv, nominal) | 0.085 mV | 0.058 mV | 0.141 mV | at most 2.0 mV |
+| offset_after_trim_slow_start (3 samples) | 0.174 mV | 0.324 mV | 0.249 mV | at most 1.0 mV |
+| offset_before_trim (sigma) | 1.19 mV | 1.21 mV | 1.16 mV | reported |
+| offset_shift (3 sigma) | -3.85 mV | -4.14 mV | -3.13 mV | reported |
+
+Before, the spans were 12.2, 10.0 and 15.7 mV and 2 of 30 samples missed the stretch row (0.547 mV at fast).
+With the first sizing one slow sample still missed it (0.522 mV, span 9.95 mV). Now every sample at every corner
+is under 0.5 mV. Note that the new devices in annbuf_bias change the order of the mismatch draws, so sample
+numbers are not comparable with earlier runs.
+
+`signoff sim signoff/annbuf.toml step --corner typ --at speed=1 --samples 0 -j 2` gives supply_current
+308.3 uA (289 before, 287.2 with the first sizing), which leaves 92 uA below the row for the drivers of the other
+switched lines, and settling of 27.8 and 25.8 ns in the fast range. A first call with `--at speed=1,falling=0`
+swept speed over 1 and a second, meaningless value, and its slow-range run was judged against settle_fast, so it
+is not counted. `signoff sim signoff/annbuf.toml startup --corner typ,slow,fast -j 2` gives 0.206 us at worst
+(slow, 1 us ramp), against 0.105 us with the first sizing, because the larger reference loads the beta
+multiplier's start a little more. That row watches the tail current, so the CTAT loop's own start is shown
+by the scratch range-change runs instead, which start from a supply ramp and reach the expected DAC current in
+both ranges.
+
+Not run here: phase_margin, dc_gain and the model rows, which the DAC reference does not enter, the
+range-change bench that another branch is building, and any run of the drawn leaf
+configurations.
