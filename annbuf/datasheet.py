@@ -345,8 +345,8 @@ def usage_section(values, spec):
     wait = (f"The output is back within 0.1 mV of its final value {number(recovery[1])} ns after speed changes at"
             f" worst ({describe(recovery[0])}), so the ADC should wait that long, rounded up, before it samples."
             if recovery else "The range change was not measured in this run.")
-    hold = (f"A code found at 27 C keeps the offset within {number(held[1])} mV from -20 to 105 C over the nominal run"
-            " and 10 mismatch samples at the typical corner, so one search at power-up serves the whole temperature"
+    hold = (f"A code found at 27 C keeps the offset within {number(held[1])} mV from -20 to 105 C over the 10 mismatch"
+            " samples at the typical corner, so one search at power-up serves the whole temperature"
             " range. Run the search again after a supply or reference change, or when the ADC's own calibration asks"
             " for it." if held else "The temperature hold was not measured in this run.")
     return "\n\n".join([
@@ -363,7 +363,7 @@ def plots_section(ident, layout_png):
         "step": "Step response on the sampling capacitor, fast range, 0.30 to 0.40 V through 1 kOhm, at the three corners.",
         "loopgain": "Loop gain at the typical corner, fast range, 0.35 V in, with the ADC's switch closed on 2 pF and open.",
         "offset": "Offset before trim (code 16) and after trim, fast range, for each mismatch sample at each corner.",
-        "hold": "Offset with the code found at 27 C held, at -20, 27 and 105 C, for the nominal run and each mismatch sample at the typical corner.",
+        "hold": "Offset with the code found at 27 C held, at -20, 27 and 105 C, for each mismatch sample at the typical corner.",
     }
     text = []
     for name, png in PLOTS.items():

@@ -102,9 +102,14 @@ def hold(spec, png, label, corner="typ"):
     """Offset against temperature with the code found at 27 C held, one line a run."""
     figure, axes = plt.subplots(figsize=SIZE)
     temperatures = (-20, 27, 105)
+    labelled = False
     for sample, figures in hold_samples(spec, corner):
         offsets = [figures[name] for name in ("offset_cold_mv", "offset_mv", "offset_hot_mv")]
-        style = dict(color="k", linewidth=1.6, label="nominal") if sample == 0 else dict(color="tab:blue", alpha=0.5, linewidth=0.9)
+        if sample == 0:
+            style = dict(color="k", linewidth=1.6, label="nominal")
+        else:
+            style = dict(color="tab:blue", alpha=0.5, linewidth=0.9, label=None if labelled else "mismatch samples")
+            labelled = True
         axes.plot(temperatures, offsets, "o-", ms=3, **style)
     for level in (1.0, -1.0):
         axes.axhline(level, color="0.5", linestyle="--", linewidth=0.8)

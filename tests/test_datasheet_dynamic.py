@@ -67,5 +67,5 @@ def test_hold_section_refuses_a_missing_figure_or_run(tmp_path):
 def test_usage_names_the_worst_recovery_and_hold():
     text = datasheet.usage_section(VALUES, None)
     assert "88 ns after speed changes at worst (slow, code 31, speed rising)" in text
-    assert "within 0.74 mV from -20 to 105 C" in text
+    assert "within 0.74 mV from -20 to 105 C over the 10 mismatch samples" in text
     assert "not measured" in datasheet.usage_section({}, None)

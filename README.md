@@ -49,39 +49,44 @@ described in [layout/README.md](layout/README.md), and the design notes in [doc/
 
 The full table of rows, the reported figures and the main curves are in the datasheet,
 [doc/datasheet.md](doc/datasheet.md), which `make datasheet` writes from the last sign-off run. The figures below
-come from the `.ci/run` of commit 6420075 in a fresh clone with an empty HOME, which ran `signoff run` on both
-configurations (14 minutes in all on 8 cores, 506 s of it the buffer's rows and 289 s its planted faults).
-`signoff/annbuf.toml` ended with SIGNOFF PASS. In every bench of the buffer the amplifier is its extracted
-layout (Magic, capacitance only) and the other blocks are their schematics, which signoff labels "on the
-schematic" because not every cell is drawn. Each figure is the worst over the typical (tt, 1.20 V, 27 C), slow
-(ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10 mismatch samples a corner where the row has
-samples.
+come from the sign-off run of commit c91ffb9 (`signoff run` on both configurations, 2026-12-26 00:36 UTC, 13
+minutes for the buffer's rows and 6 minutes for its planted faults on 8 cores), the same run that the datasheet
+was written from. `signoff/annbuf.toml` ended with SIGNOFF PASS. In every bench of the buffer the amplifier is
+its extracted layout (Magic, capacitance only) and the other blocks are their schematics, which signoff labels
+"on the schematic" because not every cell is drawn. Each figure is the worst over the typical (tt, 1.20 V, 27 C),
+slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10 mismatch samples a corner where the row
+has samples.
 
 | Figure | Specification | annbuf | Where the worst is | Status |
 |---|---|---|---|---|
-| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 42.5 ns | slow, rising | met |
+| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 43.7 ns | slow, rising | met |
 | Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 138 ns | slow, rising | met |
-| Phase margin, both ranges, switch closed and open | at least 60 deg | 64.9 deg | fast, fast range, switch open, 0.25 V | met |
-| DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 58.2 dB | fast, 0.25 V | met |
-| Offset after trim, fast range | at most 1.0 mV | 0.547 mV | fast, sample 5 | met |
-| Trim DAC span at the input | at least 8 mV | 10.0 mV (15.7 mV at fast) | slow | met |
-| Supply current, fast range | at most 400 uA | 289 uA | typical only | met |
-| Verilog-A model against the transistors, fast-range settling | within 15% | 7.5% (model 28.2 ns, transistors 27.8 ns rising, 25.7 ns falling) | typical only, falling edge | met |
-| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.24 mV | fast | met |
-| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.11 us | slow, 1 us ramp | met |
+| Phase margin, both ranges, switch closed and open | at least 60 deg | 64.0 deg | fast, fast range, switch open, 0.25 V | met |
+| Phase margin of the booster's own loop, same cases | at least 45 deg | 57.0 deg | slow, fast range, switch open, 0.25 V | met |
+| DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 57.2 dB | fast, 0.25 V | met |
+| Offset after trim, fast range | at most 1.0 mV | 0.505 mV | slow, sample 3 | met |
+| Trim DAC span at the input | at least 8 mV | 8.25 mV (8.75 mV at slow) | typ | met |
+| Supply current, fast range | at most 400 uA | 381 uA | typical only | met |
+| Verilog-A model against the transistors, fast-range settling | within 15% | 7.7% (model 27.9 ns, transistors 30.2 ns) | typical only | met |
+| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.13 mV | typ | met |
+| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.24 us | slow, 1 us ramp | met |
 | Trim search around the model: failed checks, offsets tried | 0, at least 32 | 0 failures in 40 offsets | both ends of the slicer's threshold range | met |
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 | 13 scenarios | met |
 | Trim logic through the OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.72 ns, 0.129 ns | the flow's slow and fast corners, 5% derate | met |
-| Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.3 nV/rtHz | fast | met |
-| Offset after trim (stretch) | at most 0.5 mV | 0.547 mV (2 of 30 samples above 0.5 mV) | fast, sample 5 | missed |
-| Offset before trim, code 16 | reported | 1.32 to 1.39 mV sigma, 10 samples a corner | over typ, slow and fast | |
-| Offset shift from the fast to the slow range | reported | -5.4 to 5.9 mV (mean and 3 sigma) | typ and slow | |
-| Static gain error, 0.25 to 0.45 V | reported | -0.04 to -0.07% | over typ, slow and fast | |
-| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.47 mV | typical, 3 samples | met |
-| Model's own fast-range settling, fitted at each corner | at most 50 ns (own row) | 42.0 ns | slow | met |
+| Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.6 nV/rtHz | fast | met |
+| Offset after trim (stretch) | at most 0.5 mV | 0.505 mV (1 of 30 samples above 0.5 mV) | slow, sample 3 | missed |
+| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.38 mV | typical, 3 samples | met |
+| Code found at 27 C, offset held at -20 and 105 C | at most 1.0 mV (own row) | 0.40 mV | typical, 10 samples | met |
+| Recovery to 0.1 mV after speed rises or falls, codes 0, 16 and 31 | at most 100 ns (own row) | 86 ns | slow, code 31, speed falling | met |
+| Model's own fast-range settling, fitted at each corner | at most 50 ns (own row) | 41.9 ns | slow | met |
+| Offset before trim, code 16 | reported | 1.55 to 1.61 mV sigma, 10 samples a corner | over typ, slow and fast | |
+| Offset shift from the fast to the slow range | reported | -8.8 to 8.4 mV (mean and 3 sigma) | over typ, slow and fast | |
+| Static gain error, 0.25 to 0.45 V | reported | -0.03 to -0.08% | over typ, slow and fast | |
+| Excursion on the 2 pF after a range change | reported | 4.3 to 17.4 mV | over the corners, edges and codes | |
+| Supply rejection at 1 kHz, 1 MHz and its worst frequency | reported | -60.6, -59.3 and -22.0 dB at worst | fast (-22.0 dB at 251 MHz) | |
 
 The drawn amplifier has no DRC error and matches its schematic in LVS (`signoff run signoff/annbuf_ota.toml`,
-same CI run, 6342 um2). Its own gain row, ota_dc_gain, reads 58.3 dB at worst (fast, 0.25 V) but stays open, so
+same run, 6831 um2). Its own gain row, ota_dc_gain, reads 57.3 dB at worst (fast, 0.25 V) but stays open, so
 that configuration ends with SIGNOFF OPEN, because its bench biases the amplifier from the schematics of the
 bias block and the DAC, and signoff holds a row of a drawn block only once every cell of its bench is drawn.
 Every planted fault is caught. A feedback-gate NMOS entered at a tenth of its width fails phase_margin, C1
@@ -91,7 +96,8 @@ LVS.
 
 The design notes ([doc/notes.md](doc/notes.md)) keep the schematic figures behind each change, the operating
 points, the crossings of the corners (run once outside CI), the model's fit and its sweep of step size and
-source resistance, the logic bench's decision offset and the flow's figures.
+source resistance, the logic bench's decision offset, the flow's figures, the booster's loop, the range change
+and the temperature hold.
 
 ## Setting up and running
 
@@ -113,6 +119,7 @@ CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule che
 | make all | netlists the xschem leaf cells into build/xschem, builds the trim search for d_cosim (build/cosim) and compiles the Verilog-A model with OpenVAF (build/model/annbuf.osdi) |
 | make sim CORNER=slow SPEED=fast | runs the step and loop-gain benches at one corner in one range and prints settling time, phase margin and gain |
 | make trim CORNER=typ SEED=4 | runs the whole buffer with the trim search in ngspice through d_cosim and Verilator, and prints the chosen code and the residual offset (SEED=0 is the nominal run) |
+| make hold CORNER=typ SEED=4 | runs the search at 27 C, holds the code it found and prints the offset at -20, 27 and 105 C (SEED=0 is the nominal run) |
 | make layout | draws annbuf_ota with layout/annbuf_ota.tcl in Magic into build/layout, and renders doc/annbuf_ota_layout.png |
 | make extract CORNER=typ | extracts the drawn core, then prints the ota bench's gain and the step and loop-gain figures of the whole buffer on the extracted amplifier |
 | make rules | our own check of LU.b and the wide-line spacing rules on build/layout/annbuf_ota.gds (after make layout) |

@@ -648,8 +648,8 @@ level:
 | vbn_casc | MCS0 to MCS3 into MCR and the rhigh replica | three times, R2 to R5 3 um wide | 30 uA |
 | vbp_casc | MQS0 to MQS3 out of MQR and MQT | three times | about 27 uA |
 
-The DAC reference (MD0 to MD15, MDS0 to MDS3, MS5, MS6, nbias_sw, vbp_dac) and annbuf_ota are unchanged. The
-supply current at typ in the fast range rose from 289 uA to 361 uA.
+This change left the DAC reference (then MD0 to MD15, MDS0 to MDS3, MS5, MS6 and nbias_sw) and annbuf_ota as
+they were. It took the supply current at typ in the fast range from 289 uA to 361 uA.
 
 ### Conductance and charge of the lines
 
@@ -703,7 +703,8 @@ the reference legs' gates leave it.
 ### Attempts
 
 Each attempt was run at the slow corner, code 16, in scratch copies of the range run (ss, 1.08 V, -20 C,
-extracted amplifier, schematic bias). In these copies the DAC reference is emulated as it will be rebuilt: two
+extracted amplifier, schematic bias). In these copies the DAC reference was emulated as it was rebuilt later
+("DAC step over temperature and the temperature hold" below): two
 fixed copies of it sit on nbias (one and four sink legs), so nbias shares no charge, and vbp_dac follows the
 copy of the present range through an ideal source that switches with the range select.
 
@@ -722,27 +723,27 @@ the reason is that the current feeding vbn_fold's diode comes from vbp_tail thro
 the ideal source pulled towards a fixed level. vbp_tail at three times was taken as the balance between the rising edge and the supply
 current.
 
-### As built
+### With the old DAC reference
 
-The figures below come from the built schematic of the bias block with the extracted amplifier. The first
-column of each pair is the sign-off bench with this branch's own DAC reference (`signoff sim signoff/annbuf.toml
+The figures below come from the built schematic of the bias block, before the DAC reference was rebuilt, with
+the extracted amplifier. The first column of each pair is the sign-off bench with the old DAC reference (`signoff sim signoff/annbuf.toml
 range --corner CORNER -j 2`), the second a scratch copy of the same runs with the DAC reference emulated as
 above. Each cell gives recovery_ns and, in parentheses, excursion_mv, for codes 0, 16 and 31.
 
-| Corner | Rising, own DAC reference | Rising, emulated | Falling, own DAC reference | Falling, emulated |
+| Corner | Rising, old DAC reference | Rising, emulated | Falling, old DAC reference | Falling, emulated |
 |---|---|---|---|---|
 | typ | 170.6 / 80.6 / 175.2 ns (13.9 / 8.9 / 11.2 mV) | 51.6 / 48.2 / 48.8 ns (6.6 / 11.9 / 25.4 mV) | 171.6 / 86.8 / 172.3 ns (16.6 / 4.8 / 22.5 mV) | 36.5 / 53.4 / 57.9 ns (9.2 / 3.8 / 4.7 mV) |
 | slow | 181.7 / 99.5 / 188.4 ns (12.4 / 13.1 / 16.4 mV) | 71.7 / 67.6 / 76.5 ns (7.8 / 16.7 / 25.1 mV) | 191.1 / 100.2 / 191.9 ns (11.8 / 4.3 / 15.9 mV) | 41.8 / 64.1 / 72.1 ns (7.3 / 3.4 / 3.2 mV) |
 | fast | 171.8 / 63.8 / 173.8 ns (8.9 / 4.3 / 10.5 mV) | 39.1 / 35.9 / 34.0 ns (14.4 / 8.5 / 7.0 mV) | 161.5 / 79.4 / 162.0 ns (23.3 / 6.9 / 32.4 mV) | 44.3 / 46.8 / 48.1 ns (9.3 / 5.2 / 8.3 mV) |
 
 With the DAC reference emulated every case recovers within 76.5 ns (slow, rising, code 31), so the four lines of
-this change hold the row with 23 ns to spare. With this branch's own DAC reference the row is still missed at
+this change hold the row with 23 ns to spare. With the old DAC reference the row was still missed at
 codes 0 and 31 in both directions (160 to 192 ns), where vbp_dac sets the recovery, and just missed at code 16
 falling at the slow corner (100.2 ns), most likely because the reference legs' gates leaving nbias disturb the
-tail reference MNT (the same case takes 64.1 ns with the reference emulated). Both wait for the rebuilt DAC reference. Note that the fast corner's rising edge at codes 0 and 31 went from
-154 and 150 ns to 172 and 174 ns. We think this is because MNT now puts three times its gate on nbias, which
-recovers through MN2 alone after the reference legs share their charge with it, so it should go once nbias
-shares no charge.
+tail reference MNT (the same case takes 64.1 ns with the reference emulated). The rebuilt DAC reference
+cures both ("With the rebuilt DAC reference" below). The fast corner's rising edge at codes 0 and 31 had gone
+from 154 and 150 ns to 172 and 174 ns, because MNT put three times its gate on nbias, which recovered through
+MN2 alone after the reference legs shared their charge with it.
 
 On the rising edge with the DAC reference emulated, out dips by 17 mV at code 16 and by 25 mV at code 31 about
 40 ns after the edge at the slow corner, and rises by 8 mV at code 0. The dependence on the code suggests that
@@ -766,22 +767,21 @@ The nominal trim runs (`signoff sim signoff/annbuf.toml trim --corner CORNER --s
 with residuals of 0.097, 0.007 and 0.209 mV, spans of 12.2, 10.0 and 15.7 mV and error_mv of 0.135, 0.079 and
 0.273 mV (typ, slow, fast), as before.
 
-The supply current at typ leaves 39 uA of the 400 uA for the rebuilt DAC reference. The fast corner draws
-575 uA, which no row bounds. Not run for this change: the mismatch samples of the trim bench, the noise and model
-benches, phase_margin at typ and with the switch closed at the slow corner, and booster_margin, whose bench is not
-in this branch.
+The supply current at typ left 39 uA of the 400 uA for the rebuilt DAC reference. The fast corner draws
+575 uA, which no row bounds. Not run for this change alone: the mismatch samples of the trim bench, the noise and
+model benches, phase_margin at typ and with the switch closed at the slow corner, and booster_margin.
 
 The two crossings ran once outside CI (`signoff sim signoff/annbuf.toml range --corner slow --at temp=105 -j 2`
 and `--corner fast --at vdd=1.08`), and again in scratch copies with the DAC reference emulated:
 
 | Crossing | Rising, codes 0 / 16 / 31 | Falling, codes 0 / 16 / 31 |
 |---|---|---|
-| ss, 1.08 V, 105 C, own DAC reference | 199.3 / 80.6 / 202.4 ns (11.5 / 6.3 / 8.9 mV) | 197.2 / 105.6 / 197.8 ns (19.4 / 4.6 / 25.0 mV) |
+| ss, 1.08 V, 105 C, old DAC reference | 199.3 / 80.6 / 202.4 ns (11.5 / 6.3 / 8.9 mV) | 197.2 / 105.6 / 197.8 ns (19.4 / 4.6 / 25.0 mV) |
 | ss, 1.08 V, 105 C, emulated | 54.4 / 53.6 / 51.2 ns (10.0 / 9.4 / 15.5 mV) | 50.5 / 66.5 / 72.5 ns (8.9 / 3.3 / 5.0 mV) |
-| ff, 1.08 V, 105 C, own DAC reference | 175.4 / 34.6 / 175.7 ns (8.6 / 3.8 / 9.5 mV) | 165.6 / 81.9 / 166.1 ns (22.6 / 5.9 / 30.4 mV) |
+| ff, 1.08 V, 105 C, old DAC reference | 175.4 / 34.6 / 175.7 ns (8.6 / 3.8 / 9.5 mV) | 165.6 / 81.9 / 166.1 ns (22.6 / 5.9 / 30.4 mV) |
 | ff, 1.08 V, 105 C, emulated | 40.1 / 37.3 / 35.6 ns (13.7 / 7.7 / 6.4 mV) | 44.2 / 47.5 / 49.1 ns (8.6 / 4.2 / 8.1 mV) |
 
-The emulated runs hold 100 ns at both crossings (72.5 ns worst). With the own DAC reference the crossings miss
+The emulated runs hold 100 ns at both crossings (72.5 ns worst). With the old DAC reference the crossings missed
 the same cases as the corners, and code 16 falling at ss, 1.08 V, 105 C as well (105.6 ns).
 
 ## DAC step over temperature and the temperature hold
@@ -816,7 +816,7 @@ Every step below is (offset at code 0 - offset at code 31) / 31, out - in from a
 buffer (extracted amplifier, other blocks on the schematic) at 0.35 V in, fast range, trim low and the loop
 closed, with the code and speed on ideal sources. The temperature is swept with option temp in one ngspice
 session a process. The processes are those of the limits file's corners (tt 1.20 V; ss 1.08 V with res, cap and
-hbt wcs; ff 1.32 V with bcs), each at every temperature. These are the scratch runs /tmp/hold/char/char.py.
+hbt wcs; ff 1.32 V with bcs), each at every temperature, in scratch runs outside the project.
 
 | Step (mV), before | -20 C | 0 C | 27 C | 50 C | 80 C | 105 C | Spread |
 |---|---|---|---|---|---|---|---|
@@ -856,7 +856,7 @@ sizing and 288.6 uA before, because the reference is four times larger.
 
 ### Range change of the DAC reference
 
-The scratch bench /tmp/hold/tran/tran.py holds the bias block and the DAC alone at the slow corner, foldl and
+A scratch bench outside the project holds the bias block and the DAC alone at the slow corner, foldl and
 foldr at 0.12 V on sources, code 31 or 0, and speed through two kit inverters. It takes the DAC's differential
 output current and the time after each edge of speed at which that current last leaves 0.5% of its final value.
 Codes 0 and 31 give the same times with opposite signs.
@@ -968,8 +968,7 @@ is under 0.5 mV. Note that the new devices in annbuf_bias change the order of th
 numbers are not comparable with earlier runs.
 
 `signoff sim signoff/annbuf.toml step --corner typ --at speed=1 --samples 0 -j 2` gives supply_current
-308.3 uA (289 before, 287.2 with the first sizing), which leaves 92 uA below the row for the drivers of the other
-switched lines, and settling of 27.8 and 25.8 ns in the fast range. A first call with `--at speed=1,falling=0`
+308.3 uA (289 before, 287.2 with the first sizing) without the drivers of the other switched lines, and settling of 27.8 and 25.8 ns in the fast range. A first call with `--at speed=1,falling=0`
 swept speed over 1 and a second, meaningless value, and its slow-range run was judged against settle_fast, so it
 is not counted. `signoff sim signoff/annbuf.toml startup --corner typ,slow,fast -j 2` gives 0.206 us at worst
 (slow, 1 us ramp), against 0.105 us with the first sizing, because the larger reference loads the beta
@@ -977,6 +976,51 @@ multiplier's start a little more. That row watches the tail current, so the CTAT
 by the scratch range-change runs instead, which start from a supply ramp and reach the expected DAC current in
 both ranges.
 
-Not run here: phase_margin, dc_gain and the model rows, which the DAC reference does not enter, the
-range-change bench that another branch is building, and any run of the drawn leaf
-configurations.
+These runs of the new reference were made without the stronger line drivers and the booster's tail capacitor.
+"Figures of the merged design" below gives the sign-off run of the whole.
+
+## Figures of the merged design
+
+The booster's tail capacitor, the stronger bias lines and the new DAC reference were first measured apart
+(the three sections above), each on the design without the other two. The figures below come from the
+sign-off run of all three together, `signoff run signoff/annbuf.toml` on commit c91ffb9 (2026-12-26 00:36 UTC,
+SIGNOFF PASS), with the amplifier extracted and the other blocks on their schematics. The datasheet was written
+from the same run.
+
+| Row | Worst | Where |
+|---|---|---|
+| booster_margin | 57.0 deg | slow, fast range, switch open, 0.25 V |
+| phase_margin | 64.0 deg | fast, fast range, switch open, 0.25 V |
+| dc_gain | 57.2 dB | fast, 0.25 V |
+| settle_fast, settle_slow | 43.7 ns, 138 ns | slow, rising |
+| range_change | 86.0 ns (range_excursion 4.3 to 17.4 mV) | slow, code 31, speed falling |
+| supply_current | 380.6 uA | typ |
+| offset_after_trim | 0.505 mV (the stretch row misses by 5 uV in 1 of 30 samples) | slow, sample 3 |
+| offset_held | 0.398 mV | typ, sample 2 |
+| dac_span | 8.25 mV (8.75 mV at slow) | typ |
+| model_settling | 7.7% (model 27.9 ns, transistors 30.2 ns) | typ |
+| startup | 0.24 us | slow, 1 us ramp |
+
+Together they add up as the separate runs said, with two exceptions. The supply current at typ is 380.6 uA,
+the sum of both changes (289 uA before, 361 uA with the bias lines alone, 308 uA with the DAC reference alone),
+which leaves 19 uA below the row. The offset before trim grew from 1.2 to 1.6 mV (sigma, 10 samples a corner)
+and the 3 sigma shift between the ranges from about 4 to 8.8 mV. The booster's pair at half its width (0.45 mV
+sigma a device) and the new devices of the bias block both enter, and we have not separated them. The DAC's
+8.25 mV span still covers the offsets of the samples, and no row bounds the shift, which the datasheet reports.
+
+Supply rejection of the closed-loop buffer (psrr bench, fast range, switch closed) is -80.6 dB (typ), -94.9 dB
+(slow) and -60.6 dB (fast) at 1 kHz, -59 to -64 dB at 1 MHz, and -24.2, -26.8 and -22.0 dB at its worst, near
+the booster's crossover (224 to 266 MHz). Before the tail capacitor the same bench gave -85.9, -62.0 and -22.8 dB
+at typ, with the worst at 150 MHz (`signoff sim signoff/annbuf.toml psrr --corner typ` on commit 7244633's
+design).
+
+The crossings of what changed ran once outside CI on the merged design (`signoff sim signoff/annbuf.toml range
+boostloop --corner slow --at temp=105 --samples 0`, the same with `--corner fast --at vdd=1.08`, and loopgain at
+the second crossing):
+
+| Crossing | booster_margin | range_change (excursion) | phase_margin, dc_gain |
+|---|---|---|---|
+| ss, 1.08 V, 105 C | 61.8 deg | 81.8 ns (4.3 to 10.7 mV) | not run |
+| ff, 1.08 V, 105 C | 62.1 deg | 61.4 ns (5.3 to 11.8 mV) | 63.8 deg, 56.0 dB |
+
+The gain at ff, 1.08 V and 105 C keeps only 1.0 dB above the row (56.8 dB before the booster's pair was halved).
