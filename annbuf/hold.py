@@ -1,7 +1,6 @@
 """Temperature hold: the trim search at 27 C, then its code held at -20 and 105 C, in one ngspice session."""
 
 import argparse
-import resource
 import sys
 
 from . import corners, measure, trim, waves
@@ -80,29 +79,13 @@ def main(argv=None):
     except corners.CornerError as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
-    if not trim.COSIM.is_file():
-        print(f"hold: {trim.COSIM} is missing; run make cosim", file=sys.stderr)
-        return 1
-
-    (folder / "hold.sp").write_text(trim.deck(header, netlist, 1, times=TIMES, control=control()))
-    try:
-        corners.ngspice(folder, "hold.sp", environment)
-    except corners.SpiceError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
+    def evaluate():
         search = waves.read_table(folder / "search.txt", ["time", *trim.TABLE])
         held = {temp: waves.read_table(folder / held_file(temp), ["time", *HELD_TABLE]) for temp in HELD_TEMPS.values()}
-        result = figures(search, held)
-    except (waves.WaveError, measure.MeasureError) as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    result["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(search, held)
 
+    return trim.simulate("hold", folder, lambda: trim.deck(header, netlist, 1, times=TIMES, control=control()),
+                         environment, evaluate)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -256,22 +256,32 @@ def main(argv=None):
         return 1
     speed = args.speed if args.speed is not None else int(float(os.environ.get("SIGNOFF_SPEED", "1")))
 
-    if not COSIM.is_file():
-        print(f"trim: {COSIM} is missing; run make cosim", file=sys.stderr)
-        return 1
     times = Timeline(nominal=seed is None)
-    (folder / "trim.sp").write_text(deck(header, netlist, speed, times=times))
+
+    def evaluate():
+        table = waves.read_table(folder / "trim.txt", ["time", *TABLE])
+        return figures(table, nominal=seed is None, times=times)
+
+    return simulate("trim", folder, lambda: deck(header, netlist, speed, times=times), environment, evaluate)
+
+
+def simulate(bench, folder, make_deck, environment, evaluate):
+    """Write the bench's deck into folder, run ngspice on it and print the figures that evaluate takes from the
+    run, with the CPU seconds. The exit status, non-zero on any failure."""
+    if not COSIM.is_file():
+        print(f"{bench}: {COSIM} is missing; run make cosim", file=sys.stderr)
+        return 1
+    (folder / f"{bench}.sp").write_text(make_deck())
     try:
-        corners.ngspice(folder, "trim.sp", environment)
+        corners.ngspice(folder, f"{bench}.sp", environment)
     except corners.SpiceError as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        table = waves.read_table(folder / "trim.txt", ["time", *TABLE])
-        result = figures(table, nominal=seed is None, times=times)
+        result = evaluate()
     except (waves.WaveError, measure.MeasureError) as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in result.items():
