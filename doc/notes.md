@@ -499,6 +499,11 @@ A first smallest step of 0.345 to 0.355 V failed at the slow corner with 10 kOhm
 refuses steps under 10 mV and that step measured just under 10 mV. The smallest step is now
 20 mV.
 
+The tables above come from the design before the booster's tail capacitor, the stronger bias lines and the new
+DAC reference. On the merged design `make model-sweep CORNER=typ` (fresh clone of commit 9b44304) settles all 32
+typical cases within 26.5 to 31.0 ns, the slowest again the full-range rising step. The slow and fast corners
+were not swept again.
+
 ## CI time with the model, the logic and the flow
 
 The `.ci/run` of commit 6420075 in a fresh clone with an empty HOME took 14 minutes on 8 cores. The buffer's
@@ -1024,3 +1029,9 @@ the second crossing):
 | ff, 1.08 V, 105 C | 62.1 deg | 61.4 ns (5.3 to 11.8 mV) | 63.8 deg, 56.0 dB |
 
 The gain at ff, 1.08 V and 105 C keeps only 1.0 dB above the row (56.8 dB before the booster's pair was halved).
+
+The `.ci/run` of commit 9b44304 in a fresh clone with an empty HOME took 21 minutes on 8 cores and exited 0:
+187 tests passed, the rule check found no violation, signoff/annbuf_ota.toml ended SIGNOFF OPEN (ota_dc_gain
+only) and signoff/annbuf.toml SIGNOFF PASS, with 828 s for the buffer's rows (now with the boostloop, range,
+hold and psrr benches) and 366 s for its planted faults. Its figures were the same as those of the sign-off run
+of c91ffb9 above.
