@@ -1,48 +1,94 @@
 import math
-import shutil
-from pathlib import Path
 
+import numpy as np
 import pytest
 
 from annbuf import measure, post, waves
 
-CASES = Path(__file__).parent / "cases"
+BOOST_NAMES = ["frequency", "real(ac1.v(boost))", "imag(ac1.v(boost))", "real(ac1.v(casc))", "imag(ac1.v(casc))",
+               "real(ac2.i(vprobe))", "imag(ac2.i(vprobe))"]
 
 
-def test_booster_loop_of_two_poles():
-    # 30 / ((1 + s / 5 MHz) (1 + s / 200 MHz)) behind unequal admittances on either side of the break
-    figures = post.boostloop(CASES / "boostloop_two_pole")
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def booster_run(folder, sign=1.0, driver=1.0, load=0.25):
+    """The two probe runs of a loop 30 / ((1 + s / 5 MHz) (1 + s / 200 MHz)) behind unequal admittances on either
+    side of the break, as the boostloop deck writes them."""
+    frequency = np.logspace(2, 10, 321)
+    s = 2j * np.pi * frequency
+    loop = sign * 30 / ((1 + s / (2 * np.pi * 5e6)) * (1 + s / (2 * np.pi * 200e6)))
+    forward = loop * (driver + load)
+    boost = (-forward - load) / (driver + forward + load)
+    casc = boost + 1
+    probe = -load / (forward + driver + load)
+    folder.mkdir(parents=True, exist_ok=True)
+    columns = [frequency]
+    for value in (boost, casc, probe):
+        columns += [value.real, value.imag]
+    write_table(folder / "boostloop.txt", BOOST_NAMES, columns)
+    return folder
+
+
+def test_booster_loop_of_two_poles(tmp_path):
+    figures = post.boostloop(booster_run(tmp_path))
     assert figures["ugf_mhz"] == pytest.approx(126.63, rel=0.005)
     assert figures["pm_deg"] == pytest.approx(59.92, abs=0.2)
 
 
-def test_booster_loop_refuses_positive_feedback():
+def test_booster_loop_refuses_positive_feedback(tmp_path):
     with pytest.raises(measure.MeasureError, match="not negative feedback"):
-        post.boostloop(CASES / "boostloop_positive")
+        post.boostloop(booster_run(tmp_path, sign=-1.0))
 
 
-@pytest.mark.parametrize("name", ["boostloop_garbled", "no_such_run"])
-def test_booster_loop_refuses_a_broken_table(name):
+def garble(path):
+    lines = path.read_text().splitlines()
+    fields = lines[150].split()
+    fields[3] = fields[3].replace("e", "x")
+    lines[150] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_booster_loop_refuses_a_broken_table(tmp_path):
+    folder = booster_run(tmp_path / "run")
+    garble(folder / "boostloop.txt")
     with pytest.raises(waves.WaveError):
-        post.boostloop(CASES / name)
+        post.boostloop(folder)
+    with pytest.raises(waves.WaveError):
+        post.boostloop(tmp_path / "no_such_run")
 
 
-def test_booster_loop_command_fails_on_a_garbled_table(capsys):
-    assert post.main(["boostloop", str(CASES / "boostloop_garbled")]) == 1
+def test_booster_loop_command_fails_on_a_garbled_table(tmp_path, capsys):
+    folder = booster_run(tmp_path)
+    garble(folder / "boostloop.txt")
+    assert post.main(["boostloop", str(folder)]) == 1
     assert "no number" in capsys.readouterr().err
 
 
+def range_run(folder, with_cs=True):
+    """speed rising at 100 ns with a 1 ns edge, and cs kicked by 10 mV that decays with 10 ns."""
+    time = np.linspace(0, 600e-9, 6001)
+    speed = 1.2 * np.clip((time - 100e-9) / 1e-9, 0, 1)
+    cs = 0.35 + np.where(time > 100.5e-9, 10e-3 * np.exp(-(time - 100.5e-9) / 10e-9), 0)
+    if with_cs:
+        write_table(folder / "range.txt", ["time", "v(speed)", "v(cs)"], [time, speed, cs])
+    else:
+        write_table(folder / "range.txt", ["time", "v(speed)"], [time, speed])
+
+
 def test_range_prints_recovery_and_excursion(tmp_path, capsys):
-    shutil.copy(CASES / "range_rising.txt", tmp_path / "range.txt")
+    range_run(tmp_path)
     assert post.main(["range", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["recovery_ns"]) == pytest.approx(10 * math.log(100), rel=0.02)
-    assert float(figures["excursion_mv"]) == pytest.approx(10, rel=0.06)
+    assert float(figures["recovery_ns"]) == pytest.approx(10 * math.log(100), rel=0.01)
+    assert float(figures["excursion_mv"]) == pytest.approx(10, rel=0.01)
 
 
-@pytest.mark.parametrize("case", ["range_no_cs.txt", None])
-def test_range_fails_on_a_missing_column_or_file(tmp_path, capsys, case):
-    if case:
-        shutil.copy(CASES / case, tmp_path / "range.txt")
+@pytest.mark.parametrize("with_file", [True, False])
+def test_range_fails_on_a_missing_column_or_file(tmp_path, capsys, with_file):
+    if with_file:
+        range_run(tmp_path, with_cs=False)
     assert post.main(["range", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
