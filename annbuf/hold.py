@@ -7,7 +7,7 @@ from . import corners, measure, trim, waves
 
 SEARCH_TEMP = 27
 HELD_TEMPS = {"offset_mv": 27, "offset_cold_mv": -20, "offset_hot_mv": 105}
-TIMES = trim.Timeline(nominal=False)
+TIMES = trim.Timeline(nominal=False, span=False)
 HELD_TABLE = ["v(in)", "v(out)", "v(dvdd)", *(f"v({bit})" for bit in trim.BITS)]
 
 

@@ -21,10 +21,12 @@ CLOCK = 100e-9
 class Timeline:
     """Phases of the run in seconds. Each DC figure is the mean over the 200 ns before the end of its phase.
 
-    A mismatch sample needs only the offsets, so its run leaves out the span's two codes and the ADC samples.
+    A mismatch sample leaves out the ADC samples. It keeps the span's two codes, because the span must reach its
+    limit on every die, unless span is False (the hold bench, which needs only the search).
     """
 
     nominal: bool = True
+    span: bool = True
     ramp: float = 1e-6
     reset: float = 1.5e-6
     mid_code: float = 2.0e-6
@@ -41,11 +43,11 @@ class Timeline:
 
     @property
     def code_zero(self):
-        return _instant(self.mid_code + self.code_phase * self.nominal)
+        return _instant(self.mid_code + self.code_phase * self.span)
 
     @property
     def code_full(self):
-        return _instant(self.code_zero + self.code_phase * self.nominal)
+        return _instant(self.code_zero + self.code_phase * self.span)
 
     @property
     def handover(self):
@@ -144,7 +146,7 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES, control=CONTRO
     for place, bit in enumerate(BITS):
         weight = 16 >> place
         levels = [vdd if code & weight else 0 for code in (16, 0, 31)]
-        changes = [(times.mid_code, levels[1]), (times.code_zero, levels[2])] if times.nominal else []
+        changes = [(times.mid_code, levels[1]), (times.code_zero, levels[2])] if times.span else []
         lines += [step_source(f"Vforce_{bit}", f"force_in_{bit}", levels[0], changes),
                   f"Xforce_{bit} force_in_{bit} force_{bit} dvdd 0 bench_logic",
                   f"Xmux_{bit} {bit} force_{bit} search_{bit} select dvdd 0 sg13g2_mux2_1"]
@@ -214,14 +216,15 @@ def figures(table, nominal, times=None):
     if measure.value_at(time, table["v(done_a)"], times.search_end) < 0.5 * supply:
         raise measure.MeasureError(f"the search had not raised done by {times.search_end * 1e6:.3g} us")
     code = measure.logic_word([measure.value_at(time, table[f"v({bit}_a)"], times.trimmed) for bit in BITS], supply)
-    at_code = {16: offset(times.mid_code), 0: offset(times.code_zero), 31: offset(times.code_full)}
     residual = offset(times.trimmed)
     result = {
         "code": code,
-        "before_mv": at_code[16],
+        "before_mv": offset(times.mid_code),
         "residual_mv": abs(residual),
         "shift_mv": offset(times.slow) - residual,
     }
+    if times.span:
+        result["span_mv"] = (offset(times.code_zero) - offset(times.code_full)) / 2
     if nominal:
         errors, held, inputs, pedestals = [], [], [], []
         for instant in times.samples:
@@ -233,7 +236,6 @@ def figures(table, nominal, times=None):
             pedestals.append(1e3 * (after - held[-1]))
         low, high = SAMPLES.index(0.25), SAMPLES.index(0.45)
         result |= {
-            "span_mv": (at_code[0] - at_code[31]) / 2,
             "error_mv": abs(measure.worst(errors)),
             "pedestal_mv": measure.worst(pedestals),
             "gain_error_pct": 100 * ((held[high] - held[low]) / (inputs[high] - inputs[low]) - 1),

@@ -66,18 +66,29 @@ def test_residual_is_a_magnitude_and_shift_keeps_its_sign():
     assert result["before_mv"] == pytest.approx(0.8, abs=0.01)
     assert result["residual_mv"] == pytest.approx(0.4, abs=0.01)
     assert result["shift_mv"] == pytest.approx(0.3, abs=0.01)
-    assert "error_mv" not in result and "span_mv" not in result
+    assert result["span_mv"] == pytest.approx(5.0, abs=0.01)
+    assert "error_mv" not in result
 
 
-def test_a_sample_run_leaves_out_the_span_and_the_adc_samples():
+def test_a_sample_run_keeps_the_span_and_leaves_out_the_adc_samples():
     times = trim.SAMPLE_TIMES
-    assert times.code_zero == times.code_full == times.handover == times.mid_code
+    assert times.mid_code < times.code_zero < times.code_full == times.handover
+    assert (times.code_zero, times.code_full) == (TIMES.code_zero, TIMES.code_full)
     assert times.samples == [] and times.slow < times.stop <= times.slow + 0.2e-6
-    assert times.stop < 0.9 * TIMES.stop
+    assert times.stop < TIMES.stop - 1e-6
+    text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so", times=times)
+    sources = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("V")}
+    assert sources["Vsrc"] == str(trim.VCM)
+
+
+def test_a_run_without_the_span_holds_mid_scale():
+    times = trim.Timeline(nominal=False, span=False)
+    assert times.code_zero == times.code_full == times.handover == times.mid_code
+    result = trim.figures(table(phase_offsets(times), times=times), nominal=False, times=times)
+    assert "span_mv" not in result and result["before_mv"] == pytest.approx(0.8, abs=0.01)
     text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so", times=times)
     sources = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("V")}
     assert [sources[f"Vforce_{bit}"] for bit in trim.BITS] == ["{vdd}", "0", "0", "0", "0"]
-    assert sources["Vsrc"] == str(trim.VCM)
 
 
 @pytest.mark.parametrize("errors", [(0.3e-3, -1.1e-3, 0.6e-3), (-1.1e-3, 0.6e-3, 0.3e-3), (0.6e-3, 0.3e-3, -1.1e-3)])
