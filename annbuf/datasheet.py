@@ -1,23 +1,20 @@
 """make datasheet: doc/datasheet.md from the last sign-off run and its plots."""
 
 import argparse
-import csv
 import datetime
 import hashlib
 import json
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, waves
+from . import measure, plots, waves
+from .runs import CORNERS, DatasheetError, figure, hold_samples, read_figures, read_pending, read_rows, read_values, run_folders
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("typ", "slow", "fast")
-FIGURE = re.compile(r"^([a-z_][a-z_0-9]*) = (\S+)$")
 PLOTS = {
     "step": "datasheet_step.png",
     "loopgain": "datasheet_loopgain.png",
@@ -37,75 +34,6 @@ SOURCES = {
 }
 # Benches with no corner of the limits file, which signoff files under the typical corner
 NO_CORNER = {"logic": "no corner", "reset": "no corner", "flow": "the flow's slow and fast corners"}
-
-
-class DatasheetError(Exception):
-    """A sign-off run, table or log that the datasheet needs and can't read."""
-
-
-# reading the run
-
-def read_figures(path):
-    """The "name = value" lines of a bench's log. A log with none, or with an unreadable value, is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            figures[match[1]] = float(match[2])
-        except ValueError:
-            raise DatasheetError(f"{path}: {line.strip()!r} holds no number") from None
-    if not figures:
-        raise DatasheetError(f"{path} holds no figure")
-    return figures
-
-
-def figure(figures, name, path):
-    if name not in figures:
-        raise DatasheetError(f"{path} prints no {name}")
-    return figures[name]
-
-
-def read_values(path):
-    """spec/values.csv as {row: [(where, value, unit)]}."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; run make signoff first")
-    values = {}
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} has no row, where, value and unit columns")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path}: row {record['row']} at {record['where']} holds {record['value']!r}") from None
-            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
-    if not values:
-        raise DatasheetError(f"{path} holds no value")
-    return values
-
-
-def read_rows(*configs):
-    rows = []
-    for config in configs:
-        with open(config, "rb") as stream:
-            rows += tomllib.load(stream).get("spec", [])
-    return rows
-
-
-def read_pending(path):
-    pending = {}
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            pending[key] = reason.strip()
-    return pending
 
 
 def worst(row, entries):
@@ -136,13 +64,6 @@ def describe(where):
         else:
             parts.append(word)
     return ", ".join(parts)
-
-
-def run_folders(spec, bench):
-    folders = sorted(path for path in (Path(spec) / bench).glob("*") if path.is_dir())
-    if not folders:
-        raise DatasheetError(f"{Path(spec) / bench} holds no run")
-    return folders
 
 
 def source(spec, bench):
@@ -311,22 +232,6 @@ def dynamic_section(values, spec):
         " fit at each corner, its slewing currents over its output capacitance plus the 2 pF behind the switch.")
 
 
-def hold_samples(spec, corner="typ"):
-    """(sample, figures) of the hold bench's runs at one corner, nominal first as sample 0."""
-    runs = []
-    for folder in sorted((Path(spec) / "hold").glob(f"{corner}*")):
-        match = re.fullmatch(rf"{corner}(?:_sample_(\d+))?", folder.name)
-        if match and folder.is_dir():
-            runs.append((int(match[1] or 0), read_figures(folder / "command.log")))
-    if not runs:
-        raise DatasheetError(f"{Path(spec) / 'hold'} holds no run at {corner}")
-    for sample, figures in runs:
-        missing = {"code", "offset_cold_mv", "offset_mv", "offset_hot_mv", "residual_mv"} - set(figures)
-        if missing:
-            raise DatasheetError(f"hold run {corner} sample {sample} prints no {', '.join(sorted(missing))}")
-    return sorted(runs, key=lambda run: run[0])
-
-
 def hold_section(spec):
     runs = hold_samples(spec)
     lines = [("nominal" if sample == 0 else f"sample {sample}", f"{figures['code']:.0f}",
@@ -479,8 +384,6 @@ def main(argv=None):
     parser.add_argument("--ota", default=str(ROOT / "build" / "signoff" / "annbuf_ota"), help="sign-off run of signoff/annbuf_ota.toml")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
-
-    from . import plots
 
     out = Path(args.out)
     try:

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure, waves  # noqa: E402
-from .datasheet import CORNERS, DatasheetError, hold_samples, read_figures  # noqa: E402
+from .runs import CORNERS, DatasheetError, hold_samples, read_figures  # noqa: E402
 
 COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 SIZE = (6.4, 3.6)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from annbuf import datasheet, plots, waves
+from annbuf import datasheet, plots, runs, waves
 
 CASES = Path(__file__).parent / "cases"
 SETTLE = {"name": "settle_fast", "about": "Fast settling", "figure": "step.settle_ns", "max": 50, "unit": "ns"}
@@ -11,26 +11,26 @@ GAIN = {"name": "dc_gain", "about": "DC gain", "figure": "loopgain.gain_db", "mi
 
 
 def test_figures_of_a_log():
-    figures = datasheet.read_figures(CASES / "datasheet_command.log")
+    figures = runs.read_figures(CASES / "datasheet_command.log")
     assert figures == {"code": 18, "before_mv": 1.96365, "residual_mv": 0.411044, "shift_mv": -0.633403}
 
 
 @pytest.mark.parametrize("name", ["datasheet_command_garbled.log", "datasheet_command_empty.log", "no_such.log"])
 def test_a_bad_log_fails(name):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_figures(CASES / name)
+    with pytest.raises(runs.DatasheetError):
+        runs.read_figures(CASES / name)
 
 
 def test_values_by_row():
-    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    values = runs.read_values(CASES / "datasheet_values.csv")
     assert [value for _, value, _ in values["settle_fast"]] == [27.8, 42.5, 16.9]
     assert values["offset_before_trim"] == [("typ, sigma of 10 samples", 1.35, "mV")]
 
 
 @pytest.mark.parametrize("name", ["datasheet_values_garbled.csv", "datasheet_values_columns.csv", "no_such.csv"])
 def test_a_bad_table_fails(name):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(CASES / name)
+    with pytest.raises(runs.DatasheetError):
+        runs.read_values(CASES / name)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -63,7 +63,7 @@ def test_source_reads_the_simulated_cells(tmp_path, extracted, words):
 
 
 def test_source_without_a_run_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(runs.DatasheetError):
         datasheet.source(tmp_path / "spec", "step")
 
 
@@ -89,7 +89,7 @@ def test_step_plot_of_a_known_step(tmp_path):
     time = np.linspace(0, 400e-9, 4001)
     vin = 0.30 + 0.10 * np.clip((time - 100e-9) / 1e-9, 0, 1)
     vcs = 0.30 + 0.10 * np.where(time > 100e-9, 1 - np.exp(-(time - 100e-9) / 5e-9), 0)
-    for corner in datasheet.CORNERS:
+    for corner in runs.CORNERS:
         (folder / f"{corner}_falling_0_speed_1").mkdir(parents=True)
         rows = "\n".join(f"{t:.9e} {a:.9e} {b:.9e}" for t, a, b in zip(time, vin, vcs))
         (folder / f"{corner}_falling_0_speed_1" / "step.txt").write_text("time v(in) v(cs)\n" + rows + "\n")

@@ -1,6 +1,6 @@
 import pytest
 
-from annbuf import datasheet, plots
+from annbuf import datasheet, plots, runs
 
 VALUES = {
     "psrr_1khz": [("typ", -85.9, "dB"), ("slow", -84.0, "dB"), ("fast", -80.1, "dB")],
@@ -49,7 +49,7 @@ def hold_runs(tmp_path):
 
 def test_hold_section_and_plot(tmp_path):
     spec = hold_runs(tmp_path)
-    assert [sample for sample, _ in datasheet.hold_samples(spec)] == [0, 2]
+    assert [sample for sample, _ in runs.hold_samples(spec)] == [0, 2]
     text = datasheet.hold_section(spec)
     assert "| sample 2 | 13 | 0.6 mV | 0.2 mV | -0.74 mV | 0.74 mV |" in text
     plots.hold(spec, tmp_path / "hold.png", "test run")
@@ -57,11 +57,11 @@ def test_hold_section_and_plot(tmp_path):
 
 
 def test_hold_section_refuses_a_missing_figure_or_run(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.hold_samples(tmp_path)
+    with pytest.raises(runs.DatasheetError):
+        runs.hold_samples(tmp_path)
     write_log(tmp_path / "hold" / "typ", {"code": 16, "offset_mv": 0.05, "residual_mv": 0.2})
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.hold_samples(tmp_path)
+    with pytest.raises(runs.DatasheetError):
+        runs.hold_samples(tmp_path)
 
 
 def test_usage_names_the_worst_recovery_and_hold():
