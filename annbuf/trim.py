@@ -21,8 +21,9 @@ CLOCK = 100e-9
 class Timeline:
     """Phases of the run in seconds. Each DC figure is the mean over the 200 ns before the end of its phase.
 
-    A mismatch sample leaves out the ADC samples. It keeps the span's two codes, because the span must reach its
-    limit on every die, unless span is False (the hold bench, which needs only the search).
+    The span's two codes run in the fast range, then in the slow range. A mismatch sample leaves out the ADC
+    samples but keeps the span, because the span must reach its limit on every die. span False leaves out the
+    span too (the hold bench, which needs only the search).
     """
 
     nominal: bool = True
@@ -50,8 +51,16 @@ class Timeline:
         return _instant(self.code_zero + self.code_phase * self.span)
 
     @property
+    def slow_zero(self):
+        return _instant(self.code_full + self.code_phase * self.span)
+
+    @property
+    def slow_full(self):
+        return _instant(self.slow_zero + self.code_phase * self.span)
+
+    @property
     def handover(self):
-        return self.code_full
+        return self.slow_full
 
     @property
     def start(self):
@@ -135,18 +144,20 @@ def deck(header, netlist, search_speed, cosim=COSIM, times=TIMES, control=CONTRO
         "Xreset reset_in rst_n dvdd 0 bench_logic",
         step_source("Vstart", "start_in", 0, [(times.start, vdd), (times.start + 300e-9, 0)]),
         "Xstart start_in start dvdd 0 bench_logic",
-        step_source("Vspeed", "speed_in", 0, [(times.ramp, vdd), (times.handover, vdd if search_speed else 0),
+        step_source("Vspeed", "speed_in", 0, [(times.ramp, vdd), *([(times.code_full, 0)] if times.span else []),
+                                              (times.handover, vdd if search_speed else 0),
                                               (times.search_end, vdd), (times.trimmed, 0), (times.slow, vdd)]),
         "Xspeed speed_in speed dvdd 0 bench_logic",
         "",
-        "* forced codes (16, then 0 and 31 for the span), then the search's own code, through kit multiplexers",
+        "* forced codes (16, then 0 and 31 for the span in each range), then the search's own code, through kit multiplexers",
         step_source("Vselect", "select_in", 0, [(times.handover, vdd)]),
         "Xselect select_in select dvdd 0 bench_logic",
     ]
     for place, bit in enumerate(BITS):
         weight = 16 >> place
         levels = [vdd if code & weight else 0 for code in (16, 0, 31)]
-        changes = [(times.mid_code, levels[1]), (times.code_zero, levels[2])] if times.span else []
+        changes = [(times.mid_code, levels[1]), (times.code_zero, levels[2]),
+                   (times.code_full, levels[1]), (times.slow_zero, levels[2])] if times.span else []
         lines += [step_source(f"Vforce_{bit}", f"force_in_{bit}", levels[0], changes),
                   f"Xforce_{bit} force_in_{bit} force_{bit} dvdd 0 bench_logic",
                   f"Xmux_{bit} {bit} force_{bit} search_{bit} select dvdd 0 sg13g2_mux2_1"]
@@ -224,7 +235,16 @@ def figures(table, nominal, times=None):
         "shift_mv": offset(times.slow) - residual,
     }
     if times.span:
-        result["span_mv"] = (offset(times.code_zero) - offset(times.code_full)) / 2
+        fast = (offset(times.code_zero) - offset(times.code_full)) / 2
+        slow = (offset(times.slow_zero) - offset(times.slow_full)) / 2
+        if abs(fast) < 1e-3:
+            raise measure.MeasureError(f"the fast range's span is {fast:.3g} mV, so no step ratio")
+        result |= {
+            "span_mv": fast,
+            "slow_span_mv": slow,
+            "slow_step_mv": 2 * slow / 31,
+            "step_mismatch_pct": abs(100 * (slow / fast - 1)),
+        }
     if nominal:
         errors, held, inputs, pedestals = [], [], [], []
         for instant in times.samples:

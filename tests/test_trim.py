@@ -11,9 +11,11 @@ TIMES = trim.TIMES
 SUPPLY = 1.2
 
 
-def phase_offsets(times=TIMES, before=0.8e-3, zero=5.5e-3, full=-4.5e-3, residual=0.2e-3, slow=0.5e-3):
+def phase_offsets(times=TIMES, before=0.8e-3, zero=5.5e-3, full=-4.5e-3, slow_zero=4.3e-3, slow_full=-5.2e-3,
+                  residual=0.2e-3, slow=0.5e-3):
     """Offset out - in in volts at each instant of the timeline."""
-    return [(0, before), (times.mid_code, zero), (times.code_zero, full), (times.code_full, 0.0),
+    return [(0, before), (times.mid_code, zero), (times.code_zero, full), (times.code_full, slow_zero),
+            (times.slow_zero, slow_full), (times.slow_full, 0.0),
             (times.search_end, residual), (times.trimmed, slow), (times.slow, residual)]
 
 
@@ -49,6 +51,9 @@ def test_figures_of_a_known_run():
     assert result["shift_mv"] == pytest.approx(0.3, abs=0.01)
     # Half the change of out - in from code 0 to code 31, positive when a higher code lowers out.
     assert result["span_mv"] == pytest.approx(5.0, abs=0.01)
+    assert result["slow_span_mv"] == pytest.approx(4.75, abs=0.01)
+    assert result["slow_step_mv"] == pytest.approx(9.5 / 31, abs=1e-4)
+    assert result["step_mismatch_pct"] == pytest.approx(5.0, abs=0.01)
     assert result["error_mv"] == pytest.approx(1.1, abs=0.01)
     assert result["pedestal_mv"] == pytest.approx(-2.5, abs=0.01)
     assert result["gain_error_pct"] == pytest.approx(100 * (-1.1e-3 - 0.3e-3) / 0.2, abs=0.01)
@@ -57,6 +62,17 @@ def test_figures_of_a_known_run():
 def test_a_swapped_polarity_gives_a_negative_span():
     offsets = phase_offsets(zero=-4.5e-3, full=5.5e-3)
     assert trim.figures(table(offsets), nominal=True)["span_mv"] == pytest.approx(-5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_zero, slow_full, mismatch", [(5.9e-3, -4.6e-3, 5.0), (4.3e-3, -5.2e-3, 5.0), (5.5e-3, -4.5e-3, 0.0)])
+def test_step_mismatch_is_a_magnitude_either_way(slow_zero, slow_full, mismatch):
+    result = trim.figures(table(phase_offsets(slow_zero=slow_zero, slow_full=slow_full)), nominal=True)
+    assert result["step_mismatch_pct"] == pytest.approx(mismatch, abs=0.05)
+
+
+def test_a_dead_fast_span_fails():
+    with pytest.raises(measure.MeasureError, match="span"):
+        trim.figures(table(phase_offsets(zero=0.3e-3, full=0.3e-3)), nominal=True)
 
 
 def test_residual_is_a_magnitude_and_shift_keeps_its_sign():
@@ -72,8 +88,8 @@ def test_residual_is_a_magnitude_and_shift_keeps_its_sign():
 
 def test_a_sample_run_keeps_the_span_and_leaves_out_the_adc_samples():
     times = trim.SAMPLE_TIMES
-    assert times.mid_code < times.code_zero < times.code_full == times.handover
-    assert (times.code_zero, times.code_full) == (TIMES.code_zero, TIMES.code_full)
+    assert times.mid_code < times.code_zero < times.code_full < times.slow_zero < times.slow_full == times.handover
+    assert (times.code_zero, times.slow_full) == (TIMES.code_zero, TIMES.slow_full)
     assert times.samples == [] and times.slow < times.stop <= times.slow + 0.2e-6
     assert times.stop < TIMES.stop - 1e-6
     text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so", times=times)
@@ -83,7 +99,7 @@ def test_a_sample_run_keeps_the_span_and_leaves_out_the_adc_samples():
 
 def test_a_run_without_the_span_holds_mid_scale():
     times = trim.Timeline(nominal=False, span=False)
-    assert times.code_zero == times.code_full == times.handover == times.mid_code
+    assert times.code_zero == times.code_full == times.slow_full == times.handover == times.mid_code
     result = trim.figures(table(phase_offsets(times), times=times), nominal=False, times=times)
     assert "span_mv" not in result and result["before_mv"] == pytest.approx(0.8, abs=0.01)
     text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so", times=times)
@@ -101,15 +117,23 @@ def test_a_search_without_done_fails():
         trim.figures(table(done=False), nominal=True)
 
 
-def test_forced_codes_in_the_deck():
+def pwl_level(line, instant):
+    """Level of a PWL source line just before instant, with {vdd} read as 1."""
+    words = line.split("pwl(")[1].rstrip(")").replace("{vdd}", "1").split()
+    points = [(float(time), float(level)) for time, level in zip(words[::2], words[1::2])]
+    return [level for time, level in points if time <= instant][-1]
+
+
+def test_forced_codes_and_speed_in_the_deck():
     text = trim.deck("header.spice", "cells.spice", 1, cosim="cosim.so")
-    levels = {}
-    for bit in trim.BITS:
-        line = next(line for line in text.splitlines() if line.startswith(f"Vforce_{bit} "))
-        words = line.split("pwl(")[1].rstrip(")").split()
-        levels[bit] = [words[1], words[-3], words[-1]]
-    codes = [sum((16 >> place) * (levels[bit][phase] != "0") for place, bit in enumerate(trim.BITS)) for phase in range(3)]
-    assert codes == [16, 0, 31]
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    instants = [TIMES.mid_code, TIMES.code_zero, TIMES.code_full, TIMES.slow_zero, TIMES.slow_full]
+    codes = [sum((16 >> place) * round(pwl_level(lines[f"Vforce_{bit}"], instant - 1e-9))
+                 for place, bit in enumerate(trim.BITS)) for instant in instants]
+    assert codes == [16, 0, 31, 0, 31]
+    speeds = [pwl_level(lines["Vspeed"], instant - 1e-9) for instant in instants]
+    assert speeds == [1, 1, 1, 0, 0]
+    assert pwl_level(lines["Vspeed"], TIMES.search_end - 1e-9) == 1
 
 
 def test_a_relative_run_folder_gives_includes_that_ngspice_finds(tmp_path, monkeypatch):
