@@ -1,10 +1,163 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic and
-name the run that gave them. Scratch runs were made outside CI with the kit's corner sections loaded by hand;
-`signoff sim` runs name their bench and corner.
+The first part lists every design failure met so far, a few lines each: the case, its cause, the fix and the
+row or run that now covers it. The records behind them (characterisations, attempt tables and the figures of
+each change) follow under "Records", in the order they were made. Every figure there names the run that made
+it and says whether the amplifier was extracted. Scratch runs were made outside CI with the kit's corner
+sections loaded by hand, and `signoff sim` runs name their bench and corner.
 
-## Operating points and early risks
+## Failures
+
+### Gain near 40 dB instead of 55 dB
+
+The first cut reached 32 to 43 dB, because an sg13_lv NMOS has an intrinsic gain of only 8 to 16 at the 0.12 V
+left at the bottom of the output range. A PMOS-input booster now drives the output cascode's gate, and the
+folding nodes are held near 0.12 V. Covered by dc_gain at every corner and input level ("DC gain near 40 dB
+instead of 55 dB" below).
+
+### Trim decision biased by the slicer threshold
+
+With 40 dB of gain the search nulled (threshold - input) / gain instead of zero, up to 0.91 mV at the slow
+corner. The booster's gain removed the bias. Covered by offset_after_trim at every corner and sample.
+
+### Open-switch margin lost to the booster
+
+The first booster sizings took the open-switch margin at the fast corner down to 59 to 61 degrees, because
+foldr gained a zero near the crossover. The own output capacitor grew from 1.73 to 2.4 pF. Covered by
+phase_margin with the switch open.
+
+### Booster's own loop at 23 to 40 degrees
+
+The booster's load mirror carried half its signal and lagged near its crossover. A PMOS capacitor of 1.1 to
+1.6 pF (MBC) now grounds the booster's tail at that frequency, and the booster pair was halved to 48 um, which
+takes capacitance off the folding nodes. Covered by booster_margin at every corner, both ranges and both switch
+states.
+
+### Slow-range gain of 23 dB
+
+The folding replica sat at the fast range's density, so the slow range's cascodes starved. The replica device
+is now a fifth of the cascode. Covered by phase_margin and settle_slow in the slow range.
+
+### Folding current 20 to 50% above the tail at ss
+
+vbn_fold had its own path and drifted from the tail current. It is fed from vbp_tail through a copy of a tail
+leg. Covered by dc_gain and settle_fast at the slow corner.
+
+### Folding-source VDS spread over corners
+
+A triode self-cascode device set the folding source's VDS (0.12 to 0.21 V over the corners). An rppd I R
+replica replaced it, later rhigh for its temperature coefficient and now rppd again with a PTAT plus CTAT feed
+(see "Folding nodes that follow one resistor kind"). Covered by dc_gain at every corner.
+
+### Slow-corner settling of 84 to 100 ns
+
+The 1 um PMOS that passed vbp_tail to the switched legs had only 0.6 V of VSG at ss and -20 C, so the Cgd kick
+on the leg gates took about 40 ns to decay. The pass devices are now 8 um PMOS with 4 um NMOS beside them.
+Covered by settle_fast at the slow corner.
+
+### Start-up of 5.06 us with a 100 us ramp
+
+The beta multiplier's current followed vdd through the drains of MN1 and MNT. Cascodes MN3 and MNC, 4 um NMOS
+lengths and a stronger start-up hold device fixed it. Covered by startup with 1 us and 100 us ramps.
+
+### DAC span of 4.1 to 11.2 mV over corners
+
+Sink legs 0.47 um wide tracked MN2 badly. A diode of 16 repeated DAC units fed by wide legs replaced them.
+Covered by dac_span at every corner and sample.
+
+### Open-switch margin of 44 to 52 degrees
+
+Long cascodes and mirror devices loaded the internal nodes. They went back to 0.5 um and the own capacitor grew.
+Covered by phase_margin with the switch open.
+
+### Feedback gate PMOS nearly off at the slow corner
+
+At ss, 1.08 V and -20 C the PMOS of the out-to-inm gate has almost no overdrive at 0.45 V. The NMOS is now
+16 um in 8 fingers (0.81 kOhm there). Covered by phase_margin and the planted fault that narrows that NMOS.
+
+### Slicer drawing current while unpowered
+
+The slicer's input NMOS conducted from its pulled-up node (3.4 uA at typ). A footer NMOS driven by trim cuts
+it to 65 pA. Covered by supply_current.
+
+### Doubled instance prefix in xschem netlists
+
+Instances named XUNIT came out as XXUNIT, because the kit's symbols add spiceprefix=X. Instances are named
+M... in every schematic.
+
+### Measures that ngspice left empty
+
+A `.meas` in the netlist part printed its value, but the vector was missing in the control block, and there is
+no `.meas noise`. Every figure is now computed by annbuf.post from wrdata tables, with unit tests.
+
+### Trim runs of 300 to 580 CPU seconds
+
+A pulse clock through kit inverters forced small time steps, and the phases waited far longer than needed. The
+clock is a digital oscillator into d_cosim, and the window is 1.4 times the measured decision time. A trim run
+now takes under 70 CPU seconds. Covered by CI's time.
+
+### Operating point of the extracted amplifier lost at the slow corner
+
+Gmin and source stepping failed on the extracted amplifier, and the AC analysis redid the operating point and
+got nan. rshunt = 1e12 lets source stepping finish. Set for every bench in the configurations.
+
+### Loop-gain operating point with the switch open
+
+The sampling capacitor floated with the switch open and kept ngspice's stepping from converging. bench_adc_held
+discharges it through a kit NMOS while the switch is open, as the converter does in use. Covered by the loopgain
+and boostloop benches at the slow corner.
+
+### Flow traps
+
+The stock report gives one setup slack and no hold slack, and the flow exits 0 with routing violations left.
+flow/slack.tcl and flow/flow.py read each corner's slacks and count the violations, and a missing report fails.
+Covered by flow_violations, flow_setup and flow_hold.
+
+### Logic bench decisions near a code boundary
+
+The model's open-loop ramp in the window needs 0.150 mV of offset at the high end of the slicer's range, so
+the search nulls to that decision offset. The bench's reference takes it from the model's parameters. Covered
+by logic_bench.
+
+### Model slower than the transistors on the falling edge
+
+The booster's ringing near 150 MHz is not in the model's single second pole (7.5% slow at typ). A pole pair made
+it worse, so the single pole matched at the crossover was kept. Covered by model_settling and the own row
+model_settle_fast, which also catches the planted fault on C1.
+
+### Smallest model-sweep step refused
+
+A 10 mV step measured just under the settling measure's 10 mV floor. The smallest step of `make model-sweep`
+is 20 mV.
+
+### Range change of 205 ns
+
+speed rising while buffering shared the parked legs' gate charge with the bias lines (58.3 mV on the sampling
+capacitor at the slow corner). The lines were first driven at three to four times their current in both
+ranges, and are now driven hard only while the range changes (see "Lines driven only while the range
+changes"). Covered by range_change at every corner, codes 0, 16 and 31, single and double edges.
+
+### DAC step proportional to absolute temperature
+
+A code found at 27 C left 1.05 mV at 105 C, because the DAC current was PTAT while the pair's gm tracks 1/R1.
+The DAC reference mixes PTAT and CTAT currents for a step flat within 1.2 to 3.5%. Covered by offset_held.
+
+### vbp_dac slow after a range change
+
+The reference legs' gates joined nbias, and the long unit diode alone could not move vbp_dac (190 ns at codes
+0 and 31). The legs that speed adds now stay on and are steered, and a short diode MH drives the line. Covered
+by range_change at codes 0 and 31.
+
+### Held codes written as supply squared
+
+ngspice read > in a control line as a redirection, so the hold bench's bit levels were supply squared. The
+comparison is written gt. Covered by the hold bench's tests.
+
+## Records
+
+Each record below keeps the characterisation, attempts and figures of one change.
+
+### Operating points and early risks
 
 The operating points below come from the schematic of the gain-boosted amplifier, printed once outside CI
 from the loopgain bench's operating point (switch closed, fast range) in copies of the runs of `signoff sim
@@ -53,7 +206,7 @@ The loop-gain runs at the slow corner with the switch open and 0.25 V in used to
 only through ngspice's transient fallback, after gmin and source stepping failed. "Loop-gain operating point
 with the switch open" below gives the cause and the fix.
 
-## DC gain near 40 dB instead of 55 dB
+### DC gain near 40 dB instead of 55 dB
 
 The gain comes mostly from the output resistance of the NMOS side, the cascode's intrinsic gain times the
 resistance at the folding node. At the 0.12 V VDS left at the bottom of the output range, an sg13_lv NMOS has an
@@ -123,7 +276,7 @@ The booster's offset sigma, from the kit's coefficients, is about 0.75 mV: 0.32 
 divided by gm of MB2 over gm of MBN2 (2.3 at the fast corner). That is well inside the 3 mV the plan allows,
 and the DAC trims it with the rest.
 
-## Trim decision biased by the slicer threshold
+### Trim decision biased by the slicer threshold
 
 With about 40 dB of gain, the open-loop output at the end of a bit still depends on where the closed-loop level
 sits against the slicer's threshold. The search then nulls the offset at (threshold - input) / gain rather than
@@ -149,7 +302,7 @@ The worst of the 30 samples is 0.54 mV against the row's 1.0 mV, and the searche
 with the same residuals. Three samples (two at slow, one at fast) stay above the 0.5 mV stretch row, which is
 about half an LSB of the DAC, so a DAC span nearer 8 mV is what that row still needs (DR15).
 
-## Open-switch margin lost to the booster
+### Open-switch margin lost to the booster
 
 The first booster sizings took the open-switch margin at the fast corner from 67.1 down to 59 to 61 degrees
 and moved the crossover from 78 to 92 to 95 MHz. Within its bandwidth the booster drives foldr after foldl,
@@ -180,7 +333,7 @@ range, as the plan asks, but its phase margin is low. The step responses show no
 section), and the main loop's margins include its effect, but the booster loop has less room than we would
 like.
 
-## Settling, supply current and start-up with the booster
+### Settling, supply current and start-up with the booster
 
 From the schematic (`signoff sim signoff/annbuf.toml step startup --corner CORNER -j 4 --samples 0
 --schematic`):
@@ -201,7 +354,7 @@ The input noise at 1 MHz is 14.2 (typ), 14.0 (slow) and 15.3 nV/rtHz (fast), aga
 cut (`signoff sim signoff/annbuf.toml noise --corner CORNER -j 4 --samples 0 --schematic`, schematic), so the
 booster's own noise does not show.
 
-## Crossings of the gain-boosted amplifier
+### Crossings of the gain-boosted amplifier
 
 Each crossing ran the step bench (both ranges, both directions), the loopgain bench with the switch open at
 0.25 and 0.45 V (both ranges), the start-up bench (both ramps) and one nominal trim run, on the schematic, once
@@ -226,69 +379,7 @@ at ff, 1.08 V and 105 C. The lower supply takes body effect off the booster's pa
 its VSG falls to 0.37 V and MB2 keeps only 0.17 V of VSD (gm/gds 38). The gain there stays 1.8 dB above the
 row but below the 58 dB aimed at.
 
-## Slow-range gain 23 dB
-
-The replica that fixes the folding source's VDS sat at the fast-range current density, so in the slow range the
-folding legs carried 47 uA and the cascodes 33 uA instead of 12.5 uA. The replica device is now a fifth of the
-cascode.
-
-## Folding current 20 to 50% above the tail at ss
-
-vbn_fold came through its own PMOS and NMOS path and drifted from the tail current. It is now fed from vbp_tail
-through a copy of a tail leg.
-
-## Folding-source VDS spread over corners
-
-A triode self-cascode device set the folding source's VDS and ran in strong inversion, so the VDS went from 0.12
-to 0.21 V over the corners. It was replaced by an rppd I R replica whose segments the speed pin switches.
-
-## Slow-corner settling of 84 to 100 ns
-
-The 1 um PMOS passing vbp_tail to the switched legs had only 0.6 V of VSG at ss and -20 C, so the Cgd kick on
-the leg gates took about 40 ns to decay. The pass devices are now 8 um PMOS with 4 um NMOS beside them, and
-4 um on vbn_fold, which brought the step to 36 to 44 ns at the slow corner.
-
-## Start-up of 5.06 us at the slow corner with a 100 us ramp
-
-The beta multiplier's current followed vdd through the drains of MN1 and MNT. Cascodes MN3 and MNC, 4 um NMOS
-lengths and a stronger start-up hold device with a weaker pull-up fixed it (0.34 us worst over five corners and
-both ramps, scratch start-up runs).
-
-## DAC span 4.1 to 11.2 mV over corners
-
-Sink legs 0.47 um wide tracked MN2 badly. A diode of 16 repeated DAC units fed by 2.65 um by 8 um legs now
-gives 10.0 to 15.5 mV (31 Iu / gm, scratch runs, fast range).
-
-## Open-switch phase margin of 44 to 52 degrees
-
-Long cascodes and mirror devices loaded the internal nodes. They went back to 0.5 um and the own capacitor grew
-to 1.73 pF.
-
-## Feedback gate PMOS nearly off at the slow corner
-
-At ss, 1.08 V and -20 C the PMOS of the out-to-inm transmission gate has almost no overdrive at 0.45 V
-(8.7 MOhm um), so the gate's conductance rests on the NMOS alone. The NMOS is now 16 um in 8 fingers, which
-gives 0.81 kOhm at 0.45 V there (scratch DC sweep of annbuf_fbsw at the slow corner, against 1.08 kOhm for
-12 um).
-
-## Slicer drawing current while unpowered
-
-A header and a pull-up on the first stage were not enough: the input NMOS still conducted from the pulled-up
-node whenever out was above its threshold, 3.4 uA at typical with out at 0.45 V. A footer NMOS driven by trim
-cuts it to 65 pA.
-
-## Doubled instance prefix in xschem netlists
-
-Instances named XUNIT came out as XXUNIT, because the kit's symbols add spiceprefix=X. Instances in the
-schematics are named M..., so the netlist reads XM....
-
-## Measures that ngspice left empty
-
-A `.meas` in the netlist part of the step deck printed its value, but the vector was not there for `let` in the
-control block, and ngspice has no `.meas noise`. Both figures are now computed from wrdata tables by
-`annbuf.post`, the supply current over the 200 ns that end 50 ns before the input's 50% crossing.
-
-## Trim runs of 300 to 580 CPU seconds
+### Trim runs of 300 to 580 CPU seconds
 
 The 36 trim runs set the length of CI. Two things made them slow, both in the trim bench. The 10 MHz clock
 came from a pulse source through two kit inverters, and every edge forced the simulator into small steps. A
@@ -353,7 +444,7 @@ with the first cut's sign-off run. With the clock's inverters put back in a scra
 window gave the old codes and residuals for samples 1 and 2 at the slow corner (code 16, 1.170 and 1.080 mV,
 within 0.02 uV), in 132 instead of 208 CPU seconds.
 
-## Operating point of the extracted amplifier lost at the slow corner
+### Operating point of the extracted amplifier lost at the slow corner
 
 With the drawn amplifier in place, the loopgain run at the slow corner with the switch open at 0.45 V stopped
 with "Transient op failed, timestep too small" (`make sim CORNER=slow SPEED=fast`, extracted amplifier). The
@@ -364,7 +455,7 @@ orders of magnitude above the output resistance of 2.5 MOhm) source stepping com
 the run gives 66.97 dB and 73.7 degrees there (scratch copy of that run). The option is set for every bench in
 `signoff/annbuf.toml` and `signoff/annbuf_ota.toml` and for `make trim`.
 
-## Loop-gain operating point with the switch open
+### Loop-gain operating point with the switch open
 
 With the switch open, the sampling capacitor's node cs has no DC path but the switch's leakage and the 1 TOhm
 of rshunt. At the slow corner and 0.25 V in (both ranges) every method of ngspice's own failed on it, and the
@@ -379,7 +470,7 @@ gated by the buffered hold signal. Source stepping then finds the operating poin
 the loop-gain bench, with no transient fallback, and the figures move by less than 0.01 dB and 0.01 degrees
 (same command, before and after).
 
-## Trim logic through the OpenROAD flow
+### Trim logic through the OpenROAD flow
 
 `make flow` takes annbuf_trim through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty, and flow/constraint.sdc derates every delay by 5% (0.95 early, 1.05 late). Yosys reads
@@ -411,7 +502,7 @@ entries of the router's DRC report and the antenna report and treats a missing r
 bounded only by set_max_delay show as unconstrained endpoints, so start and cmp also get an input delay of 0.
 The router's DRC report is written before fill, and KLayout's DRC of the flow's GDS is not run.
 
-## Logic bench decisions near a code boundary
+### Logic bench decisions near a code boundary
 
 The logic bench runs annbuf_trim in Verilator against the Verilog-A model (typical fit, LSB set to 0.516 mV,
 the least that an 8 mV span allows), with the slicer's threshold at both ends of its measured range. A DC sweep
@@ -429,7 +520,7 @@ reference now takes the decision offset from the model's own parameters (decisio
 sides of each code's centre (-0.35 to 0.35 LSB). Where an offset lies within 0.1 LSB of a decision point,
 either code beside it is accepted. `make logic` then gave 0 failures in 40 cases at both thresholds.
 
-## Verilog-A model and its fit
+### Verilog-A model and its fit
 
 model/annbuf.va is fitted at each corner by `python3 -m annbuf.model`, in sign-off and in `make model-check`.
 Every parameter comes from a block run of the whole buffer at that corner with out and fb held by sources:
@@ -476,7 +567,7 @@ cout_pf reads 4.82, 5.29 and 4.37 pF, and the model settles in 45.1, 64.0 and 31
 signoff/annbuf.toml). The same slip in the schematic is not caught, because every bench simulates the extracted
 amplifier.
 
-## Step size and source resistance through the model
+### Step size and source resistance through the model
 
 `make model-sweep CORNER=...` runs the fitted model in the step bench, fast range, with the source a 1 um wide
 rppd scaled from the 1 kOhm source. Each of the 96 cases (three corners) settles within 50 ns, the tightest 49.4 ns
@@ -504,13 +595,13 @@ DAC reference. On the merged design `make model-sweep CORNER=typ` (fresh clone o
 typical cases within 26.5 to 31.0 ns, the slowest again the full-range rising step. The slow and fast corners
 were not swept again.
 
-## CI time with the model, the logic and the flow
+### CI time with the model, the logic and the flow
 
 The `.ci/run` of commit 6420075 in a fresh clone with an empty HOME took 14 minutes on 8 cores. The buffer's
 rows took 506 s, with the model bench at three corners and the logic bench, the reset test and the flow once
 each, and its three planted faults 289 s. The flow ran on 2 cores (FLOW_CORES in `.ci/run`).
 
-## Phase margin of the booster's own loop
+### Phase margin of the booster's own loop
 
 The booster's loop had only 23 to 40 degrees ("Open-switch margin lost to the booster" above), and the locked
 row booster_margin asks for 45 degrees at every corner, in both ranges, with the switch closed and open and at
@@ -533,7 +624,7 @@ Through the new bench the booster as it was read 22.7 to 27.4 degrees in the fas
 33.0 to 36.1 degrees in the slow range at 64 to 67 MHz, at typ on the schematic (`signoff sim
 signoff/annbuf.toml boostloop --corner typ --schematic --samples 0 -j 2`), as in the scratch runs before.
 
-### Attempts
+#### Attempts
 
 The trial runs of the design review put a capacitor from btail to vdd, so that the booster's tail is grounded
 at its crossover and the half of the signal that passes the load mirror leaves the loop. That gave about 3
@@ -560,7 +651,7 @@ halving the pair raised both margins. Halving it costs 0.9 dB of gain at the fas
 row still holds by 2.3 dB. The pair's offset grows to 0.45 mV sigma a device (2.2 mV um over the root of 48 um
 by 0.5 um), which the DAC trims with the rest.
 
-### The tail capacitor as a MOS device
+#### The tail capacitor as a MOS device
 
 A MIM capacitor of 1 to 2 pF takes 670 to 1330 um2, so the tail capacitor is a PMOS with its gate on btail and
 its source, drain and n-well on vdd, in inversion at VSG = vdd - btail. btail sits at 0.606 V (typ), 0.618 V
@@ -582,7 +673,7 @@ square-law estimate, fed from both ends), against the 800 Ohm reactance of 1.1 p
 row. An n-well tie runs between the two rows, because the new row moved the top tie more than LU.a's 20 um
 from the booster's legs. The drawn amplifier grew from 6342 to 6831 um2.
 
-### Results on the extracted amplifier
+#### Results on the extracted amplifier
 
 `signoff run signoff/annbuf_ota.toml` ends with SIGNOFF OPEN: DRC, LVS, extraction and the planted layout fault
 pass, and the only open row is ota_dc_gain, at 57.4 dB worst (fast, 0.25 V). Both layout faults still apply.
@@ -630,7 +721,7 @@ Not run for this change: the trim runs at the slow and fast corners and the mism
 offset_after_trim, noise at typ and slow, and the planted faults of signoff/annbuf.toml. MBC is a new device in the amplifier's netlist, so the mismatch samples draw anew, as noted for
 the trim runs above.
 
-## Recovery after a range change
+### Recovery after a range change
 
 When speed rises while the buffer drives the closed switch, three of the four tail legs and three of the four
 folding legs join their gate lines from the rails, with the booster's tail legs and the legs of the bias block's
@@ -656,7 +747,7 @@ level:
 This change left the DAC reference (then MD0 to MD15, MDS0 to MDS3, MS5, MS6 and nbias_sw) and annbuf_ota as
 they were. It took the supply current at typ in the fast range from 289 uA to 361 uA.
 
-### Conductance and charge of the lines
+#### Conductance and charge of the lines
 
 We characterised the lines at the slow corner, which decides the row, in scratch copies of the range run with
 speed held and an AC current injected into each line (ss, 1.08 V, -20 C, schematic of the bias block with the
@@ -690,7 +781,7 @@ because the wider rhigh segments lose a little to their ends.
 | vbn_casc | 0.044 mS, 0.29 pF, 6.6 ns | 0.164 mS, 0.30 pF, 1.8 ns |
 | vbp_casc | 0.051 mS, 0.18 pF, 3.5 ns | 0.104 mS, 0.18 pF, 1.8 ns |
 
-### Before the change
+#### Before the change
 
 With the old sizes the row missed everywhere (`signoff sim signoff/annbuf.toml range --corner CORNER -j 2`,
 extracted amplifier, other blocks on the schematic):
@@ -705,7 +796,7 @@ At code 16 the slow corner's rising edge reproduces the review's 58.3 mV and 205
 falling edge also takes about 190 ns, which is vbp_dac (33 ns time constant in the slow range) and nbias after
 the reference legs' gates leave it.
 
-### Attempts
+#### Attempts
 
 Each attempt was run at the slow corner, code 16, in scratch copies of the range run (ss, 1.08 V, -20 C,
 extracted amplifier, schematic bias). In these copies the DAC reference was emulated as it was rebuilt later
@@ -728,7 +819,7 @@ the reason is that the current feeding vbn_fold's diode comes from vbp_tail thro
 the ideal source pulled towards a fixed level. vbp_tail at three times was taken as the balance between the rising edge and the supply
 current.
 
-### With the old DAC reference
+#### With the old DAC reference
 
 The figures below come from the built schematic of the bias block, before the DAC reference was rebuilt, with
 the extracted amplifier. The first column of each pair is the sign-off bench with the old DAC reference (`signoff sim signoff/annbuf.toml
@@ -789,14 +880,14 @@ and `--corner fast --at vdd=1.08`), and again in scratch copies with the DAC ref
 The emulated runs hold 100 ns at both crossings (72.5 ns worst). With the old DAC reference the crossings missed
 the same cases as the corners, and code 16 falling at ss, 1.08 V, 105 C as well (105.6 ns).
 
-## DAC step over temperature and the temperature hold
+### DAC step over temperature and the temperature hold
 
 The trim code is found once at power-up, and the die then heats or cools with the code held. Until now the DAC
 unit current was a copy of the beta multiplier's current, which is PTAT, while the pair's gm tracks 1/R1, so the
 input-referred step grew in proportion to absolute temperature. The DAC reference in annbuf_bias now adds a CTAT
 part to a PTAT part, weighted so that the step stays flat, and the legs that speed adds stay on.
 
-### The reference
+#### The reference
 
 The reference current flows into the diode of 16 DAC units (MD0 to MD15) and a short diode beside them (MH).
 It comes from two kinds of sink legs, four of each:
@@ -815,7 +906,7 @@ always feed the diodes. The other three legs of each kind stay on in both ranges
 so the diodes' current still changes by four while nbias, ca and cb see no switched gate. MS5, MS6 and the parked
 nbias_sw line are gone.
 
-### Characterisation and sizing
+#### Characterisation and sizing
 
 Every step below is (offset at code 0 - offset at code 31) / 31, out - in from an operating point of the whole
 buffer (extracted amplifier, other blocks on the schematic) at 0.35 V in, fast range, trim low and the loop
@@ -859,7 +950,7 @@ MH also narrows the spread over process, so the spans at the corners are now 8.2
 8.31 mV (fast). The supply current at typ in these operating points is 308.2 uA, against 287.1 uA with the first
 sizing and 288.6 uA before, because the reference is four times larger.
 
-### Range change of the DAC reference
+#### Range change of the DAC reference
 
 A scratch bench outside the project holds the bias block and the DAC alone at the slow corner, foldl and
 foldr at 0.12 V on sources, code 31 or 0, and speed through two kit inverters. It takes the DAC's differential
@@ -892,7 +983,7 @@ restore the DAC current (probes 4 and 5), the line became fast enough with MH 8 
 restored the flat step. The cost is 21 uA at typ, fast range, and MH's share sets the DAC's gain, so its mismatch
 moves the step of every sample a little.
 
-### The hold bench
+#### The hold bench
 
 `python3 -m annbuf.hold` (bench hold, `make hold CORNER=typ SEED=4`) runs the trim bench's deck for a mismatch
 sample's timeline at the corner's process and vdd, but at 27 C whatever the corner's temperature. After the
@@ -921,7 +1012,7 @@ A first cut wrote the level of each found bit as `supply * (found > 0.5 * supply
 redirection (it left an empty file named 0.5 in the run folder), so the level was supply squared. The codes
 were still held right through the bench's inverters, and the comparison is now written with gt.
 
-### Figures
+#### Figures
 
 All figures below are from the extracted amplifier with the other blocks on their schematics (signoff labels
 them "on the schematic"), on the final sizing with MH. The hold rows at slow and fast were run once, outside CI.
@@ -984,7 +1075,7 @@ both ranges.
 These runs of the new reference were made without the stronger line drivers and the booster's tail capacitor.
 "Figures of the merged design" below gives the sign-off run of the whole.
 
-## Figures of the merged design
+### Figures of the merged design
 
 The booster's tail capacitor, the stronger bias lines and the new DAC reference were first measured apart
 (the three sections above), each on the design without the other two. The figures below come from the
