@@ -158,6 +158,12 @@ def spread(entries, unit, scale=1.0):
     return f"{number(min(values))} to {number(max(values))} {unit}" if values else "not measured"
 
 
+def shift_samples(spec, corner):
+    """shift_mv of the trim bench's mismatch samples at one corner."""
+    runs = [folder for folder in run_folders(spec, "trim") if re.fullmatch(rf"{corner}_sample_\d+", folder.name)]
+    return [figure(read_figures(folder / "command.log"), "shift_mv", folder / "command.log") for folder in runs]
+
+
 def reported_section(values, spec):
     def logged(bench, folder, name):
         path = Path(spec) / bench / folder / ("post.log" if bench == "step" else "command.log")
@@ -166,8 +172,7 @@ def reported_section(values, spec):
     lines = []
     for corner in CORNERS:
         before = [value for where, value, _ in values.get("offset_before_trim", []) if where.startswith(corner)]
-        shifts = [logged("trim", folder.name, "shift_mv") for folder in run_folders(spec, "trim")
-                  if re.fullmatch(rf"{corner}_sample_\d+", folder.name)]
+        shifts = shift_samples(spec, corner)
         noise = [value for where, value, _ in values.get("noise_1mhz", []) if where.startswith(corner)]
         lines.append((
             corner,
@@ -254,13 +259,25 @@ def usage_section(values, spec):
             " samples at the typical corner, so one search at power-up serves the whole temperature"
             " range. Run the search again after a supply or reference change, or when the ADC's own calibration asks"
             " for it." if held else "The temperature hold was not measured in this run.")
+    shifts = {corner: shift_samples(spec, corner) for corner in CORNERS}
+    shifts = {corner: values for corner, values in shifts.items() if len(values) > 1}
+    if shifts:
+        worst_corner = max(shifts, key=lambda corner: abs(np.mean(shifts[corner])) + 3 * np.std(shifts[corner], ddof=1))
+        spread = shifts[worst_corner]
+        slow = (f"The search runs in the fast range, and the slow range applies the same code. The settled output in the"
+                f" slow range therefore moves by the shift between ranges, {number(np.mean(spread))} mV mean and"
+                f" {number(3 * np.std(spread, ddof=1))} mV at 3 sigma at worst ({worst_corner}, {len(spread)} mismatch"
+                " samples of the trim bench), on top of the fast range's residual. Use the fast range where the offset"
+                " matters.")
+    else:
+        slow = "The shift between ranges was not measured in this run."
     return "\n\n".join([
         "Hold rst_n low until clk runs, then release it on a clock edge, because annbuf_trim has no reset"
         " synchroniser of its own. Raise start for at least two clocks. The search raises trim within three clocks, so"
         " the buffer runs in its fast range with the slicer powered whatever speed says, and it raises done 14.9 us later on"
         " the 10 MHz clock. The code is then held until the next start. The ADC must not sample between start and"
         " done, because the loop is opened for every bit.",
-        hold, wait])
+        hold, slow, wait])
 
 
 def plots_section(ident, layout_png):

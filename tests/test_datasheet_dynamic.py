@@ -64,8 +64,31 @@ def test_hold_section_refuses_a_missing_figure_or_run(tmp_path):
         runs.hold_samples(tmp_path)
 
 
-def test_usage_names_the_worst_recovery_and_hold():
-    text = datasheet.usage_section(VALUES, None)
+def trim_samples(spec, shifts):
+    for corner, values in shifts.items():
+        for sample, shift in enumerate(values, start=1):
+            write_log(spec / "trim" / f"{corner}_sample_{sample}", {"code": 16, "shift_mv": shift})
+    return spec
+
+
+def test_usage_names_the_worst_recovery_and_hold(tmp_path):
+    spec = trim_samples(tmp_path, {"typ": [0.5, -0.5, 1.0], "slow": [0.1, 0.2]})
+    text = datasheet.usage_section(VALUES, spec)
     assert "88 ns after speed changes at worst (slow, code 31, speed rising)" in text
     assert "within 0.74 mV from -20 to 105 C over the 10 mismatch samples" in text
-    assert "not measured" in datasheet.usage_section({}, None)
+    assert "not measured" in datasheet.usage_section({}, spec)
+
+
+@pytest.mark.parametrize("order", [("typ", "fast"), ("fast", "typ")])
+def test_usage_takes_the_widest_shift_in_either_order(tmp_path, order):
+    shifts = {"typ": [0.2, -0.2, 0.1], "fast": [2.0, -1.0, 4.0]}
+    spec = trim_samples(tmp_path, {corner: shifts[corner] for corner in order})
+    text = datasheet.usage_section(VALUES, spec)
+    # fast: mean 1.667 mV, 3 sigma 3 * 2.517 mV
+    assert "1.67 mV mean and 7.55 mV at 3 sigma at worst (fast, 3 mismatch samples" in text
+
+
+def test_usage_refuses_a_run_without_trim_samples(tmp_path):
+    (tmp_path / "trim").mkdir()
+    with pytest.raises(runs.DatasheetError):
+        datasheet.usage_section(VALUES, tmp_path)
