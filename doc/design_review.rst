@@ -241,3 +241,94 @@ range-change fixes before they were built.
      - The step is flattened within 5%, the hold is claimed only for the offsets of the samples measured, and
        the drift of a code found at 27 C is reported.
      - offset_held and the hold table and plot of the datasheet
+
+Fourth review: the repaired bias block
+--------------------------------------
+
+Once the repairs met their rows, the built circuit was read again and tried in short runs where the rows do
+not look (extracted amplifier, other leaves on their schematics): the supply current of each block, the
+resistor kinds behind the folding nodes, the DAC's span over mismatch samples and the slow range's step. The
+plan was changed and read again with the netlists and the kit's model files. dac_span is now judged on every
+mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - A search runs in the fast range only, so the slow range gets the fast code: sample 10 at typical keeps
+       0.26 mV in the fast range and 4.16 mV in the slow range. In the slow range folding leg 0 refers 1.7 mV
+       per mV of its mismatch to the input (0.54 in the fast range), and the slow step is 0.46 mV against
+       0.53 mV, so the slow span is only 7.0 to 7.9 mV.
+     - serious
+     - The slow step is matched to the fast one in the bias block with one fixed ratio. Holding a code for
+       each range is left to the logic, once every leaf is drawn.
+     - slow_span, slow_step and step_match (trim bench, every corner and sample, reported); the slow range's
+       offset after trim is not built yet
+   * - DR26
+     - The bias block takes 155.0 of 380.5 uA in the fast range and 114.5 of 175.7 uA in the slow range at
+       typical, so the slow range saves 54%. Its line diodes run at three to four times their settled need in
+       both ranges, although the drive matters only on the rising edge.
+     - moderate
+     - A one-shot drives the lines hard for about 150 ns after a range change, and their static currents
+       return to the settled need.
+     - supply_current_budget (320 uA) and supply_current_slow (135 uA) at typical; range_change at every corner
+   * - DR27
+     - The folding nodes follow rhigh over rppd, which the kit's statistics spread apart while its corners move
+       them together. At ff, 1.08 V, 105 C and 0.25 V, rppd at 234 Ohm/sq with rhigh at 1530 Ohm/sq gives
+       54.09 dB, and 1700 Ohm/sq 52.01 dB.
+     - moderate
+     - The replica and the resistor that sets its current are of one kind (DR29).
+     - the loopgain bench at that crossing with rppd at 234 and 286 Ohm/sq, run once outside CI (doc/notes.md)
+   * - DR28
+     - dac_span was judged on the nominal run only (8.25 mV at worst), but over 10 samples at typical it is
+       8.22 mV mean with 0.106 mV sigma, and one sample spans 7.98 mV. MH moves the span by 0.0625 mV per mV of
+       its own offset.
+     - moderate
+     - The span is centred with room for mismatch (DR34), and the row is judged on every sample.
+     - dac_span, every corner and mismatch sample
+   * - DR29
+     - One resistor kind alone removes the folding nodes' temperature compensation: an rppd replica put foldl
+       at 0.085 V (slow, under the folding source's 0.101 V of saturation), 0.123 V and 0.18 V (fast). Making R1
+       rhigh instead would slow settle_fast to about 56 ns.
+     - serious
+     - Both resistors are rppd, and the replica's current mixes PTAT and CTAT parts, weighted so that the
+       folding nodes stay within 0.10 to 0.14 V at both temperature ends and both resistor corners.
+     - dc_gain at every corner; the resistor and temperature runs in doc/notes.md
+   * - DR30
+     - A one-shot taken from the speed pin misses a change of range that a search makes, and a second edge
+       100 ns after the first meets a swallowed or late pulse (181.7 ns and 50.2 mV at the slow corner with the
+       old sizes). Its release comes after the 100 ns mark and must move out by under 0.1 mV.
+     - serious
+     - The one-shot takes the bias block's own range input, is retriggered by every edge, lasts about 150 ns
+       after the last one and is released gradually with matched levels.
+     - range_change with a second edge 100 ns after the first, both orders, every corner
+   * - DR31
+     - The slow pass of a two-range search cannot select the slow range, because the top level forces the fast
+       range while trim is 1 and the logic has no range output.
+     - moderate
+     - The logic will drive the range select itself and take speed as an input.
+     - not built yet (the logic's range select)
+   * - DR32
+     - With the slow step matched, half an LSB in the slow range takes about 5.2 us to decide at the slow
+       corner, against a window of 2.6 us.
+     - moderate
+     - A window for each range, the slow one measured before it is kept, and CI's time estimated first.
+     - not built yet (the logic's slow window)
+   * - DR33
+     - A slow-range budget of 120 uA cannot close: the stronger lines cost only 44.5 uA in the slow range, which
+       leaves about 131 uA, with 19.1 uA of reference steered into vdd.
+     - moderate
+     - The slow range's own row is 135 uA, and the steered reference is the next current to recover.
+     - supply_current_slow at typical
+   * - DR34
+     - A span centred at 8.7 mV raises the slow corner's half LSB from 0.282 to 0.298 mV, so the worst sample
+       would miss the 0.5 mV stretch row by more, and the mismatch runs left out codes 0 and 31.
+     - minor
+     - The span is centred near 8.5 mV (8 mV plus 4.5 sigma), and every mismatch run takes codes 0 and 31.
+     - dac_span on every sample; offset_after_trim_stretch
