@@ -267,8 +267,8 @@ def usage_section(values, spec):
         slow = (f"The search runs in the fast range, and the slow range applies the same code. The settled output in the"
                 f" slow range therefore moves by the shift between ranges, {number(np.mean(spread))} mV mean and"
                 f" {number(3 * np.std(spread, ddof=1))} mV at 3 sigma at worst ({worst_corner}, {len(spread)} mismatch"
-                " samples of the trim bench), on top of the fast range's residual. Use the fast range where the offset"
-                " matters.")
+                " samples of the trim bench, which estimate a sigma only to about 25%), on top of the fast range's"
+                " residual. Use the fast range where the offset matters.")
     else:
         slow = "The shift between ranges was not measured in this run."
     return "\n\n".join([
