@@ -27,6 +27,8 @@ WORDS = {
     "speed=1": "fast range", "speed=0": "slow range", "falling=0": "rising", "falling=1": "falling",
     "closed=1": "switch closed", "closed=0": "switch open", "rising=1": "speed rising", "rising=0": "speed falling",
 }
+# A second edge of the range bench reads after the first, whatever the order of the parameters.
+LAST_WORDS = {"double=0": "single edge", "double=1": "and back 100 ns later"}
 SOURCES = {
     "logic": "RTL in Verilator, around the model",
     "reset": "RTL in Icarus",
@@ -49,9 +51,11 @@ def worst(row, entries):
 
 def describe(where):
     """A where of signoff's table in words, for example "slow falling=0 speed=1" as "slow, rising, fast range"."""
-    parts = []
+    parts, last = [], []
     for word in where.replace(",", "").split():
-        if word in WORDS:
+        if word in LAST_WORDS:
+            last.append(LAST_WORDS[word])
+        elif word in WORDS:
             parts.append(WORDS[word])
         elif word.startswith("vcm="):
             parts.append(f"{word[4:]} V in")
@@ -63,7 +67,7 @@ def describe(where):
             parts[-1] = f"sample {word}"
         else:
             parts.append(word)
-    return ", ".join(parts)
+    return ", ".join(parts + last)
 
 
 def source(spec, bench):
@@ -232,8 +236,9 @@ def dynamic_section(values, spec):
     return text + (
         "\n\nSupply rejection is out over a ripple on vdd with the loop closed, the fast range and the switch closed on"
         " 2 pF (psrr bench). The range change holds 0.35 V at the input through 1 kOhm, switch closed, and moves speed"
-        " up or down with the code forced at 0, 16 and 31 (range bench). The recovery runs from speed's edge to the"
-        " last exit of the sampling capacitor from 0.1 mV around its final value. The slew rates come from the model's"
+        " up or down with the code forced at 0, 16 and 31, once alone and once with a second edge back 100 ns later"
+        " (range bench). The recovery runs from speed's last edge to the last exit of the sampling capacitor from"
+        " 0.1 mV around its final value. The slew rates come from the model's"
         " fit at each corner, its slewing currents over its output capacitance plus the 2 pF behind the switch.")
 
 

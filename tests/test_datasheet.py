@@ -45,6 +45,8 @@ def test_where_in_words():
     assert datasheet.describe("slow falling=0 speed=1") == "slow, rising, fast range"
     assert datasheet.describe("fast closed=0 speed=0 vcm=0.25") == "fast, switch open, slow range, 0.25 V in"
     assert datasheet.describe("typ speed=0 sample 2") == "typ, slow range, sample 2"
+    assert datasheet.describe("slow code=31 double=1 rising=1") == "slow, code 31, speed rising, and back 100 ns later"
+    assert datasheet.describe("slow double=0 code=0 rising=0") == "slow, code 0, speed falling, single edge"
 
 
 def run_folder(tmp_path, bench, extracted):
