@@ -56,21 +56,24 @@ def settle_time(time, vin, vout, fraction=1e-3, window=20e-9):
 
 
 def range_recovery(time, control, vout, band=1e-4, window=50e-9):
-    """Recovery of vout after a logic edge on control: seconds from the edge's 50% crossing to the last exit from
-    band around the final value, and the largest distance from that value after the edge (volts)."""
-    start, end = control[0], control[-1]
-    if abs(end - start) < 0.5:
-        raise MeasureError(f"the control moves by {end - start:.3g} V, which is no logic edge")
-    edge = crossing(time, control, (start + end) / 2, rising=end > start)
-    if time[-1] - window <= edge:
-        raise MeasureError("the run ends too soon after the edge for a final value")
+    """Recovery of vout after the range changes: seconds from the last edge of control (its 50% crossing) to the
+    last exit from band around the final value, and the largest distance from that value after the first edge
+    (volts). control may change and change back, so its levels are taken as its lowest and highest values."""
+    low, high = float(np.min(control)), float(np.max(control))
+    if high - low < 0.5:
+        raise MeasureError(f"the control moves by {high - low:.3g} V, which is no logic edge")
+    middle = (low + high) / 2
+    above = control >= middle
+    flips = np.flatnonzero(above[1:] != above[:-1])
+    first, last = (crossing(time, control, middle, start=time[index + 1]) for index in (flips[0], flips[-1]))
+    if time[-1] - window <= last:
+        raise MeasureError("the run ends too soon after the last edge for a final value")
     target = final_value(time, vout, window)
-    after = time >= edge
-    excursion = float(np.max(np.abs(vout[after] - target)))
+    excursion = float(np.max(np.abs(vout[time >= first] - target)))
     # An output that never leaves the band has recovered at the edge.
-    if excursion <= band:
+    if np.max(np.abs(vout[time >= last] - target)) <= band:
         return 0.0, excursion
-    return last_exit(time, vout, target, band, edge) - edge, excursion
+    return last_exit(time, vout, target, band, last) - last, excursion
 
 
 def loop_gain(voltage_out, voltage_fb, current_probe):

@@ -3,7 +3,7 @@
 .include ../spice/annbuf.spice
 .include bench_env.spice
 
-.param rising=1 code=16
+.param rising=1 code=16 double=0
 .param tramp=1u tedge=4u tstop=5.5u
 .param before={rising ? 0 : 1} after={rising ? 1 : 0}
 .param bit4={floor(code/16)} bit3={floor(code/8) - 2*floor(code/16)} bit2={floor(code/4) - 2*floor(code/8)}
@@ -17,8 +17,11 @@ Vlogic dvdd 0 pwl(0 0 {tramp} {vdd})
 Vsrc src 0 0.35
 Xsource src in 0 bench_source
 
-* speed changes once the slow or fast range has settled
-Vspeed speed_in 0 pwl(0 0 {tramp} {before*vdd} {tedge} {before*vdd} {tedge+1n} {after*vdd})
+* speed changes once the slow or fast range has settled, and with double = 1 changes back 100 ns later,
+* before the lines' drive has ended
+.param last={double ? before : after}
+Vspeed speed_in 0 pwl(0 0 {tramp} {before*vdd} {tedge} {before*vdd} {tedge+1n} {after*vdd}
++ {tedge+100n} {after*vdd} {tedge+101n} {last*vdd})
 Vlow low_in 0 0
 Vc4 c4_in 0 pwl(0 0 {tramp} {bit4*vdd})
 Vc3 c3_in 0 pwl(0 0 {tramp} {bit3*vdd})

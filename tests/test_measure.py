@@ -186,6 +186,53 @@ def test_range_recovery_of_an_undisturbed_output_is_zero():
     assert excursion == pytest.approx(50e-6, rel=0.01)
 
 
+def double_edge(rising_first=True, first=20e-3, second=5e-3, tau=10e-9, stop=900e-9, points=90001):
+    """Speed changing at 100 ns and back at 200 ns, each with a 1 ns edge, the output kicked at both edges."""
+    time = np.linspace(0, stop, points)
+    pulse = np.clip((time - 100e-9) / 1e-9, 0, 1) - np.clip((time - 200e-9) / 1e-9, 0, 1)
+    control = 1.2 * (pulse if rising_first else 1 - pulse)
+    vout = np.full_like(time, 0.35)
+    for edge, bump in ((100.5e-9, first), (200.5e-9, second)):
+        vout += np.where(time > edge, bump * np.exp(-(time - edge) / tau), 0)
+    return time, control, vout
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_range_recovery_of_a_double_edge_times_from_the_second(rising_first):
+    time, control, vout = double_edge(rising_first)
+    recovery, excursion = measure.range_recovery(time, control, vout)
+    # At the second edge the first kick has decayed to 20 mV e^-10, so the second kick alone sets the time.
+    expected = 10e-9 * math.log((5e-3 + 20e-3 * math.exp(-10)) / 1e-4)
+    assert recovery == pytest.approx(expected, rel=0.01)
+    assert excursion == pytest.approx(20e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_range_recovery_of_a_double_edge_whose_second_edge_is_quiet(rising_first):
+    # A kick of 20 mV with 30 ns is 739 uV at the second edge, and 0.1 mV 60 ns later.
+    time, control, vout = double_edge(rising_first, second=0, tau=30e-9)
+    expected = 30e-9 * math.log(20e-3 / 1e-4) - 100e-9
+    assert measure.range_recovery(time, control, vout)[0] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_range_recovery_of_a_single_edge_in_either_direction_matches_the_double_edge_code(rising):
+    time, control, vout = range_edge(rising, bump=5e-3, tau=20e-9)
+    recovery, excursion = measure.range_recovery(time, control, vout)
+    assert recovery == pytest.approx(20e-9 * math.log(50), rel=0.01)
+    assert excursion == pytest.approx(5e-3, rel=0.01)
+
+
+def test_range_recovery_refuses_a_control_that_never_settles_and_a_garbled_output():
+    time, control, vout = double_edge()
+    with pytest.raises(measure.MeasureError, match="too soon"):
+        measure.range_recovery(time, np.where(time > 880e-9, 0.0, control + 1.2 * (time > 300e-9)), vout)
+    garbled = vout.copy()
+    garbled[-100:] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery(time, control, garbled)
+
+
 def test_range_recovery_refuses_a_ringing_output_a_flat_control_and_a_short_run():
     time, control, vout = range_edge()
     with pytest.raises(measure.MeasureError):

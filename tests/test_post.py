@@ -92,3 +92,26 @@ def test_range_fails_on_a_missing_column_or_file(tmp_path, capsys, with_file):
         range_run(tmp_path, with_cs=False)
     assert post.main(["range", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_range_times_a_double_edge_from_the_second(tmp_path, capsys, rising_first):
+    time = np.linspace(0, 600e-9, 6001)
+    pulse = np.clip((time - 100e-9) / 1e-9, 0, 1) - np.clip((time - 200e-9) / 1e-9, 0, 1)
+    speed = 1.2 * (pulse if rising_first else 1 - pulse)
+    cs = 0.35 + np.where(time > 100.5e-9, 8e-3 * np.exp(-(time - 100.5e-9) / 10e-9), 0)
+    cs += np.where(time > 200.5e-9, 3e-3 * np.exp(-(time - 200.5e-9) / 10e-9), 0)
+    write_table(tmp_path / "range.txt", ["time", "v(speed)", "v(cs)"], [time, speed, cs])
+    assert post.main(["range", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["recovery_ns"]) == pytest.approx(10 * math.log(30), rel=0.01)
+    assert float(figures["excursion_mv"]) == pytest.approx(8, rel=0.01)
+
+
+def test_range_fails_on_a_garbled_table(tmp_path, capsys):
+    range_run(tmp_path)
+    lines = (tmp_path / "range.txt").read_text().splitlines()
+    lines[1500] = lines[1500].replace("e", "x")
+    (tmp_path / "range.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["range", str(tmp_path)]) == 1
+    assert "no number" in capsys.readouterr().err
