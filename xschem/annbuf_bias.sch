@@ -116,23 +116,23 @@ C {lab_pin.sym} 1480 -70 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -100 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {folding leg density at 20 uA, so the line takes a range change's charge} 1400 -55 0 0 0.2 0.2 {}
 T {NMOS cascode line, replica at the cascode density} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l75 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} -20 300 0 0 {name=l76 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 20 270 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {7.5 uA leg, three times the line's conductance} -60 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PTAT part of the feed, 2 uA a leg at typ} -60 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 1 {name=l79 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 240 300 0 0 {name=l80 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 280 270 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l83 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 500 300 0 0 {name=l84 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 540 270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 330 0 1 {name=l87 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 760 300 0 0 {name=l88 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 800 270 0 1 {name=l89 sig_type=std_logic lab=vdd}
@@ -143,17 +143,17 @@ C {lab_pin.sym} 1080 550 0 0 {name=l92 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1120 580 0 1 {name=l93 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1120 550 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {NMOS cascode at 3/5 scale} 1040 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1360 580 0 0 {name=R2 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 580 0 0 {name=R2 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 550 0 1 {name=l95 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1360 610 0 1 {name=l96 sig_type=std_logic lab=nseg1}
-T {rhigh 3 um wide for the tripled current, whose -2300 ppm/K flattens the PTAT I R (foldl 0.10 to 0.14 V)} 1300 625 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 580 0 0 {name=R3 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rppd like R1 and RR1 to RR4, so the level holds whatever the sheet} 1300 625 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 580 0 0 {name=R3 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 550 0 1 {name=l97 sig_type=std_logic lab=nseg1}
 C {lab_pin.sym} 1560 610 0 1 {name=l98 sig_type=std_logic lab=nseg2}
-C {sg13g2_pr/rhigh.sym} 1760 580 0 0 {name=R4 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 580 0 0 {name=R4 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 550 0 1 {name=l99 sig_type=std_logic lab=nseg2}
 C {lab_pin.sym} 1760 610 0 1 {name=l100 sig_type=std_logic lab=nseg3}
-C {sg13g2_pr/rhigh.sym} 1960 580 0 0 {name=R5 w=3u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1960 580 0 0 {name=R5 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1960 550 0 1 {name=l101 sig_type=std_logic lab=nseg3}
 C {lab_pin.sym} 1960 610 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 850 0 0 {name=MCB l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -162,6 +162,56 @@ C {lab_pin.sym} 1340 850 0 0 {name=l104 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1380 880 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 850 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {fast range shorts R3 to R5, so I R stays put} 1300 895 0 0 0.2 0.2 {}
+T {CTAT part of the cascode line feed, VGS of MRG across RR1 to RR4} 2300 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MRI l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l2001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 300 0 0 {name=l2002 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2320 330 0 1 {name=l2003 sig_type=std_logic lab=rcb}
+C {lab_pin.sym} 2320 300 0 1 {name=l2004 sig_type=std_logic lab=vdd}
+T {0.7 uA into MRG from the beta multiplier} 2240 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 550 0 0 {name=MRG l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 520 0 1 {name=l2005 sig_type=std_logic lab=rcb}
+C {lab_pin.sym} 2280 550 0 0 {name=l2006 sig_type=std_logic lab=rca}
+C {lab_pin.sym} 2320 580 0 1 {name=l2007 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 550 0 1 {name=l2008 sig_type=std_logic lab=vss}
+T {weak inversion, the CTAT VGS} 2240 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 550 0 0 {name=MRD l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 520 0 1 {name=l2009 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2540 550 0 0 {name=l2010 sig_type=std_logic lab=rcb}
+C {lab_pin.sym} 2580 580 0 1 {name=l2011 sig_type=std_logic lab=rca}
+C {lab_pin.sym} 2580 550 0 1 {name=l2012 sig_type=std_logic lab=vss}
+T {carries VGS / RR} 2500 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2820 550 0 0 {name=RR1 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2820 520 0 1 {name=l2013 sig_type=std_logic lab=rca}
+C {lab_pin.sym} 2820 580 0 1 {name=l2014 sig_type=std_logic lab=rr1}
+T {rppd like R2 to R5, weighted against the PTAT legs} 2760 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3020 550 0 0 {name=RR2 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3020 520 0 1 {name=l2015 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 3020 580 0 1 {name=l2016 sig_type=std_logic lab=rr2}
+C {sg13g2_pr/rppd.sym} 3220 550 0 0 {name=RR3 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3220 520 0 1 {name=l2017 sig_type=std_logic lab=rr2}
+C {lab_pin.sym} 3220 580 0 1 {name=l2018 sig_type=std_logic lab=rr3}
+C {sg13g2_pr/rppd.sym} 3420 550 0 0 {name=RR4 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3420 520 0 1 {name=l2019 sig_type=std_logic lab=rr3}
+C {lab_pin.sym} 3420 580 0 1 {name=l2020 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 800 0 0 {name=MRB l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2840 770 0 1 {name=l2021 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 2800 800 0 0 {name=l2022 sig_type=std_logic lab=speed}
+C {lab_pin.sym} 2840 830 0 1 {name=l2023 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2840 800 0 1 {name=l2024 sig_type=std_logic lab=vss}
+T {fast range shorts RR2 to RR4, four times the CTAT part} 2760 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=MRP l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 270 0 1 {name=l2025 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 300 0 0 {name=l2026 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2580 330 0 1 {name=l2027 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2580 300 0 1 {name=l2028 sig_type=std_logic lab=vdd}
+T {CTAT mirror diode} 2500 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 300 0 0 {name=MRC l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 270 0 1 {name=l2029 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 300 0 0 {name=l2030 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2840 330 0 1 {name=l2031 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2840 300 0 1 {name=l2032 sig_type=std_logic lab=vdd}
+T {CTAT part into the line} 2760 345 0 0 0.2 0.2 {}
 T {PMOS cascode line} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 1 {name=l107 sig_type=std_logic lab=pcas}
