@@ -175,23 +175,23 @@ C {lab_pin.sym} 2280 550 0 0 {name=l2006 sig_type=std_logic lab=rca}
 C {lab_pin.sym} 2320 580 0 1 {name=l2007 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 550 0 1 {name=l2008 sig_type=std_logic lab=vss}
 T {weak inversion, the CTAT VGS} 2240 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 550 0 0 {name=MRD l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 550 0 0 {name=MRD l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 520 0 1 {name=l2009 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2540 550 0 0 {name=l2010 sig_type=std_logic lab=rcb}
 C {lab_pin.sym} 2580 580 0 1 {name=l2011 sig_type=std_logic lab=rca}
 C {lab_pin.sym} 2580 550 0 1 {name=l2012 sig_type=std_logic lab=vss}
 T {carries VGS / RR} 2500 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2820 550 0 0 {name=RR1 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2820 550 0 0 {name=RR1 w=1u l=156u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2820 520 0 1 {name=l2013 sig_type=std_logic lab=rca}
 C {lab_pin.sym} 2820 580 0 1 {name=l2014 sig_type=std_logic lab=rr1}
 T {rppd like R2 to R5, weighted against the PTAT legs} 2760 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3020 550 0 0 {name=RR2 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 550 0 0 {name=RR2 w=1u l=156u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 520 0 1 {name=l2015 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 3020 580 0 1 {name=l2016 sig_type=std_logic lab=rr2}
-C {sg13g2_pr/rppd.sym} 3220 550 0 0 {name=RR3 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3220 550 0 0 {name=RR3 w=1u l=156u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3220 520 0 1 {name=l2017 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 3220 580 0 1 {name=l2018 sig_type=std_logic lab=rr3}
-C {sg13g2_pr/rppd.sym} 3420 550 0 0 {name=RR4 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 550 0 0 {name=RR4 w=1u l=156u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3420 520 0 1 {name=l2019 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 3420 580 0 1 {name=l2020 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 800 0 0 {name=MRB l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2800 800 0 0 {name=l2022 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 2840 830 0 1 {name=l2023 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2840 800 0 1 {name=l2024 sig_type=std_logic lab=vss}
 T {fast range shorts RR2 to RR4, four times the CTAT part} 2760 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=MRP l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=MRP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 270 0 1 {name=l2025 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 300 0 0 {name=l2026 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2580 330 0 1 {name=l2027 sig_type=std_logic lab=vbp_ctat}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 2840 270 0 1 {name=l2029 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 300 0 0 {name=l2030 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2840 330 0 1 {name=l2031 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 2840 300 0 1 {name=l2032 sig_type=std_logic lab=vdd}
-T {CTAT part into the line} 2760 345 0 0 0.2 0.2 {}
+T {three MRP widths, so the loop runs at a third} 2760 345 0 0 0.2 0.2 {}
 T {PMOS cascode line} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 1 {name=l107 sig_type=std_logic lab=pcas}
