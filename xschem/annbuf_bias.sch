@@ -278,46 +278,46 @@ C {lab_pin.sym} 1840 1930 0 1 {name=l191 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1800 1900 0 0 {name=l192 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1840 1870 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 1900 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MDS0 l=13.7u w=4.8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2120 0 1 {name=l195 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} -20 2150 0 0 {name=l196 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 2180 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2150 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {PTAT leg, weighted against the CTAT legs and MH's share for a flat step} -60 2195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PTAT, 5 of 16 fingers stay in the slow range} -60 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2150 0 0 {name=MDS1 l=13.7u w=3.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2120 0 1 {name=l199 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 240 2150 0 0 {name=l200 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 2180 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2150 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2150 0 0 {name=MDS2 l=13.7u w=3.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2120 0 1 {name=l203 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 500 2150 0 0 {name=l204 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 2180 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2150 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=13.7u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2150 0 0 {name=MDS3 l=13.7u w=2.88u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2120 0 1 {name=l207 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 760 2150 0 0 {name=l208 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 2180 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2150 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {PTAT legs steered by speed, so nbias never sees their gates switch} 1040 2050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2150 0 0 {name=MH l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2150 0 0 {name=MH l=1u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2120 0 1 {name=l500 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 2150 0 0 {name=l501 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1580 2180 0 1 {name=l502 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1580 2150 0 1 {name=l503 sig_type=std_logic lab=vdd}
-T {short diode, takes most of the reference; its gm per gate area settles vbp_dac within 40 ns of a range change} 1500 2195 0 0 0.2 0.2 {}
+T {short diode at about the units' own current} 1500 2195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2150 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2120 0 1 {name=l261 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1020 2150 0 0 {name=l262 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1060 2180 0 1 {name=l263 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 1060 2150 0 1 {name=l264 sig_type=std_logic lab=vss}
 T {fast range: to the DAC diode} 980 2195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2150 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2150 0 0 {name=MSP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2120 0 1 {name=l265 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2150 0 0 {name=l266 sig_type=std_logic lab=speedb}
 C {lab_pin.sym} 1320 2180 0 1 {name=l267 sig_type=std_logic lab=psteer}
 C {lab_pin.sym} 1320 2150 0 1 {name=l268 sig_type=std_logic lab=vss}
-T {slow range: to vdd} 1240 2195 0 0 0.2 0.2 {}
+T {slow range: to vdd, wide so psteer sits near vbp_dac} 1240 2195 0 0 0.2 0.2 {}
 T {CTAT reference, VGS of MCG across RC1 to RC6} 1800 1550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2150 0 0 {name=MCI l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2120 0 1 {name=l269 sig_type=std_logic lab=vdd}
@@ -331,43 +331,43 @@ C {lab_pin.sym} 1780 2350 0 0 {name=l274 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1820 2380 0 1 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2350 0 1 {name=l276 sig_type=std_logic lab=vss}
 T {weak inversion, VGS 0.27 V at -20 C to 0.22 V at 105 C (tt)} 1740 2395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 2350 0 0 {name=RC1 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 2320 0 1 {name=l277 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2060 2380 0 1 {name=l278 sig_type=std_logic lab=rc1}
-T {rppd like R1, so R spread cancels with the pair's gm; 134 squares in all set the CTAT weight} 2000 2395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2260 2350 0 0 {name=RC2 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd like R1, so R spread cancels with the pair's gm; 147 squares set the CTAT weight} 2000 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 2350 0 0 {name=RC2 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2260 2320 0 1 {name=l279 sig_type=std_logic lab=rc1}
 C {lab_pin.sym} 2260 2380 0 1 {name=l280 sig_type=std_logic lab=rc2}
-C {sg13g2_pr/rppd.sym} 2460 2350 0 0 {name=RC3 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2460 2350 0 0 {name=RC3 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 2320 0 1 {name=l281 sig_type=std_logic lab=rc2}
 C {lab_pin.sym} 2460 2380 0 1 {name=l282 sig_type=std_logic lab=rc3}
-C {sg13g2_pr/rppd.sym} 2660 2350 0 0 {name=RC4 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2660 2350 0 0 {name=RC4 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 2320 0 1 {name=l283 sig_type=std_logic lab=rc3}
 C {lab_pin.sym} 2660 2380 0 1 {name=l284 sig_type=std_logic lab=rc4}
-C {sg13g2_pr/rppd.sym} 2860 2350 0 0 {name=RC5 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2860 2350 0 0 {name=RC5 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2860 2320 0 1 {name=l285 sig_type=std_logic lab=rc4}
 C {lab_pin.sym} 2860 2380 0 1 {name=l286 sig_type=std_logic lab=rc5}
-C {sg13g2_pr/rppd.sym} 3060 2350 0 0 {name=RC6 w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3060 2350 0 0 {name=RC6 w=1u l=24.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3060 2320 0 1 {name=l287 sig_type=std_logic lab=rc5}
 C {lab_pin.sym} 3060 2380 0 1 {name=l288 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2650 0 0 {name=MCD0 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2650 0 0 {name=MCD0 l=2u w=5.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 2620 0 1 {name=l289 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 2040 2650 0 0 {name=l290 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2080 2680 0 1 {name=l291 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2080 2650 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {carries VGS / RC, a quarter to the DAC diode} 2000 2695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2650 0 0 {name=MCD1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5 of 16 fingers, long against DIBL, so the split holds} 2000 2695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2650 0 0 {name=MCD1 l=2u w=4.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 2620 0 1 {name=l293 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2300 2650 0 0 {name=l294 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2340 2680 0 1 {name=l295 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2340 2650 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {the quarter that speed adds} 2260 2695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 2650 0 0 {name=MCD2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the 11 fingers that speed adds} 2260 2695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 2650 0 0 {name=MCD2 l=2u w=4.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2600 2620 0 1 {name=l297 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2560 2650 0 0 {name=l298 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2600 2680 0 1 {name=l299 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2600 2650 0 1 {name=l300 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2650 0 0 {name=MCD3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2650 0 0 {name=MCD3 l=2u w=3.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 2620 0 1 {name=l301 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 2820 2650 0 0 {name=l302 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2860 2680 0 1 {name=l303 sig_type=std_logic lab=ca}
@@ -378,12 +378,12 @@ C {lab_pin.sym} 3080 2650 0 0 {name=l306 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 3120 2680 0 1 {name=l307 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 3120 2650 0 1 {name=l308 sig_type=std_logic lab=vss}
 T {fast range: to the DAC diode} 3040 2695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2650 0 0 {name=MSC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2650 0 0 {name=MSC2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 2620 0 1 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3340 2650 0 0 {name=l310 sig_type=std_logic lab=speedb}
 C {lab_pin.sym} 3380 2680 0 1 {name=l311 sig_type=std_logic lab=csteer}
 C {lab_pin.sym} 3380 2650 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {slow range: to vdd, so ca and cb stay put} 3300 2695 0 0 0.2 0.2 {}
+T {slow range: to vdd, so ca and cb stay put; wide so csteer sits near vbp_dac} 3300 2695 0 0 0.2 0.2 {}
 T {speed inverter and leg gate switches} 0 2420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 1 {name=l211 sig_type=std_logic lab=speedb}
@@ -449,3 +449,69 @@ C {lab_pin.sym} 2000 2580 0 1 {name=l258 sig_type=std_logic lab=vss}
 C {capa.sym} 2160 2550 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2160 2520 0 1 {name=l259 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2160 2580 0 1 {name=l260 sig_type=std_logic lab=vss}
+T {vbp_dac drive, on only while drive is high} 1040 3050 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3200 0 0 {name=MHD l=1u w=14.26u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3170 0 1 {name=lmhd_1060_3170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 3200 0 0 {name=lmhd_1020_3200 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1060 3230 0 1 {name=lmhd_1060_3230 sig_type=std_logic lab=hd}
+C {lab_pin.sym} 1060 3200 0 1 {name=lmhd_1060_3200 sig_type=std_logic lab=vdd}
+T {3.1 MH widths, density of MH} 980 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3200 0 0 {name=MHDN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3170 0 1 {name=lmhdn_1320_3170 sig_type=std_logic lab=hd}
+C {lab_pin.sym} 1280 3200 0 0 {name=lmhdn_1280_3200 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1320 3230 0 1 {name=lmhdn_1320_3230 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1320 3200 0 1 {name=lmhdn_1320_3200 sig_type=std_logic lab=vss}
+T {joins MHD while drive is high} 1240 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3200 0 0 {name=MHDP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3170 0 1 {name=lmhdp_1580_3170 sig_type=std_logic lab=hd}
+C {lab_pin.sym} 1540 3200 0 0 {name=lmhdp_1540_3200 sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 1580 3230 0 1 {name=lmhdp_1580_3230 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1580 3200 0 1 {name=lmhdp_1580_3200 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3450 0 0 {name=MDSD0 l=13.7u w=9.83u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3420 0 1 {name=lmdsd0_1060_3420 sig_type=std_logic lab=dd0}
+C {lab_pin.sym} 1020 3450 0 0 {name=lmdsd0_1020_3450 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1060 3480 0 1 {name=lmdsd0_1060_3480 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3450 0 1 {name=lmdsd0_1060_3450 sig_type=std_logic lab=vss}
+T {PTAT drive, 2.15 times MDS0, less 5% for the slow range's lower MH share} 980 3495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3450 0 0 {name=MSPD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3420 0 1 {name=lmspd0_1320_3420 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1280 3450 0 0 {name=lmspd0_1280_3450 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1320 3480 0 1 {name=lmspd0_1320_3480 sig_type=std_logic lab=dd0}
+C {lab_pin.sym} 1320 3450 0 1 {name=lmspd0_1320_3450 sig_type=std_logic lab=vss}
+T {drain switch, so nbias sees no gate move} 1240 3495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3450 0 0 {name=MDSD1 l=13.7u w=23.27u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3420 0 1 {name=lmdsd1_1580_3420 sig_type=std_logic lab=dd1}
+C {lab_pin.sym} 1540 3450 0 0 {name=lmdsd1_1540_3450 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1580 3480 0 1 {name=lmdsd1_1580_3480 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 3450 0 1 {name=lmdsd1_1580_3450 sig_type=std_logic lab=vss}
+T {the steered share, 2.15 times MDS1 to MDS3} 1500 3495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 3450 0 0 {name=MSPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 3420 0 1 {name=lmspd1_1840_3420 sig_type=std_logic lab=psteer}
+C {lab_pin.sym} 1800 3450 0 0 {name=lmspd1_1800_3450 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1840 3480 0 1 {name=lmspd1_1840_3480 sig_type=std_logic lab=dd1}
+C {lab_pin.sym} 1840 3450 0 1 {name=lmspd1_1840_3450 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2060 3200 0 0 {name=RCD1 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 3170 0 1 {name=lrcd1_a sig_type=std_logic lab=ca}
+C {lab_pin.sym} 2060 3230 0 1 {name=lrcd1_b sig_type=std_logic lab=rcd1}
+T {half RC less the switch, CTAT drive through every leg} 2000 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 3200 0 0 {name=RCD2 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 3170 0 1 {name=lrcd2_a sig_type=std_logic lab=rcd1}
+C {lab_pin.sym} 2260 3230 0 1 {name=lrcd2_b sig_type=std_logic lab=rcd2}
+C {sg13g2_pr/rppd.sym} 2460 3200 0 0 {name=RCD3 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 3170 0 1 {name=lrcd3_a sig_type=std_logic lab=rcd2}
+C {lab_pin.sym} 2460 3230 0 1 {name=lrcd3_b sig_type=std_logic lab=rcd3}
+C {sg13g2_pr/rppd.sym} 2660 3200 0 0 {name=RCD4 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2660 3170 0 1 {name=lrcd4_a sig_type=std_logic lab=rcd3}
+C {lab_pin.sym} 2660 3230 0 1 {name=lrcd4_b sig_type=std_logic lab=rcd4}
+C {sg13g2_pr/rppd.sym} 2860 3200 0 0 {name=RCD5 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2860 3170 0 1 {name=lrcd5_a sig_type=std_logic lab=rcd4}
+C {lab_pin.sym} 2860 3230 0 1 {name=lrcd5_b sig_type=std_logic lab=rcd5}
+C {sg13g2_pr/rppd.sym} 3060 3200 0 0 {name=RCD6 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3060 3170 0 1 {name=lrcd6_a sig_type=std_logic lab=rcd5}
+C {lab_pin.sym} 3060 3230 0 1 {name=lrcd6_b sig_type=std_logic lab=rcdx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3200 0 0 {name=MSCD l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 3170 0 1 {name=lmscd_3320_3170 sig_type=std_logic lab=rcdx}
+C {lab_pin.sym} 3280 3200 0 0 {name=lmscd_3280_3200 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3320 3230 0 1 {name=lmscd_3320_3230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 3200 0 1 {name=lmscd_3320_3200 sig_type=std_logic lab=vss}
+T {wide, its resistance adds to RCD} 3240 3245 0 0 0.2 0.2 {}
