@@ -116,44 +116,44 @@ C {lab_pin.sym} 1480 -70 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -100 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {folding leg density at 20 uA, so the line takes a range change's charge} 1400 -55 0 0 0.2 0.2 {}
 T {NMOS cascode line, replica at the cascode density} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MCS0 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l75 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} -20 300 0 0 {name=l76 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 20 270 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {PTAT part of the feed, 2 uA a leg at typ} -60 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PTAT part of the feed, 0.7 uA a leg at typ} -60 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 1 {name=l79 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 240 300 0 0 {name=l80 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 280 270 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MCS2 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l83 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 500 300 0 0 {name=l84 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 540 270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=MCS3 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 330 0 1 {name=l87 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 760 300 0 0 {name=l88 sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 800 270 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 300 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=MCR l=0.5u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=MCR l=0.5u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 520 0 1 {name=l91 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1080 550 0 0 {name=l92 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1120 580 0 1 {name=l93 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1120 550 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {NMOS cascode at 3/5 scale} 1040 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1360 580 0 0 {name=R2 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {NMOS cascode at 1/5 scale} 1040 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 580 0 0 {name=R2 w=1u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 550 0 1 {name=l95 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1360 610 0 1 {name=l96 sig_type=std_logic lab=nseg1}
 T {rppd like R1 and RR1 to RR4, so the level holds whatever the sheet} 1300 625 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 580 0 0 {name=R3 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 580 0 0 {name=R3 w=1u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 550 0 1 {name=l97 sig_type=std_logic lab=nseg1}
 C {lab_pin.sym} 1560 610 0 1 {name=l98 sig_type=std_logic lab=nseg2}
-C {sg13g2_pr/rppd.sym} 1760 580 0 0 {name=R4 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 580 0 0 {name=R4 w=1u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 550 0 1 {name=l99 sig_type=std_logic lab=nseg2}
 C {lab_pin.sym} 1760 610 0 1 {name=l100 sig_type=std_logic lab=nseg3}
-C {sg13g2_pr/rppd.sym} 1960 580 0 0 {name=R5 w=3u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1960 580 0 0 {name=R5 w=1u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1960 550 0 1 {name=l101 sig_type=std_logic lab=nseg3}
 C {lab_pin.sym} 1960 610 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 850 0 0 {name=MCB l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -206,12 +206,130 @@ C {lab_pin.sym} 2540 300 0 0 {name=l2026 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2580 330 0 1 {name=l2027 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2580 300 0 1 {name=l2028 sig_type=std_logic lab=vdd}
 T {CTAT mirror diode} 2500 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2820 300 0 0 {name=MRC l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 300 0 0 {name=MRC l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2840 270 0 1 {name=l2029 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 300 0 0 {name=l2030 sig_type=std_logic lab=vbp_ctat}
 C {lab_pin.sym} 2840 330 0 1 {name=l2031 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 2840 300 0 1 {name=l2032 sig_type=std_logic lab=vdd}
-T {three MRP widths, so the loop runs at a third} 2760 345 0 0 0.2 0.2 {}
+T {CTAT part into the line} 2760 345 0 0 0.2 0.2 {}
+T {drive copy of the cascode line at twice the static line, joined while drive is high} 2300 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1100 0 0 {name=MCXS0 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1070 0 1 {name=l2033 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 1100 0 0 {name=l2034 sig_type=std_logic lab=copy_tail}
+C {lab_pin.sym} 2320 1130 0 1 {name=l2035 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2320 1100 0 1 {name=l2036 sig_type=std_logic lab=vdd}
+T {two MCS widths at the same finger} 2240 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1100 0 0 {name=MCXS1 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1070 0 1 {name=l2037 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 1100 0 0 {name=l2038 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 2580 1130 0 1 {name=l2039 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2580 1100 0 1 {name=l2040 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 1100 0 0 {name=MCXS2 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 1070 0 1 {name=l2041 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 1100 0 0 {name=l2042 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 2840 1130 0 1 {name=l2043 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2840 1100 0 1 {name=l2044 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1100 0 0 {name=MCXS3 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 1070 0 1 {name=l2045 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3060 1100 0 0 {name=l2046 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 3100 1130 0 1 {name=l2047 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 3100 1100 0 1 {name=l2048 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 1100 0 0 {name=MCXC l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 1070 0 1 {name=l2049 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 1100 0 0 {name=l2050 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 3360 1130 0 1 {name=l2051 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 3360 1100 0 1 {name=l2052 sig_type=std_logic lab=vdd}
+T {two MRC widths} 3280 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MCXR l=0.5u w=25.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1320 0 1 {name=l2053 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2280 1350 0 0 {name=l2054 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2320 1380 0 1 {name=l2055 sig_type=std_logic lab=ncasx}
+C {lab_pin.sym} 2320 1350 0 1 {name=l2056 sig_type=std_logic lab=vss}
+T {two MCR widths, a diode of its own} 2240 1395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2560 1350 0 0 {name=RX2 w=2u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 1320 0 1 {name=l2057 sig_type=std_logic lab=ncasx}
+C {lab_pin.sym} 2560 1380 0 1 {name=l2058 sig_type=std_logic lab=nsegx1}
+T {R2 to R5 at twice the width} 2500 1395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2760 1350 0 0 {name=RX3 w=2u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 1320 0 1 {name=l2059 sig_type=std_logic lab=nsegx1}
+C {lab_pin.sym} 2760 1380 0 1 {name=l2060 sig_type=std_logic lab=nsegx2}
+C {sg13g2_pr/rppd.sym} 2960 1350 0 0 {name=RX4 w=2u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 1320 0 1 {name=l2061 sig_type=std_logic lab=nsegx2}
+C {lab_pin.sym} 2960 1380 0 1 {name=l2062 sig_type=std_logic lab=nsegx3}
+C {sg13g2_pr/rppd.sym} 3160 1350 0 0 {name=RX5 w=2u l=39.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3160 1320 0 1 {name=l2063 sig_type=std_logic lab=nsegx3}
+C {lab_pin.sym} 3160 1380 0 1 {name=l2064 sig_type=std_logic lab=nretx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1350 0 0 {name=MCXB l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3440 1320 0 1 {name=l2065 sig_type=std_logic lab=nsegx1}
+C {lab_pin.sym} 3400 1350 0 0 {name=l2066 sig_type=std_logic lab=speed}
+C {lab_pin.sym} 3440 1380 0 1 {name=l2067 sig_type=std_logic lab=nretx}
+C {lab_pin.sym} 3440 1350 0 1 {name=l2068 sig_type=std_logic lab=vss}
+T {as MCB for the copy} 3360 1395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1600 0 0 {name=MCXE l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1570 0 1 {name=l2069 sig_type=std_logic lab=nretx}
+C {lab_pin.sym} 2280 1600 0 0 {name=l2070 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2320 1630 0 1 {name=l2071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1600 0 1 {name=l2072 sig_type=std_logic lab=vss}
+T {switches the copy off last, source on vss} 2240 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1600 0 0 {name=MCXL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1570 0 1 {name=l2073 sig_type=std_logic lab=copy_casc}
+C {lab_pin.sym} 2540 1600 0 0 {name=l2074 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2580 1630 0 1 {name=l2075 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2580 1600 0 1 {name=l2076 sig_type=std_logic lab=vss}
+T {small link, carries only the copy's mismatch} 2500 1645 0 0 0.2 0.2 {}
+T {copy gates, joined to their lines while drive is high and parked at vdd otherwise} 2300 1800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1900 0 0 {name=MJP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1870 0 1 {name=l2077 sig_type=std_logic lab=vbp_tail}
+C {lab_pin.sym} 2280 1900 0 0 {name=l2078 sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 2320 1930 0 1 {name=l2079 sig_type=std_logic lab=copy_tail}
+C {lab_pin.sym} 2320 1900 0 1 {name=l2080 sig_type=std_logic lab=vdd}
+T {joins the copy gates} 2240 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1900 0 0 {name=MJP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1870 0 1 {name=l2081 sig_type=std_logic lab=copy_tail}
+C {lab_pin.sym} 2540 1900 0 0 {name=l2082 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2580 1930 0 1 {name=l2083 sig_type=std_logic lab=vbp_tail}
+C {lab_pin.sym} 2580 1900 0 1 {name=l2084 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 1900 0 0 {name=MKP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 1870 0 1 {name=l2085 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 1900 0 0 {name=l2086 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2840 1930 0 1 {name=l2087 sig_type=std_logic lab=copy_tail}
+C {lab_pin.sym} 2840 1900 0 1 {name=l2088 sig_type=std_logic lab=vdd}
+T {parks them at vdd} 2760 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1900 0 0 {name=MJT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 1870 0 1 {name=l2089 sig_type=std_logic lab=tail_sw}
+C {lab_pin.sym} 3060 1900 0 0 {name=l2090 sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 3100 1930 0 1 {name=l2091 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 3100 1900 0 1 {name=l2092 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 1900 0 0 {name=MJT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3360 1870 0 1 {name=l2093 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 3320 1900 0 0 {name=l2094 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3360 1930 0 1 {name=l2095 sig_type=std_logic lab=tail_sw}
+C {lab_pin.sym} 3360 1900 0 1 {name=l2096 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1900 0 0 {name=MKT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1870 0 1 {name=l2097 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 1900 0 0 {name=l2098 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3620 1930 0 1 {name=l2099 sig_type=std_logic lab=copy_tail_sw}
+C {lab_pin.sym} 3620 1900 0 1 {name=l2100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 1900 0 0 {name=MJC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 1870 0 1 {name=l2101 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 3840 1900 0 0 {name=l2102 sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 3880 1930 0 1 {name=l2103 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 3880 1900 0 1 {name=l2104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1900 0 0 {name=MJC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4140 1870 0 1 {name=l2105 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 4100 1900 0 0 {name=l2106 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 4140 1930 0 1 {name=l2107 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 4140 1900 0 1 {name=l2108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4380 1900 0 0 {name=MKC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4400 1870 0 1 {name=l2109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4360 1900 0 0 {name=l2110 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 4400 1930 0 1 {name=l2111 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 4400 1900 0 1 {name=l2112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 2150 0 1 {name=l2113 sig_type=std_logic lab=drive}
+C {noconn.sym} 2300 2150 0 0 {name=l2190}
+C {lab_pin.sym} 2600 2150 0 1 {name=l2114 sig_type=std_logic lab=drive_b}
+C {noconn.sym} 2600 2150 0 0 {name=l2191}
+T {one-shot outputs, open here} 2240 2195 0 0 0.2 0.2 {}
 T {PMOS cascode line} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 1 {name=l107 sig_type=std_logic lab=pcas}
