@@ -121,7 +121,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l75 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} -20 300 0 0 {name=l76 sig_type=std_logic lab=vbp_tail}
 C {lab_pin.sym} 20 270 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {PTAT part of the feed, 0.7 uA a leg at typ} -60 345 0 0 0.2 0.2 {}
+T {PTAT part of the feed, 1.1 uA a leg at typ} -60 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MCS1 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 1 {name=l79 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 240 300 0 0 {name=l80 sig_type=std_logic lab=tail_sw}
@@ -310,26 +310,26 @@ C {lab_pin.sym} 3620 1870 0 1 {name=l2097 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3580 1900 0 0 {name=l2098 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 3620 1930 0 1 {name=l2099 sig_type=std_logic lab=copy_tail_sw}
 C {lab_pin.sym} 3620 1900 0 1 {name=l2100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 1900 0 0 {name=MJC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 1870 0 1 {name=l2101 sig_type=std_logic lab=vbp_ctat}
-C {lab_pin.sym} 3840 1900 0 0 {name=l2102 sig_type=std_logic lab=drive_b}
-C {lab_pin.sym} 3880 1930 0 1 {name=l2103 sig_type=std_logic lab=copy_ctat}
-C {lab_pin.sym} 3880 1900 0 1 {name=l2104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1900 0 0 {name=MJC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4140 1870 0 1 {name=l2105 sig_type=std_logic lab=copy_ctat}
-C {lab_pin.sym} 4100 1900 0 0 {name=l2106 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 4140 1930 0 1 {name=l2107 sig_type=std_logic lab=vbp_ctat}
-C {lab_pin.sym} 4140 1900 0 1 {name=l2108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4380 1900 0 0 {name=MKC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4400 1870 0 1 {name=l2109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4360 1900 0 0 {name=l2110 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 4400 1930 0 1 {name=l2111 sig_type=std_logic lab=copy_ctat}
-C {lab_pin.sym} 4400 1900 0 1 {name=l2112 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2300 2150 0 1 {name=l2113 sig_type=std_logic lab=drive}
-C {noconn.sym} 2300 2150 0 0 {name=l2190}
-C {lab_pin.sym} 2600 2150 0 1 {name=l2114 sig_type=std_logic lab=drive_b}
-C {noconn.sym} 2600 2150 0 0 {name=l2191}
-T {one-shot outputs, open here} 2240 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2100 0 0 {name=MJC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 2070 0 1 {name=l2101 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2280 2100 0 0 {name=l2102 sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 2320 2130 0 1 {name=l2103 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 2320 2100 0 1 {name=l2104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2100 0 0 {name=MJC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 2070 0 1 {name=l2105 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 2540 2100 0 0 {name=l2106 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2580 2130 0 1 {name=l2107 sig_type=std_logic lab=vbp_ctat}
+C {lab_pin.sym} 2580 2100 0 1 {name=l2108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 2100 0 0 {name=MKC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 2070 0 1 {name=l2109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 2100 0 0 {name=l2110 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2840 2130 0 1 {name=l2111 sig_type=std_logic lab=copy_ctat}
+C {lab_pin.sym} 2840 2100 0 1 {name=l2112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 2100 0 1 {name=l2113 sig_type=std_logic lab=drive}
+C {noconn.sym} 3120 2100 0 0 {name=l2190}
+C {lab_pin.sym} 3420 2100 0 1 {name=l2114 sig_type=std_logic lab=drive_b}
+C {noconn.sym} 3420 2100 0 0 {name=l2191}
+T {one-shot outputs, open here} 3060 2145 0 0 0.2 0.2 {}
 T {PMOS cascode line} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=MQT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 1 {name=l107 sig_type=std_logic lab=pcas}
