@@ -46,7 +46,7 @@ def header(name, seed=None):
         "HBT": f"hbt_{entry.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
     }
     lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1} method=gear reltol=1e-4 rshunt=1e12",
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1} method=gear reltol=1e-4 rshunt=1e11",
               f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
 
