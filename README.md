@@ -39,8 +39,14 @@ Inside annbuf_ota the booster is a PMOS pair (MB1 on foldl, MB2 on foldr) with a
 one fixed and three switched legs. Its output (boost) drives the gate of the output-side cascode MCR (casc), while
 the mirror-side cascode MCL keeps vbn_casc. boost and casc are separate ports of the amplifier, joined only in the
 top level, so that the boostloop bench can break the booster's own loop. A PMOS capacitor from the booster's tail
-to vdd keeps that loop above 45 degrees of phase margin. The I R replica behind vbn_casc is built of rhigh, whose negative
-temperature coefficient holds the folding nodes between 0.10 and 0.14 V over the corners. The drawn core is
+to vdd keeps that loop above 45 degrees of phase margin. The I R replica behind vbn_casc is rppd like the beta multiplier's
+resistor, and its current mixes a PTAT and a CTAT part, so the folding nodes stay between 0.12 and 0.14 V over the
+processes, both resistor corners and both temperature ends.
+
+The bias lines that the speed pin's legs switch onto (vbp_tail, vbn_fold, vbn_casc, vbp_casc and the DAC's
+vbp_dac) run at the current that their settled levels need. A retriggerable one-shot on the bias block's own
+range input joins a driven copy of each line's diode and feed for a few hundred ns after the last edge, so a
+range change while buffering recovers within 100 ns without paying for the drive the rest of the time. The drawn core is
 described in [layout/README.md](layout/README.md), and the design notes in [doc/notes.md](doc/notes.md).
 
 ![annbuf_ota layout](doc/annbuf_ota_layout.png)
