@@ -47,7 +47,7 @@ leg. Covered by dc_gain and settle_fast at the slow corner.
 
 A triode self-cascode device set the folding source's VDS (0.12 to 0.21 V over the corners). An rppd I R
 replica replaced it, later rhigh for its temperature coefficient and now rppd again with a PTAT plus CTAT feed
-(see "Folding nodes that follow one resistor kind"). Covered by dc_gain at every corner.
+(see "Folding nodes on one resistor kind"). Covered by dc_gain at every corner.
 
 ### Slow-corner settling of 84 to 100 ns
 
@@ -152,6 +152,72 @@ by range_change at codes 0 and 31.
 
 ngspice read > in a control line as a redirection, so the hold bench's bit levels were supply squared. The
 comparison is written gt. Covered by the hold bench's tests.
+
+### Bias block taking 41% of the supply
+
+The range-change repair ran every switched line's diode and feed at three to four times its settled need in
+both ranges, so the fast range drew 380.5 uA and the slow range 175.7 uA at typ (155.0 and 114.5 uA in the bias
+block). The lines are back at their settled currents, and a retriggerable one-shot on the block's own range
+input joins a driven copy of each line for 175 to 480 ns after the last edge. Covered by supply_current_budget,
+supply_current_slow and range_change with single and double edges ("Lines driven only while the range changes").
+
+### Driven copies kicking the lines on release
+
+Copies with their gates on the lines or on nbias moved vbp_tail, vbn_fold and nbias by 2 to 4 mV when their
+current stopped, and the range change then took about 500 ns. Every copy's gates now sit on their own nodes,
+joined to the lines only while driven and held near them by weak keepers. Covered by range_change at codes 0
+and 31.
+
+### Folding nodes set by two resistor kinds
+
+The cascode line's I R product took its current from R1 (rppd) and its replica was rhigh, which the kit's
+statistics spread apart. At ff, 1.08 V, 105 C a ratio 2.8 sigma high gave 54.09 dB. The replica is rppd and its
+current a PTAT plus CTAT mix, so the folding nodes sit at 0.119 to 0.137 V at every process, both resistor
+sections and both temperature ends. Covered by dc_gain and the resistor runs in "Folding nodes on one resistor
+kind".
+
+### Operating point lost with the idle copies
+
+With the driven copies idle, the boostloop and loopgain benches at the slow corner lost their operating point
+in 2 of 24 cases ("Transient op failed"), first on the lines' copies alone and then with the cascode line's
+copy, whose resistor string floated while idle. rshunt is now 100 GOhm instead of 1 TOhm, 7000 times the
+amplifier's highest output resistance, and the floating copy is gone (next note). Covered by booster_margin
+and phase_margin at the slow corner.
+
+### Cascode line copy released at the fast corner
+
+A driven copy of vbn_casc at twice the line, joined through a small link, was stopped while the link's gate
+still sat near 0.3 V at ff, 105 C, so vbn_casc dipped by 17 mV and every falling edge at the fast corner took
+about 300 ns. A sharper link gate moved the kick to the slow corner (533 ns). The line now runs at twice its
+settled current with no copy, which costs about 10 uA at typ in the fast range. Covered by range_change at the
+fast corner.
+
+### DAC span held only on the nominal devices
+
+The span was judged on the nominal run (8.25 mV), but MH's mismatch moved it by 0.0625 mV per mV and one sample
+of ten spanned 7.98 mV. MH now carries about what the units carry, the span is centred near 8.6 mV with 0.0685 mV
+sigma, and every mismatch run takes codes 0 and 31. Covered by dac_span on every sample at every corner.
+
+### Slow range's DAC step 13% short
+
+In the slow range the DAC current fell to 0.294 of its fast value while the pair's gm fell to 0.338, because one
+leg of four stayed on and MH took a smaller share. Each kind of leg is split 5 to 11 in equal fingers. Covered by
+the reported rows slow_span, slow_step and step_match.
+
+### vbp_dac drive that moved nbias
+
+The first vbp_dac drive switched the drains of PTAT legs whose gates sat on nbias, so each switch moved the
+channel charge under 453 um2 of gate onto nbias, and the range change took 520 to 900 ns at the slow corner.
+The slow range's steered legs, which used to run into vdd, now feed a copy diode (dac_copy) at vbp_dac's
+density, and drive only joins that copy to the line. No drive gate sits on nbias, cb or ca, and nothing
+switches on or off at the release. Covered by range_change at codes 0 and 31.
+
+### Shift between ranges twice a DC deck's
+
+The trim bench reported a 3 sigma shift of about 8.4 mV where a DC deck gave about 1.4 mV sigma. On the same die
+the two agree within 0.01 mV. The ten samples of the trim bench happen to hold two dies with -4.3 and -4.6 mV,
+and 30 seeds give 1.8 mV sigma in either deck. Neither bench was wrong, and the datasheet says how many samples
+the figure rests on ("Shift between ranges in the trim bench and in a DC deck").
 
 ## Records
 
@@ -1126,3 +1192,841 @@ The `.ci/run` of commit 9b44304 in a fresh clone with an empty HOME took 21 minu
 only) and signoff/annbuf.toml SIGNOFF PASS, with 828 s for the buffer's rows (now with the boostloop, range,
 hold and psrr benches) and 366 s for its planted faults. Its figures were the same as those of the sign-off run
 of c91ffb9 above.
+
+### Lines driven only while the range changes
+
+vbp_tail, vbn_fold and vbp_casc are back at the sizes they had before the range-change repair (MBT 25.6 um with
+MNC and MNT at 8 um, 10 uA; MPF, MBC 12.8 um and MBF 8.8 um, 5 uA; MQT 1 um, MQR 6.4 um and MQS0 to MQS3
+4 um, 2.5 uA a leg). For 175 to 480 ns after every edge of the bias block's range input, each line gets a
+driven copy of its own diode and feed beside it, two copies each: vbp_tail gets MBTD, MNCD and MNTD,
+vbn_fold gets MPFD, MBCD and MBFD, and vbp_casc gets MQTD, MQRD, MQSD0 and, in the fast range only, MQSD1.
+The copies run at the lines' own densities, so each line keeps its level while its conductance triples, and
+they draw nothing once the drive is over.
+
+#### The one-shot
+
+| Net | Behaviour |
+|---|---|
+| edge | high for two delay cells (XOD1, XOD2) after every edge of speed, from XOX |
+| timer | pulled to vss by MOR while edge is high, then charged by MOC from a local 0.5 uA bias into COT |
+| run, run_b | timer below XOI1's threshold, so high while the timer runs |
+| drive | rises within 2 ns of the edge (MVP), falls over 50 to 100 ns through MVS once the timer has run out |
+| drive_b | its complement, falls at once (MWN) and rises through MWS at the same current as drive falls |
+| hold | rises with drive, falls over about 150 ns through MLS once drive is below half the supply (XOI4) |
+
+At the fast corner drive falls 175 ns after the last edge, at the slow corner 480 ns after it (from
+half-supply crossings in the scratch runs v9 below), because the timer's current follows the beta
+multiplier.
+
+Every edge restarts the timer, so a second edge while drive is high extends the drive to the full time after
+that edge. The local bias (MOB1 to MOB4, 0.5 uA from pbias into a local NMOS diode and 0.5 uA back into a local
+PMOS diode) feeds MOC, MVS, MWS and MLS, so the devices that switch kick only these two local nodes and
+never pbias or nbias. Idle, the timer sits at vdd and every stage rests at a rail, so the one-shot draws only
+its local bias: 0.57 uA in MOB1 and 0.69 uA in MOB4 at typ, 0.93 and 1.15 uA at the fast corner (ammeters in
+scratch copies of the operating point, `python3 tools/levels.py BASE levels/v9-ammeters-CORNER
+bias/v9-ammeters.spice 31`; the same run at the slow corner lost its operating point and is not counted).
+
+#### The copies and their release
+
+Each copy's drain meets its line through a switch on drive (MTP and MTN, MFN, MCN and MCP), and its current
+path is broken by a switch on hold (MTH, MFH, MCH0, MCH1). MTH sits under MNCD, so its drop does not move
+the copy's current. MFH sits between MPFD and the copy's diode, so that when it opens fold_copy falls by its
+own level (0.2 V) instead of rising to vdd and pushing 1.1 V through the overlap of MBCD onto vbn_casc. The gates of the copies do not sit on the lines.
+They sit on their own nodes (tail_gate, sink_gate, cascode_gate, fold_gate, ncasc_gate, casc_gate), joined to
+vbp_tail, nbias, ncg, vbn_fold, vbn_casc and vbp_casc by switches on drive, and held near them while idle by
+keepers (0.15 um by 60 um devices, several MOhm).
+
+The release then runs in order: drive falls and cuts every copy off its line and its gates off the lines,
+and hold falls later and stops the copies' current. When a copy's current stops, the channels of its
+devices change from saturation to zero drain voltage, and that charge (about 20 fC on MBTD alone) lands on the
+isolated gate nodes. The keepers return it to the lines over microseconds, which moves vbp_tail by a few
+tens of uV.
+
+#### Failures met on the way
+
+**Release kicked vbp_tail by 2 to 3 mV.** The first copies had their gates on the lines themselves, and
+switched only their drains and current. When hold stopped the copies' current, the charge of their channels
+went onto the lines: vbp_tail rose by 2.8 mV, vbn_fold fell by 2.4 mV and nbias by 3 mV, about 400 ns after
+the edge, and out at code 31 moved by 0.33 mV, so recovery took 487 ns (rising) and 505 ns (falling) at the
+slow corner. Slowing hold five times only halved the disturbance (0.26 mV), because a switch cuts its
+current over a few tens of mV of its gate whatever the slope. Runs with the copies' gates held by ideal
+sources showed that vbp_tail and nbias decide it (0.06 mV left with only those two held). The copies'
+gates now sit on their own nodes behind switches and keepers. range_change at codes 0 and 31, both edges,
+single and double, covers it: the release now moves out by at most 0.076 mV from 150 ns after the last edge on.
+
+**nbias moved by the tail copy's sink.** With MNTD's gate on nbias, nbias rose by 4 mV when the copy turned
+on and fell by 3 mV when it turned off, and recovered with the beta multiplier's own time constant (about
+150 ns), which moves the DAC reference and the tail current alike. MNTD's gate is now sink_gate, joined to
+nbias only while driven. The same range runs cover it.
+
+**Release before the 100 ns mark at the fast corner.** The timer's current follows the beta multiplier, so
+the first timer (COT 10 um square) ran out 265 ns after the edge at the slow corner but 97 ns after it at the
+fast corner. The release then fell inside the recovery, and the fast corner's falling edges took 233 to
+267 ns. COT is now 12 um square, and drive falls 175 ns (fast) to 480 ns (slow) after the last edge.
+range_change at the fast corner covers it.
+
+**Hold started while the copies were still joined.** hold was first started from drive_b at half the
+supply. At the fast corner drive_b rose three times faster than drive fell, so hold began to cut the copies'
+current while drive still held them on the lines, and out moved by 0.13 mV 200 ns after a falling edge.
+XOI4 now takes drive itself, and MWS runs at the same current as MVS. range_change at the fast corner covers
+it.
+
+**fold_copy swung to vdd when its current stopped.** With MFH under MBCD, MPFD pulled fold_copy from 0.2 V
+to 1.3 V within 20 ns, which coupled through MBCD's overlap into vbn_casc (2.6 mV down, then 2.8 mV up, in
+the slow range at the fast corner) and moved out by 0.23 mV. MFH now sits between MPFD and the diode, so
+fold_copy falls to vss instead. range_change at the fast corner, speed falling, covers it.
+
+**Operating point of the booster's loop bench lost at the slow corner.** `signoff sim
+signoff/annbuf.toml boostloop --corner slow --at speed=1 --at closed=0 --at vcm=0.25 --samples 0 -j 1` stopped
+with "Transient op failed, timestep too small" on this design, where the design before it found its operating
+point. In scratch copies the operating point was found with v4 and v6 and lost with v5, v7, v8 and v9, and v7
+differs from v6 only in the number of vbn_fold copies, so we took it for a fragile convergence of the nodes
+that the idle copies hold weakly. Once merged with the other lines, a keeper on the cascode copy's string and
+rshunt at 100 GOhm mended it ("Operating point lost with the idle copies").
+
+**Timer not reset by a short edge pulse.** With one delay cell and a 2 um reset device, the rising edge left
+the timer at 0.22 V at the slow corner, so the drive lasted 142 ns after that edge and 216 ns after the
+falling one. Two delay cells and a 4 um MOR reset it fully. The double-edge range runs cover it, because a
+partial reset shortens the drive after the second edge.
+
+**Drive of opposite polarity in the first draft.** The timer's inverters were named the wrong way round, so
+the copies were on while idle and off during a range change (347 uA at the slow corner, fast range). Covered
+by supply_current_budget and supply_current_slow, and by the idle current that every range run shows.
+
+**Copy of vbp_tail at half width.** The first draft gave MBTD 25.6 um, one copy of MBT, for two copies of its
+sink, which pulled vbp_tail 17 mV low while driven. Covered by the level check below.
+
+#### Characterisation
+
+Lines with their static sizes at the slow corner (ss, 1.08 V, -20 C), from an AC current injected into each
+line with speed held, in scratch copies of the range run (amplifier extracted, other blocks on the
+schematic). g is the real part of the admittance at 1 kHz, C its imaginary part at 100 MHz.
+
+| Line | Slow range: level, g, C, time constant | Fast range: level, g, C, time constant |
+|---|---|---|
+| vbp_tail | 0.6266 V, 0.162 mS, 0.49 pF, 3.0 ns | 0.6266 V, 0.162 mS, 0.78 pF, 4.8 ns |
+| vbn_fold | 0.3204 V, 0.085 mS, 0.47 pF, 5.5 ns | 0.3178 V, 0.090 mS, 1.36 pF, 15.1 ns |
+| vbp_casc | 0.4838 V, 0.017 mS, 0.14 pF, 8.1 ns | 0.3383 V, 0.035 mS, 0.14 pF, 3.9 ns |
+| vbn_casc (today's strong line) | 0.3866 V, 0.044 mS, 0.24 pF, 5.5 ns | 0.4309 V, 0.164 mS, 0.25 pF, 1.5 ns |
+| vbp_dac (today's reference) | 0.5855 V, 0.117 mS, 0.65 pF, 5.6 ns | 0.4946 V, 0.257 mS, 0.74 pF, 2.9 ns |
+
+Command: `python3 tools/charac.py BASE charac/static-slow-sS build/xschem/annbuf_bias.spice S` with S = 0
+and 1, where BASE is the slow corner's code 31 run folder of `signoff sim signoff/annbuf.toml range --corner
+slow --at rising=0,1 --at code=31 --samples 0 -j 2`. These agree with the characterisation of the old sizes
+above (0.162, 0.086 and 0.017 mS).
+
+#### Attempts
+
+Slow corner, code 31, single edge, scratch copies of the range run with the bias netlist swapped (amplifier
+extracted, other blocks on the schematic, vbn_casc and vbp_dac as today). Recovery and excursion as
+annbuf.post prints them, and the largest distance of out from its final value after 200 ns, which is what
+the release moves.
+
+| Attempt | Rising | Falling | out after 200 ns | Idle at slow, fast / slow range |
+|---|---|---|---|---|
+| Today's strong lines (sign-off bench) | 57.8 ns, 17.4 mV | 86.0 ns, 6.0 mV | | |
+| Static sizes, no drive | 186.1 ns, 35.8 mV | 87.9 ns, 6.2 mV | | |
+| Static sizes, ideal conductance of 2, 3 and 2 times the line's own towards its level, for 150 ns and released over 30 ns | 39.8 ns, 4.4 mV | 86.8 ns, 5.9 mV | | |
+| v1: drive of opposite polarity, MBTD at half width | 170.7 ns, 23.9 mV | 245.8 ns, 11.4 mV | | 346.7 / 149.2 uA |
+| v2: copies with their gates on the lines | 487.2 ns, 13.6 mV | 505.2 ns, 7.3 mV | 0.51 / 0.64 mV | 222.2 / 95.0 uA |
+| v2 with MNTD and MNCD on ideal copies of nbias and ncg | 471.2 ns, 13.6 mV | | 0.48 mV | |
+| v2 with hold falling five times slower | 665.3 ns, 13.6 mV | | 0.26 mV | |
+| v2 with every gate on vbp_tail, nbias and ncg held by ideal sources | 89.0 ns, 37.9 mV | | 0.06 mV | |
+| v2 with every copy gate held by ideal sources | 162.8 ns, 15.4 mV | | 0.09 mV, still the edge's own tail | |
+| v3: gates of MBTD, MPFD, MNCD and MNTD on switched nodes with keepers | 234.6 ns, 12.8 mV | 499.7 ns, 13.2 mV | 0.10 / 0.22 mV | 221.4 / 94.7 uA |
+| v4: every copy gate on a switched node with a keeper, slower drive | 55.0 ns, 12.6 mV | 63.8 ns, 14.0 mV | 0.03 / 0.06 mV | 221.4 / 94.7 uA |
+
+Command: `python3 tools/tryrun.py BASE/slow_code_31.0_rising_R try/NAME-slow-rR-c31 bias/NAME.spice`, and
+`python3 tools/probe.py BASE/slow_code_31.0_rising_R probe/NAME-slow-rR-c31 BIAS R 2,3,2` for the ideal probe.
+The runs with ideal sources show what held the release back: v2's copies kicked vbp_tail and nbias when their
+current stopped, and nothing else mattered much (0.06 mV with those two held). The runs with every copy gate
+held show that the conductance is what the rising edge needs (162.8 ns with the copies reduced to fixed
+current sources). v3 moved only the vbp_tail, nbias and ncg gates, and its falling edge showed that in the
+slow range the weak vbn_casc line takes MBCD's kick (9 mV) and moves out as well, so v4 moves every gate.
+
+Fast corner (ff, 1.32 V, 105 C), code 31, speed falling, single edge, same scratch runs; the drive and hold
+columns give the half-supply crossings after the edge. The slow corner's double edge (speed rising, then
+falling 100 ns later, code 31) was run beside each to check that nothing there moved.
+
+| Attempt | Fast, falling | out, 100 to 200 / 200 to 400 ns | drive, hold | Slow, double edge |
+|---|---|---|---|---|
+| v4 | 260.3 ns, 14.8 mV | 0.19 / 0.19 mV | 97, 154 ns | 79.3 ns (sign-off bench) |
+| v5: COT 12 um square, keepers 60 um long | 246.0 ns, 12.7 mV | 0.17 / 0.25 mV | 130, 188 ns | 81.2 ns |
+| v6: v5 with MVS 1.5 um, MWS 3 um, COV and COW 10 um square | 266.9 ns, 13.2 mV | 0.10 / 0.24 mV | 172, 208 ns | |
+| v7: v6 with two copies of vbn_fold instead of three | 268.7 ns, 9.9 mV | 0.06 / 0.23 mV | 172, 208 ns | |
+| v8: v7 with MFH above the diode | 212.4 ns, 9.6 mV | 0.10 / 0.13 mV | 172, 208 ns | 82.2 ns |
+| v9: v8 with hold started from drive and MWS 1.5 um (committed) | 60.5 ns, 9.6 mV | 0.06 / 0.06 mV | 175, 239 ns | 82.2 ns |
+
+#### Figures of the committed design
+
+From the sign-off bench runner on commit bb09322, amplifier extracted, other blocks on the schematic, with
+vbn_casc and vbp_dac as they are today (three times and the rebuilt DAC reference). Every range case is a
+single run of benches/range.sp with the given parameters.
+
+`signoff sim signoff/annbuf.toml range --corner fast,slow,typ --samples 0 -j 2`, recovery_ns (excursion_mv):
+
+| Corner | Code | Rising | Falling | Rising, then falling 100 ns later | Falling, then rising 100 ns later |
+|---|---|---|---|---|---|
+| typ | 0 | 52.5 (9.3) | 51.0 (7.8) | 56.8 (9.2) | 53.9 (9.9) |
+| typ | 16 | 51.7 (11.8) | 54.5 (5.1) | 53.6 (12.0) | 53.3 (12.8) |
+| typ | 31 | 51.1 (13.8) | 65.2 (7.3) | 68.6 (14.9) | 53.0 (14.9) |
+| slow | 0 | 80.0 (10.1) | 60.5 (6.0) | 63.9 (10.9) | 77.1 (10.1) |
+| slow | 16 | 59.4 (15.3) | 65.3 (4.0) | 66.9 (15.3) | 61.1 (15.4) |
+| slow | 31 | 62.7 (18.0) | 76.4 (5.2) | 82.2 (18.9) | 63.6 (18.2) |
+| fast | 0 | 32.6 (7.8) | 48.4 (6.8) | 52.4 (8.4) | 37.3 (10.9) |
+| fast | 16 | 34.7 (10.0) | 31.8 (4.9) | 29.7 (9.4) | 37.9 (11.8) |
+| fast | 31 | 37.9 (12.0) | 60.5 (9.6) | 56.6 (12.0) | 38.7 (12.7) |
+
+The worst is 82.2 ns (slow, code 31, rising then falling), against 86.0 ns before with the strong lines and
+a single edge. Out stays within 0.076 mV of its final value from 150 ns after the last edge on, in every case
+(fast, code 0, falling, is the largest, then 0.068 mV at the slow corner and 0.044 mV at typ), so the release
+of the drive keeps a quarter of the 0.1 mV band.
+
+`signoff sim signoff/annbuf.toml step --corner typ,slow,fast --at falling=0 --samples 0 -j 2`:
+
+| Corner | Fast range: settle_ns, idd_ua | Slow range: settle_ns, idd_ua |
+|---|---|---|
+| typ | 29.3 ns, 330.3 uA | 96.2 ns, 136.7 uA |
+| slow | 43.3 ns, 222.2 uA | 138.2 ns, 95.0 uA |
+| fast | 20.7 ns, 515.9 uA | 70.7 ns, 217.7 uA |
+
+At typ the fast range draws 330.3 uA against 380.5 uA before, and the slow range 136.7 uA against 175.7 uA.
+Both still include vbn_casc at three times its settled current and the 19.1 uA of DAC reference that the slow
+range steers into vdd, so supply_current_budget (320 uA) and supply_current_slow (135 uA) are not met by
+these lines alone.
+
+Start-up from a supply ramp, `signoff sim signoff/annbuf.toml startup --corner typ,slow,fast --samples 0 -j 2`
+(speed high, the row's condition) and the same with `--at speed=0`: the one-shot fires at power-up, because
+COT starts discharged, and the supply current settles once the drive is released.
+
+| Corner | Speed high: 1 us, 100 us ramp | Speed low: 1 us, 100 us ramp |
+|---|---|---|
+| typ | 0.347, 0 us | 0.360, 0 us |
+| slow | 0.588, 0 us | 0.599, 0 us |
+| fast | 0, 0 us | 0, 0 us |
+
+The worst, 0.60 us at the slow corner with a 1 us ramp, was 0.24 us before: the drive lasts about 480 ns
+there and the copies' current counts until it is released. Every case is within the row's 5 us.
+
+#### Driven and static levels
+
+Operating points of the whole buffer with drive, drive_b and hold forced by ideal sources in scratch copies
+(`python3 tools/levels.py BASE levels/v9-CORNER-cCODE build/xschem/annbuf_bias.spice CODE`, where BASE is the
+corner's run folder of the range runs above; amplifier extracted, other blocks on the schematic). The levels
+do not depend on the code (codes 0 and 31 agree to the last printed digit), because the DAC's units are
+steered and their sum is fixed.
+
+| Corner | Range | vbp_tail static, driven minus static | vbn_fold, driven minus static | vbp_casc, driven minus static | Supply, static and driven |
+|---|---|---|---|---|---|
+| typ | slow | 0.79973 V, +0.066 mV | -0.066 mV | +2.66 mV | 137 and 173 uA |
+| typ | fast | 0.79972 V, +0.066 mV | -0.075 mV | +2.43 mV | 330 and 377 uA |
+| slow | slow | 0.62656 V, +0.061 mV | -0.059 mV | +3.04 mV | 95 and 118 uA |
+| slow | fast | 0.62656 V, +0.061 mV | -0.062 mV | +2.25 mV | 222 and 251 uA |
+| fast | slow | 0.99375 V, -0.106 mV | -0.077 mV | +8.16 mV | 218 and 276 uA |
+| fast | fast | 0.99356 V, +0.021 mV | -0.192 mV | +3.33 mV | 516 and 592 uA |
+
+vbp_tail keeps its level within 0.11 mV when driven, against the 0.35 mV (1% of the tail current at the slow
+corner) that a release after the 100 ns mark allows at code 0 or 31. vbp_casc rises by 2 to 8 mV while driven,
+because MQSD0 and MQSD1 sit behind their switches with no cascode and MQRD's drain sits behind MCN and MCP.
+The range runs show that this does not reach out by more than the 0.076 mV above, since the mirror's
+cascode gate barely moves out.
+
+#### Other rows
+
+`signoff sim signoff/annbuf.toml loopgain --corner fast --at speed=1 --at closed=0 --at vcm=0.25 --samples 0
+-j 1`, the case that decides phase_margin: 64.6 deg (64.0 deg before). The same call of the boostloop bench at the slow corner (speed 1, switch open, 0.25 V) gave no figure, see the open failure above.
+
+Not run on this design: settle_fast and settle_slow with the falling step, phase_margin and booster_margin
+at the other corners and conditions, dc_gain, the trim, hold, noise, psrr and model benches, the crossings
+(ss, 1.08 V, 105 C and ff, 1.08 V, 105 C), and the mismatch samples. The static lines are those that met
+these rows before the range-change repair, and the copies' gates sit behind open switches and MOhm keepers
+when idle, so we expect them to hold, but that is not shown here.
+
+#### Figures that depend on today's vbn_casc and vbp_dac
+
+Every range figure above was run with vbn_casc at three times its settled current and the DAC reference as
+it is today, and both lines move out during a range change. The idle currents include both at today's
+sizes, so the 320 and 330 uA comparison will change once they are driven too. The characterisation rows
+for vbn_casc and vbp_dac describe today's lines. The release margins (0.076 mV at worst) were measured with
+those two lines static, and their own driven copies will add their own release to the same band.
+
+### Folding nodes on one resistor kind
+
+The folding nodes sit one VGS below vbn_casc, and vbn_casc is the VGS of the replica cascode MCR plus the
+line's current times the replica resistor. The current used to be a copy of the beta multiplier's, which
+follows R1 (rppd), while the replica was rhigh, so the level followed the ratio of two sheets that the kit's
+statistics move apart. The replica R2 to R5 is now rppd like R1, and the line's current is a mix of a PTAT
+part (MCS0 to MCS3 on vbp_tail and tail_sw, as before) and a CTAT part, the VGS of MRG across RR1 to RR4
+(rppd), mirrored into the line by MRP and MRC. Both parts are ratios of rppd against rppd, so a resistor corner
+or a sheet drawn apart moves the level only through MCR's density.
+
+Once merged with the one-shot, the copy described under "Drive during a range change" was removed, and the
+line now runs at twice the sizes in the tables below, at the same densities ("The cascode line without its
+copy").
+
+#### Failures met on the way
+
+**Folding nodes outside 0.10 to 0.14 V at the resistor corners.** With the rhigh replica the level moved with
+the resistor corner as well as with temperature: foldl was 0.079 V at ss, 1.08 V, -20 C with res_bcs and 0.152 V
+at ff, 1.32 V, 105 C with res_wcs (0.0945 V at the slow corner itself). rhigh moves by 25% between its corners
+and rppd by 10%, so the ratio of the two set the level. Both are rppd now, and the level table below covers it.
+
+**Supply current at typ over 400 uA.** A cut that kept the line at three times its settled current ran the CTAT
+loop at the line's full share and mirrored it 1 to 1, so the CTAT part was paid twice and the fast range drew
+400.6 uA at typ (step bench, variant final of commit fbcaf9f). Mirroring MRP three times brought it to 388.2 uA
+(commit 93f48d4), and the line at its settled current with the drive copy draws 366.95 uA (380.6 uA before the
+change). Covered by supply_current.
+
+**Driven copy one finger short.** A drive copy built from single-finger devices of twice the width delivered 6 to
+7% less than twice the static legs (MRC's copy 3.32 uA against 3.56 uA at ss, 1.08 V, -20 C), so the driven level
+sat 3.6 to 6.5 mV below the static one. Copies made of the same finger width agree within 1.1 mV. Covered by the
+drive level check below.
+
+**Release of a copy switched at the line.** A copy whose feed and diode each joined vbn_casc through their own
+switch (8 um by 0.13 um) dropped vbn_casc by 107 mV when drive fell, because the feed switch, whose source sits
+on vbn_casc, turns off before the diode's. Its feed node, precharged to vdd, lifted vbn_casc by 135 mV when drive
+rose. out moved by 8 mV after the release, and recovery took 207 to 280 ns at the slow corner. A copy balanced
+on its own node and joined by one small switch released cleanly (vbn_casc within 0.6 mV until drive fell to
+0.44 V), but its shutdown then pulled vbn_casc down by 10 to 15 mV (179 to 231 ns). The copy's drains swing to
+vdd as it switches off, and their overlap capacitance kicks the gate lines that the copy shares. The copy's gates
+are now on their own nodes, joined to the lines only while drive is high, and recovery takes 37.0 to 80.2 ns.
+Covered by range_change once the one-shot is merged.
+
+#### The line
+
+| Device | Size | Purpose |
+|---|---|---|
+| MCS0 to MCS3 | 2.4 um by 0.5 um | PTAT part, about 1.1 uA a leg at typ, MCS1 to MCS3 join through tail_sw |
+| MCR | 12.8 um by 0.5 um, 2 fingers | replica cascode, a fifth of the amplifier's cascode at its current |
+| R2 to R5 | rppd, 1 um by 39.5 um each | replica, MCB shorts R3 to R5 in the fast range |
+| MRI | 1.6 um by 0.5 um on pbias | 0.7 uA into MRG |
+| MRG | 2 um by 2 um | weak-inversion VGS (0.31, 0.26 and 0.20 V at the slow, typical and fast corners) |
+| MRD | 10 um by 1 um | follower, carries VGS / RR into MRP |
+| RR1 to RR4 | rppd, 1 um by 156 um each | CTAT resistor, MRB (6 um by 0.13 um) shorts RR2 to RR4 in the fast range |
+| MRP, MRC | 8 um by 1 um | CTAT mirror, 1 to 1 |
+
+The line runs at its settled current, 10.6 uA in the fast range at typ (about 6.4 uA of CTAT part and 4.2 uA of PTAT
+part), a third of the strengthened line. MRB scales the CTAT part with speed as tail_sw scales the PTAT part, so
+the line's I R is the same in both ranges and no gate of the CTAT branch is switched. The CTAT loop has its own
+zero-current state (rca at 0 V, MRG off), which MRI leaves as soon as the beta multiplier runs, because it pulls
+rcb up and turns MRD on. The DAC reference's CTAT loop (MCI, MCG, RC1 to RC6) is untouched.
+
+#### Drive during a range change
+
+While drive is high, a copy of the line at twice the static line helps it through the range change. The copy
+is a line of its own: feed legs MCXS0 to MCXS3 and MCXC, diode MCXR and replica RX2 to RX5 (MCXB shorting RX3 to
+RX5 in the fast range), every device at twice the static one's width with the same finger width, so its own node
+copy_casc sits at the level of vbn_casc. A small switch MCXL (1 um by 0.13 um) joins the two, so it carries only
+the copy's mismatch and the extra conductance, and opening it moves no charge. MCXE returns the copy to vss.
+Its source sits on vss, so it opens only after MCXL when drive falls, and the copy then switches off on its own
+side. The copy's gates (copy_tail, copy_tail_sw, copy_ctat) are joined to vbp_tail, tail_sw and vbp_ctat by
+transmission gates (MJP1 and MJP2, MJT1 and MJT2, MJC1 and MJC2) while drive is high and parked at vdd by MKP, MKT
+and MKC otherwise. Without this, the copy's drains swinging to vdd as it switched off kicked the shared gate lines
+through their overlap capacitance (see below).
+
+The figures below were taken before the one-shot was merged, with drive held low and drive_b high by ideal
+sources, or with the one-shot emulated, in scratch netlists. With drive and drive_b left floating the copy
+half conducts (foldl 0.068 V and 50.2 dB at the fast corner), so the copy must never land without the
+one-shot that drives it.
+
+#### Characterisation before the change
+
+Operating points of the whole buffer (extracted amplifier, other blocks on the schematic) at 0.35 V in, fast
+range, switch closed, code 16, from the loopgain deck with its control section replaced by op at -20, 27 and
+105 C (option temp), one process and resistor section a session, in scratch runs (`python3 base.py 1` in
+/work/runs/replica/char). VGS of the cascode is vbn_casc - foldl, and ca is the DAC reference's CTAT node, the
+VGS of MCG (2 um by 2 um at 0.68 uA) across rppd.
+
+| Process, resistor section | foldl at -20 / 27 / 105 C (V) | VGS of MCR at -20 / 105 C (V) | VGS of the cascode at -20 / 105 C (V) | ca at -20 / 27 / 105 C (V) |
+|---|---|---|---|---|
+| tt 1.20 V, typ | 0.1007 / 0.1140 / 0.1309 | 0.3085 / 0.2485 | 0.2906 / 0.2216 | 0.2753 / 0.2568 / 0.2251 |
+| tt 1.20 V, bcs | 0.0909 / 0.1029 / 0.1188 | 0.3125 / 0.2544 | 0.2941 / 0.2265 | 0.2806 / 0.2632 / 0.2335 |
+| tt 1.20 V, wcs | 0.1082 / 0.1225 / 0.1403 | 0.3050 / 0.2433 | 0.2871 / 0.2169 | 0.2707 / 0.2513 / 0.2179 |
+| ss 1.08 V, bcs | 0.0794 / 0.0913 / 0.1077 | 0.3554 / 0.2978 | 0.3432 / 0.2773 | 0.3166 / 0.2990 / 0.2687 |
+| ss 1.08 V, wcs | 0.0945 / 0.1087 / 0.1272 | 0.3478 / 0.2866 | 0.3364 / 0.2679 | 0.3068 / 0.2871 / 0.2532 |
+| ff 1.32 V, bcs | 0.1021 / 0.1141 / 0.1287 | 0.2717 / 0.2138 | 0.2480 / 0.1804 | 0.2468 / 0.2298 / 0.2007 |
+| ff 1.32 V, wcs | 0.1213 / 0.1355 / 0.1515 | 0.2644 / 0.2029 | 0.2410 / 0.1714 | 0.2368 / 0.2178 / 0.1853 |
+
+MCR's current rose from 25.3 to 41.6 uA between -20 and 105 C (tt), so the beta multiplier's copy is steeper
+than absolute temperature, and the difference of the two VGS (MCR's minus the cascode's) grows from 16 to 26 mV
+over temperature by itself. A fit of foldl = a (I R per square of rppd) + b ca + (VGS of MCR - VGS of the
+cascode) over the twelve ends put the weights near 1.8 squares of PTAT and 0.33 of ca, so the CTAT part carries
+most of the I R and the PTAT part about a sixth. That fit took MCR's current as the PTAT copy alone. Once MCR
+carries the flatter mix, the VGS difference loses part of its rise with temperature, and the built line needed
+about 40% of PTAT current.
+
+The gain against the level was taken with a voltage source in series with MCR's source (scratch netlists,
+`signoff sim /work/runs/replica/cfg/scratch.toml loopgain --corner fast,ffcross,slow --at speed=1 --at closed=1
+--at vcm=0.25,0.45 -D variant=shift_X`, where ffcross is ff, 1.08 V, 105 C with res_bcs):
+
+| foldl at 0.25 V (V), fast / ff 1.08 V 105 C / slow | dc_gain at 0.25 V (dB), fast / ff 1.08 V 105 C / slow |
+|---|---|
+| 0.116 / 0.107 / 0.082 | 56.67 / 55.19 / 65.52 |
+| 0.129 / 0.119 / 0.095 (as it was) | 57.15 / 55.97 / 67.19 |
+| 0.143 / 0.133 / 0.109 | 56.76 / 56.04 / 68.02 |
+| 0.157 / 0.146 / 0.123 | 55.45 / 55.30 / 68.22 |
+
+The fast corner's gain peaks near 0.13 V and the crossing's is flat from 0.12 to 0.133 V, so 58 dB is not
+reachable by the level alone. The slow corner gains from a higher level.
+
+out against vbn_casc, from an op at the slow corner with vbn_casc moved by -5.5 mV through the same source
+(`python3 sens.py`): 0.0010 to 0.0017 mV per mV in the fast range and 0.0046 to 0.0052 mV per mV in the slow
+range (codes 0, 16 and 31). In a transient the coupling is far larger: the 107 mV dip above moved out by 8 mV.
+
+#### Sizing
+
+A scratch netlist with the mix in transistors (PTAT legs, the MRG loop, a 1 to 1 mirror) was swept at seven
+process and resistor sections, both temperature ends and both ranges (`python3 try1.py NAME '{...}' SPEED`):
+
+| Attempt | PTAT legs, RR segment, R2 to R5 segment | foldl and foldr, fast range | slow range |
+|---|---|---|---|
+| 1 | 1.92 um, 35 um, 41 um | 0.291 to 0.385 V (RR a quarter of the intended length) | not run |
+| 2 | 1.92 um, 141 um, 41 um | 0.122 to 0.138 V | 0.115 to 0.140 V |
+| 3 (built) | 2.4 um, 156 um, 39.5 um | 0.122 to 0.134 V | 0.119 to 0.136 V |
+
+For commit 93f48d4 (no drive copy) attempt 3 was scaled by three, with R2 to R5 at 3 um by 38.5 um and the loop
+at a third; it gave 0.117 to 0.137 V at the same ends.
+
+#### Level of the built line
+
+Operating points as above on the schematic of commit ac5d3b2 with drive held low and drive_b high by ideal
+sources (`python3 levels_tip0.py` in /work/runs/replica/char, table in tip0_levels.txt):
+
+| Process, resistor section | Fast range, foldl / foldr (V), -20 C | 27 C | 105 C | Slow range, -20 C | 27 C | 105 C |
+|---|---|---|---|---|---|---|
+| tt 1.20 V, typ | 0.130 / 0.127 | 0.131 / 0.128 | 0.132 / 0.131 | 0.130 / 0.126 | 0.131 / 0.128 | 0.130 / 0.127 |
+| tt 1.20 V, bcs | 0.132 / 0.129 | 0.133 / 0.131 | 0.135 / 0.134 | 0.132 / 0.128 | 0.134 / 0.131 | 0.134 / 0.131 |
+| tt 1.20 V, wcs | 0.128 / 0.125 | 0.129 / 0.126 | 0.130 / 0.129 | 0.128 / 0.125 | 0.129 / 0.126 | 0.127 / 0.124 |
+| ss 1.08 V, typ | 0.131 / 0.128 | 0.131 / 0.128 | 0.133 / 0.131 | 0.132 / 0.128 | 0.133 / 0.129 | 0.134 / 0.130 |
+| ss 1.08 V, bcs | 0.133 / 0.129 | 0.133 / 0.131 | 0.135 / 0.134 | 0.133 / 0.130 | 0.135 / 0.132 | 0.137 / 0.133 |
+| ss 1.08 V, wcs | 0.130 / 0.126 | 0.130 / 0.127 | 0.130 / 0.129 | 0.130 / 0.126 | 0.131 / 0.127 | 0.131 / 0.128 |
+| ff 1.32 V, typ | 0.128 / 0.125 | 0.129 / 0.128 | 0.131 / 0.130 | 0.128 / 0.124 | 0.129 / 0.126 | 0.125 / 0.122 |
+| ff 1.32 V, bcs | 0.130 / 0.127 | 0.132 / 0.130 | 0.134 / 0.134 | 0.130 / 0.127 | 0.132 / 0.129 | 0.129 / 0.126 |
+| ff 1.32 V, wcs | 0.126 / 0.123 | 0.127 / 0.125 | 0.128 / 0.127 | 0.126 / 0.123 | 0.126 / 0.123 | 0.121 / 0.119 |
+| ff 1.08 V, bcs | 0.120 / 0.118 | 0.122 / 0.120 | 0.123 / 0.123 | 0.121 / 0.118 | 0.123 / 0.120 | 0.119 / 0.117 |
+| ff 1.08 V, wcs | 0.117 / 0.115 | 0.118 / 0.116 | 0.118 / 0.118 | 0.118 / 0.115 | 0.118 / 0.115 | 0.113 / 0.110 |
+
+At the three processes, both temperature ends and both resistor sections the folding nodes sit at 0.119 to
+0.137 V (0.079 to 0.152 V before), and the ff, 1.08 V crossing adds 0.110 to 0.123 V. At the limits file's
+corners (typ is tt with res_typ, slow is ss with res_wcs, fast is ff with res_bcs) the fast range gives
+0.130 / 0.127, 0.130 / 0.126 and 0.130 / 0.127 V at -20 C and 0.132 / 0.131, 0.130 / 0.129 and 0.134 / 0.134 V at
+105 C. These operating points take cap_typ and hbt_typ, which move no DC level. The supply current at typ is
+366.9 uA in the fast range and 171.1 uA in the slow range (380.5 and 175.7 uA before).
+
+The driven copy's level against the static one, the same operating points with drive and drive_b on ideal
+sources (/work/runs/replica/char/tip_drive_levels.txt):
+
+| Case | vbn_casc, driven - static, slow / fast range | out - in moved by, slow / fast range |
+|---|---|---|
+| ss 1.08 V, wcs, -20 C | +0.52 / +0.45 mV | +0.7 / +1.0 uV |
+| ss 1.08 V, wcs, 105 C | +0.65 / +0.93 mV | -3.0 / +3.4 uV |
+| tt 1.20 V, typ, 27 C | +0.58 / +0.84 mV | -0.1 / +1.7 uV |
+| ff 1.32 V, bcs, -20 C | +0.55 / +0.81 mV | +0.6 / +1.9 uV |
+| ff 1.32 V, bcs, 105 C | +0.78 / +1.07 mV | -4.4 / +7.5 uV |
+
+#### Rows
+
+Extracted amplifier, other blocks on the schematic, scratch configuration /work/runs/replica/cfg/scratch.toml
+(the project's benches and corners, plus ffcross and ffcrossw, ff, 1.08 V, 105 C with res_bcs and res_wcs),
+run from the worktree. Commit 15bc46d only moves symbols, and its netlist is the same as ac5d3b2's. Variant
+drv0 is the netlist of commit ac5d3b2 with drive held low, drvr the same netlist
+with the one-shot emulated on xdut.xcore.xbias.drive and drive_b (rise in 2 ns at the edge of speed, high for
+150 ns, fall over 30 ns) in a copy of the range deck, and final the netlist of commit 93f48d4.
+
+| Row | Command | ac5d3b2 (drv0, drvr) | 93f48d4 (final) | Before |
+|---|---|---|---|---|
+| dc_gain, switch closed, 0.25 / 0.35 / 0.45 V, typ | `signoff sim /work/runs/replica/cfg/scratch.toml loopgain --corner typ,slow,fast,ffcross,ffcrossw --at speed=1 --at closed=1 --at vcm=0.25,0.35,0.45 --samples 0 -j 2 -D variant=V` | 66.32 / 67.63 / 67.43 dB | 66.32 / 67.64 / 67.44 dB | |
+| the same, slow | same run | 68.17 / 67.72 / 66.52 dB | 68.16 / 67.72 / 66.52 dB | |
+| the same, fast | same run | 57.11 / 63.01 / 63.60 dB | 57.10 / 63.09 / 63.68 dB | 57.2 dB at 0.25 V |
+| the same, ff 1.08 V 105 C, rppd at 234 Ohm/sq | same run, ffcross | 56.08 / 60.00 / 58.87 dB | 56.10 / 60.14 / 58.98 dB | 55.97 dB at 0.25 V |
+| the same, rppd at 286 Ohm/sq | same run, ffcrossw | 57.84 / 60.91 / 60.50 dB | 57.87 / 60.99 / 60.57 dB | not run |
+| phase_margin, switch open, 0.25 V | `... loopgain --corner slow,fast --at speed=1 --at closed=0 --at vcm=0.25 ...` | 63.11 deg (fast), 74.75 deg (slow) | 63.99 deg, 75.00 deg | 64.0 deg (fast) |
+| booster_margin, switch open, 0.25 V, fast range | `... boostloop --corner slow,typ --at speed=1 --at closed=0 --at vcm=0.25 ...` | 55.05 deg (slow), 57.97 deg (typ) | 55.82, 58.24 deg | 57.0 deg (slow) |
+| settle_fast, rising / falling | `... step --corner slow,typ --at speed=1 --at falling=0,1 ...` | slow 44.48 / 40.13 ns, typ 30.78 / 29.62 ns | slow 44.26 / 39.72 ns, typ 30.56 ns | 43.7 ns (slow) |
+| supply_current, fast range, typ | the step run | 366.95 uA | 388.2 uA | 380.6 uA |
+| startup, 1 us / 100 us ramps | `... startup --corner typ,slow,fast ...` (a copy of the deck that also prints rca) | 0.184 / 0, 0.232 / 0, 0.052 / 0 us | 0.180 / 0, 0.227 / 0, 0.052 / 0 us | 0.24 us (slow, 1 us) |
+| range_change, slow corner, codes 16 / 31, rising | `... range_drv --corner slow --at rising=0,1 --at code=16,31 ...` (drvr), `range` for final | 61.1 / 54.7 ns | 66.5 / 65.9 ns | 57.8 ns |
+| the same, falling | same runs | 37.0 / 80.2 ns | 75.2 / 91.7 ns | 86.0 ns (code 31) |
+
+The booster's margin at the slow corner lost 2 deg and settle_fast 0.8 ns, mostly because the folding nodes
+there moved from 0.095 to 0.130 V. The same settling run with the copy held on gave 44.26 ns, so the line's
+conductance accounts for 0.2 ns of it. The open-switch margin lost 0.9 deg at the fast corner against the line
+at three times its current.
+
+The CTAT loop starts with the beta multiplier: in the start-up runs rca is within 5.3 mV of its final value at
+the end of the 1 us ramp and within 0.1 mV of it 0.5 us later, at every corner (0.3057, 0.2554 and 0.1985 V at
+the slow, typical and fast corners).
+
+With the one-shot emulated, out moves by at most 0.032 mV from its final value between 149 and 400 ns after the
+edge (the release falls between 150 and 182 ns), and vbn_casc by +0.58 to -0.89 mV. Excursions were 2.4 and
+5.9 mV (falling) and 13.5 and 18.0 mV (rising) at codes 16 and 31.
+
+#### Drive attempts
+
+Range bench at the slow corner, codes 16 and 31, the one-shot emulated, scratch netlists (variants in
+/work/runs/replica/cfg, `signoff sim /work/runs/replica/cfg/scratch.toml range --corner slow --at rising=0,1
+--at code=16,31 --samples 0 -j 2 -D variant=V`):
+
+| Attempt | Static line | Copy | Recovery, rising, codes 16 / 31 | Falling, codes 16 / 31 |
+|---|---|---|---|---|
+| Before (rhigh, three times, no drive) | 30 uA at typ | none | 52.4 / 57.8 ns | 59.6 / 86.0 ns |
+| Switched copy (variant commit) | settled, one third | feed and diode each switched onto vbn_casc (8 um switches) | 208.0 / 207.2 ns | 277.7 / 279.6 ns |
+| No copy (variant s3) | three times, 1 to 1 CTAT mirror | none | 66.0 / 65.2 ns | 70.3 / 89.6 ns |
+| Balanced copy (variant d2) | settled | own diode, one 1 um link, return switch, half-size dummy on drive_b | 179.0 / 180.1 ns | 229.7 / 231.3 ns |
+| Balanced copy, own gates (variant d3) | settled | as d2 without the dummy, copy gates joined to their lines while driven | 61.0 / 54.5 ns | 40.7 / 79.1 ns |
+| ac5d3b2, drawn (drvr, range_drv) | settled | as d3 | 61.1 / 54.7 ns | 37.0 / 80.2 ns |
+
+### DAC reference at the units' need and the slow step
+
+The DAC reference now carries what the DAC units need. MH is a 4.6 um by 1 um diode that takes about as much
+current as the 31.5 DAC units (7.6 uA at typ), the legs carry 11.9 uA instead of 25.7 uA in the fast range, and
+5 of every 16 leg fingers stay in the slow range, so the slow range's step matches the fast one. While drive is
+high, MHD (3.1 MH widths) joins the line through a transmission gate and 2.15 times the reference joins it as
+well, so vbp_dac is driven hard and its level stays put. All figures below are from the extracted amplifier with
+the other blocks on their schematics.
+
+#### Failures met on the way
+
+**Slow step 13% short.** In the slow range the DAC current fell to 0.294 of its fast value while the pair's gm
+fell to 0.338. One leg of four stays on in the slow range, and MH took a smaller share there (MH over the 16
+diode units 4.50 against 5.14 at typ), so the units got 0.294 and not 0.25. Each kind of leg is now split 5 to 11
+in equal fingers and MH's share is smaller, so the units get 0.32 to 0.33. Slow and fast span are measured with
+the scratch DC deck below. The reported rows for the slow span and step come from the trim bench.
+
+**Legs of unequal width do not split by width.** A first split with MDS0 5.0 um and MDS1 to MDS3 3.7 um wide
+(13.7 um long) gave a current ratio of 1.45 instead of 1.35, and MCD0 5.2 um against MCD1 3.87 um (1 um long)
+gave 1.69. The CTAT legs' drains sit at different levels (vbp_dac and csteer), and at 1 um the drain moves a
+leg in weak inversion by several percent. Every leg is now built of equal fingers (0.96 um for PTAT, 1.15 um
+for CTAT), and the CTAT legs are 2 um long.
+
+**Steering to vdd through a PMOS starves the vbp_dac leg.** With MSP2 and MSC2 as PMOS switches to vdd, psteer
+and csteer sat at vdd, the steered CTAT legs took more of VGS / RC than their share and the slow-range ratio fell
+from 0.317 to 0.293. MSP2 and MSC2 stay NMOS and are 4 um wide, so psteer and csteer sit near vdd - VT, close to
+vbp_dac, at every corner. At 1 um wide the drive's extra current pulled csteer down at the slow corner and moved
+the slow-range level by 0.50 mV while drive was high.
+
+**MH's share moves between the ranges, so one drive ratio does not fit both.** MH over the 16 diode units is
+1.73 in the fast range and 1.64 in the slow range at typ (1.69 and 1.56 at fast). MHD must carry exactly the
+drive's extra current at the static level, so with the same ratio in both ranges the slow range's level moved
+by up to 0.16 mV at codes 0 and 31 when drive rose. The PTAT drive leg that stays in the slow range (MDSD0) is
+5% narrower than 2.15 times MDS0, so the slow range gets 2% less drive current.
+
+#### Characterisation of the reference before the change
+
+`python3 dcspan.py CORNER FOLDER - -20 27 105` (run folder /work/runs/dacref/dc): an operating point of the
+whole buffer at 0.35 V in, unity gain through the feedback gate, trim low, codes 0 and 31 forced on every bit
+together, speed 0 and 1. The span is half of out - in at code 0 minus code 31. r is MH's current over that of
+the 16 diode units (MD0 to MD15), so MH's share of the reference is r / (1 + r).
+
+| Corner, temp | Fast span | Slow span | Slow / fast | r fast | r slow | Unit current fast / slow |
+|---|---|---|---|---|---|---|
+| typ, -20 C | 8.362 mV | 7.507 mV | 0.898 | 4.89 | 4.20 | 256.5 / 77.2 nA |
+| typ, 27 C | 8.254 mV | 7.189 mV | 0.871 | 5.14 | 4.50 | 261.8 / 76.9 nA |
+| typ, 105 C | 8.277 mV | 6.993 mV | 0.845 | 5.51 | 4.92 | 271.2 / 77.5 nA |
+| slow, -20 C | 8.748 mV | 7.919 mV | 0.905 | 5.24 | 4.68 | 227.2 / 67.3 nA |
+| slow, 105 C | 8.452 mV | 7.167 mV | 0.848 | 5.78 | 5.30 | 241.0 / 68.1 nA |
+| fast, -20 C | 8.259 mV | 7.486 mV | 0.906 | 4.48 | 3.62 | 298.5 / 93.1 nA |
+| fast, 105 C | 8.310 mV | 7.112 mV | 0.856 | 5.17 | 4.42 | 314.0 / 92.4 nA |
+
+MH took 21.5 uA at typ and carried 85% of the line's gm (210 of 248 uS). The units' gm over current is 9.0 /V
+and MH's 9.8 /V, so the two sit at a similar inversion level, and a mismatch of MH moves the unit current by
+9.0 x 0.85 = 7.6% per V, 0.063 mV of span per mV, as measured before. The slow-to-fast ratio of the pair's gm,
+from the unit currents and spans, is 0.335 to 0.338 at typ.
+
+#### Attempts
+
+Each attempt is a parameter file of `ref.py` (run folder /work/runs/dacref/ref), which writes the bias block's
+netlist in a scratch copy and runs the DC deck above, with drive forced low (d0) and high (d1) through the
+block's own nets. `python3 ref.py FILE CORNER FOLDER [temps]`. Spans in mV, fast range unless marked.
+
+| Attempt | Change | typ fast span at -20 / 27 / 105 C | Slow / fast at the corners' own temperatures (typ, slow, fast) | Notes |
+|---|---|---|---|---|
+| c1 | MH 4.8 by 1 um, legs 0.42 times, split 0.31 by width | 6.56 / 6.75 / 7.15 | 1.049 at typ | r 1.79, the split gave 0.34 |
+| c2, c2b | 3 equal legs a kind, split 1 to 2, RC 6 x 36.5 and 6 x 24.3 um | 7.76 / 7.78 / 7.95 and 9.49 / 9.30 / 9.18 | 1.057 and 1.058 at typ | the two CTAT weights bracket a flat step |
+| c3 | 7 to 15 fingers, RC 6 x 30.7 um | 7.49 / 7.55 / 7.80 | 1.013, 1.050, 0.997 | narrow fingers lowered the PTAT part |
+| c4 | 5 to 11 fingers, RC 6 x 23.5 um | 8.83 / 8.74 / 8.77 | 0.998, 1.035, 0.982 | slow 9.39 / 9.05, fast 8.58 / 8.72 at -20 / 105 C |
+| c5 | c4 scaled 0.98, drive: MHD 3.13 MH, legs and RCD 2 times | 8.67 (d0), 8.61 (d1) | 0.998, 1.035, 0.980 | drive moves code 0 by -0.06 fast, +0.07 / +0.50 / +0.15 mV slow (typ, slow, fast) |
+| c6 | MSP2, MSC2 PMOS to vdd | 8.67 | 0.906, 0.868, 0.940 | dropped, see above |
+| c7 | MSP2, MSC2 NMOS 4 um | 8.67 | 0.979, 1.003, 0.971 | drive moves code 0 by -0.06 / -0.06 / -0.04 fast, +0.08 / +0.03 / +0.16 mV slow |
+| c8 | MHD 3.10 MH, slow drive leg 0.967 | 8.67 | as c7 | drive -0.01 / -0.01 / +0.01 fast, +0.05 / +0.01 / +0.11 mV slow |
+| c9 | scaled to MH 4.6 um, PTAT fingers 0.96 um, RC 6 x 24.5 um, slow drive leg 0.95 | 8.69 / 8.61 / 8.65 | 0.979, 1.003, 0.970 | drive at typ +0.09 (-20 C) to -0.06 mV (105 C), at fast -20 C +0.23 / +0.37 mV |
+| c10, c11 | drive's PTAT part 2.13 then 2.155 times, RCD 6 x 13.4 then 13.27 um | as c9 | as c9 | drive at typ -0.09 at every temperature (c10), tilt gone |
+| committed | c11 drawn in xschem/annbuf_bias.sch | 8.61 at 27 C | 0.979 at typ | drive -0.037 fast, -0.026 mV slow at typ |
+
+The committed sizing at the corners (c9 and c11, which differ only in the drive):
+
+| Corner, temp | Fast span | Slow span | Slow / fast | r fast / slow | Static reference, fast range |
+|---|---|---|---|---|---|
+| typ, -20 C | 8.695 mV | 8.642 mV | 0.994 | 1.69 / 1.59 | |
+| typ, 27 C | 8.610 mV | 8.430 mV | 0.979 | 1.73 / 1.64 | 11.91 uA |
+| typ, 105 C | 8.648 mV | 8.358 mV | 0.967 | 1.80 / 1.72 | |
+| slow, -20 C | 9.244 mV | 9.274 mV | 1.003 | 1.79 / 1.73 | |
+| slow, 105 C | 8.919 mV | 8.648 mV | 0.970 | 1.88 / 1.83 | |
+| fast, -20 C | 8.457 mV | 8.415 mV | 0.995 | 1.56 / 1.39 | |
+| fast, 105 C | 8.609 mV | 8.352 mV | 0.970 | 1.69 / 1.56 | |
+
+The fast span is flat within 1.0% (typ), 3.6% (slow) and 1.8% (fast) from -20 to 105 C, and the slow range's
+step is within 3.3% of the fast range's everywhere. The slow-to-fast current ratio of the units is 0.316 to
+0.330 against the pair's 0.329 to 0.345.
+
+Static current at typ (same deck): the reference and MH take 11.9 uA in both ranges (25.7 uA before), of which
+8.1 uA is steered into vdd in the slow range (19.1 uA before). The buffer draws 366.7 uA fast and 161.9 uA slow
+in these operating points, against 380.5 and 175.7 uA. While drive is high it draws 23.2 uA more (fast range).
+
+#### Trim bench at typ
+
+`signoff sim signoff/annbuf.toml trim --corner typ --samples 10 -j 2 --out /work/runs/dacref/trim-typ-s10`, on
+the committed sizing with drive held low and drive_b high in a scratch copy of the built bias netlist:
+
+| Row | Nominal | 10 samples | Before |
+|---|---|---|---|
+| dac_span | 8.61 mV | 8.47 to 8.68 mV, sigma 0.0685 mV (sample 1 lowest) | 8.25 mV nominal, sigma 0.106 mV, 7.98 mV lowest |
+| offset_after_trim | 0.072 mV | 0.349 mV worst (sample 1) | 0.319 mV worst |
+| offset_after_trim_stretch | met | met, 0.349 mV | met at typ |
+| offset_after_trim_slow_start | | 0.349 mV worst | 0.174 mV (3 samples) |
+| offset_before_trim | | sigma 1.23 mV | 1.19 mV |
+| function (error_mv) | 0.117 mV | | 0.085 mV |
+
+The span's spread fell from 0.106 to 0.0685 mV, so 8 mV plus 4.5 sigma is 8.31 mV, and the nominal span at the
+worst corners (8.61 mV at typ and at fast, 8.46 mV at the fast process and -20 C) keeps 6.8 sigma or more.
+
+#### First drive of vbp_dac, with the one-shot emulated
+
+`python3 rangedrive.py slow RISING 31 FOLDER [nodrive]` (run folder /work/runs/dacref/range): benches/range.sp
+in a scratch copy, slow corner, code 31, with PWL sources on xdut.xcore.xbias.drive and drive_b (rise in 2 ns at
+the edge of speed, high for 150 ns, fall over 30 ns). NOPTATDRIVE=1 holds MSPD0 and MSPD1 off.
+
+| Case | Speed falls | Speed rises |
+|---|---|---|
+| committed sizing, drive emulated | 571.5 ns (3.9 mV) | 520.1 ns (15.2 mV) |
+| committed sizing, drive held low | 112.9 ns (7.9 mV) | not run |
+| drive emulated, PTAT drive legs held off | 197.6 ns (4.2 mV) | not run |
+| before (sign-off run of c91ffb9) | 86.0 ns | 57.8 ns |
+
+With the drive, out sits 0.4 to 1.0 mV from its final value from 50 to 150 ns and drifts back slowly, and the
+release at 152 to 182 ns kicks it by -2.1 mV (falling) and -3.4 mV (rising), followed by a tail of about 130 ns.
+The DC level of the driven line agrees with the static one within 0.04 mV at typ, so the kick is a transient of
+the switched parts, not a level error. Most of it comes from the PTAT drive legs: MDSD0 and MDSD1 put 453 um2 of
+gate on nbias, and closing or opening their drain switches moves the channel charge under that gate, which
+nbias shares with the tail reference. Holding them off cuts the recovery from 571 to 198 ns. The drive's PTAT
+part must therefore come from legs whose channel does not change state, or from another source than nbias,
+and the release of MHD and RCD still needs its own look. Without any drive the smaller MH leaves vbp_dac too
+slow for the falling edge (112.9 ns against 86.0 ns before).
+
+### vbp_dac during a range change
+
+In the slow range the PTAT and CTAT legs that speed adds (MDS1 to MDS3 and MCD1 to MCD3, 11 of 16 fingers)
+used to be steered into vdd. They now feed a diode of their own, dac_copy, built as MH and the sixteen MD units
+times 11/5 (MXH and MXD). dac_copy therefore runs at the density of vbp_dac in the slow range and draws nothing
+that the reference did not draw before. While drive is high, MXLN and MXLP join dac_copy to vbp_dac, so the
+line carries all 16 fingers' current through 3.2 times its diode, at the same level. In the fast range MXS
+opens the copy's source and MXPN and MXPP park dac_copy on vbp_dac, so that at the next falling edge the copy
+starts from the line's own level.
+
+No gate of the drive sits on nbias, cb or ca, and nothing switches on or off at the release. drive falls and
+opens the link while both sides carry their own current at the same level, and the copy then keeps running as
+the steered path of the slow range. hold is not needed. The old drive (MHD, MHDN, MHDP, MDSD0, MDSD1, MSPD0,
+MSPD1, RCD1 to RCD6, MSCD) is gone.
+
+| Device | Size | Purpose |
+|---|---|---|
+| MXH | 10.21 um by 1 um, 2 fingers | MH times 11/5, 0.9% up, sets the driven level |
+| MXD | 17.76 um by 4 um, 35 fingers | MD0 to MD15 times 11/5, 0.9% up |
+| MXS | 16 um by 0.13 um, PMOS on speed | copy's source, on in the slow range |
+| MXLN, MXLP | 8 um by 0.13 um on drive, drive_b | the link, wide enough to pass 0.58 V at ss, 1.08 V, -20 C |
+| MXPN, MXPP | 2 um by 0.13 um on speed, speedb | park dac_copy on vbp_dac in the fast range |
+| MSP2, MSC2 | 16 um by 0.13 um (4 um before) | steer into dac_copy, wide so psteer and csteer sit near it |
+
+Because psteer and csteer now sit at the copy's level (about 0.56 V at the slow corner) instead of near vdd
+less a VT, the steered legs take a little more of the CTAT current, and the slow range's vbp_dac sits 0.42 mV
+higher at the slow corner (0.57662 V against 0.57620 V, code 31). That moves the slow range's DAC current by
+about 0.4%.
+
+#### Failures met on the way
+
+**Every bench stopped on a duplicate device.** The merge left two devices named MKP (the cascode line copy's
+park switch and the tail copy's cascode gate switch), and ngspice stops with "device already exists". The tail
+copy's switch is now MKG. Every row covers it, range_change gave no value at all before.
+
+**The old PTAT drive legs moved nbias.** MDSD0 and MDSD1 had their gates on nbias and were switched at the
+drain. At the slow corner, code 31, range_change was 931 ns (speed falling), 879 ns (rising), 902 and 952 ns
+(double edge). They are removed. range_change at the slow corner covers it.
+
+**A stronger static reference is slower on a single falling edge.** The reference doubled (MH, the MD units,
+the legs and RC, supply +11.9 uA) helped the double edge (95.6 ns against 106.4 ns) but took 126.3 ns on a
+single falling edge (80.5 ns before), because the doubled CTAT legs kick cb harder (43 mV against 38 mV) and
+out then overshoots by 0.1 mV. Doubling MCI and MCG as well gave 133.5 ns. Not used.
+
+**A copy with its own feed kicked cb.** A copy with PTAT legs on an own diode fed from tail_gate and CTAT legs
+whose gate node joins cb while driven pulled cb down by 30 mV at the edge, when the copy's channels formed,
+and the keepers leaked the release charge into nbias for microseconds (730 and 818 ns). cb is a high-impedance
+node (0.7 uA into MCG), so no copy's gate can join it. Not used.
+
+**A narrow link leaves the copy apart from the line.** With 2 um switches, and a series pair on speed, the link
+passes 0.58 V poorly at ss, 1.08 V, -20 C, and vbp_dac and dac_copy stayed 1.6 mV apart while joined. With
+MSP2 and MSC2 at 4 um, psteer sat 55 mV below the copy and the copy on its own sat 2.2 mV above vbp_dac, so
+the driven level was 0.3 mV off and a single falling edge took 171 to 184 ns. The link is 8 um and MSP2 and
+MSC2 are 16 um.
+
+**A copy left near vdd in the fast range kicks vbp_dac.** With no current in the fast range, dac_copy floated to
+0.87 V, and joining it at a falling edge lifted vbp_dac by 3.4 mV and out by 0.88 mV 40 ns after the edge
+(143.5 ns). MXS now opens the copy's source in the fast range and MXPN and MXPP hold dac_copy on vbp_dac, so the
+copy starts from the line's level. range_change at the slow corner, speed falling, covers it.
+
+**The driven level sets how the nbias tail shows.** The lines' drive leaves nbias 6 mV high at a single edge,
+decaying over about 150 ns, and out follows it by up to +0.1 mV near 100 ns. Without a drive, the slow
+settling of vbp_dac happened to pull out the other way. With the copy at exactly 11/5 plus 1.8% (the driven
+level equal to the static one) a single falling edge took 103.8 ns at code 31, and with the copy at exactly
+11/5 (driven level 0.45 mV low) it took 60.7 ns but out sat 0.069 mV from its final value until the release. The committed copy sits
+between the two (0.9% up). range_change at codes 0 and 31 at every corner covers it, and the release must stay
+under 0.1 mV at both codes.
+
+**The cascode line copy's park switches fought its join switches.** MKP, MKT and MKC parked copy_tail,
+copy_tail_sw and copy_ctat at vdd from drive, while the transmission gates MJP1 and MJP2, MJT1 and MJT2, MJC1 and
+MJC2 joined them to vbp_tail, tail_sw and vbp_ctat from drive and drive_b. The one-shot lets drive fall over 50
+to 100 ns, so both were on together for tens of ns. The park devices then pulled vbp_tail up by 6 mV and
+vbp_ctat up as well, and vbn_casc fell by 100 mV about 320 ns after the edge at typ. out moved by 8.5 mV and
+range_change at typ, code 0, speed falling, took 409.2 ns without any vbp_dac drive and 420.7 ns with it (fast
+corner 360.8 ns, 49.6 mV). The slow corner hides it, because drive falls there 510 ns after the edge. MKP, MKT
+and MKC are now driven by hold, which falls after the join switches are off, and the same typ case takes
+54.7 ns. range_change at typ and fast covers it.
+
+**vbn_casc dipped when the cascode line copy stopped at the fast corner.** With the park on hold, the fast
+corner, code 0, speed falling, still took 295.9 ns. When hold fell (about 250 ns after the edge) the copy's
+feed turned off and copy_casc collapsed while the gate of MCXL (drive) was still near 0.3 V, which at ff,
+105 C does not keep it off, so vbn_casc dipped by 17 mV and out moved by 0.68 mV. The copy was then removed
+("The cascode line without its copy").
+
+#### Attempts
+
+Slow corner, code 31, scratch copies of the range run with the bias netlist swapped (extracted amplifier,
+other blocks on the schematic). Recovery as annbuf.post prints it. "Driven level" is vbp_dac 300 ns after the
+edge, while joined, minus its level 700 ns after the edge, once released (without a drive this is the nbias
+tail alone). "Out after 250 ns" is the largest distance of out (cs) from its final value from 250 ns after
+the edge on, which is what the release moves (`python3 tools/release.py FOLDER`).
+
+| Attempt | Single edge, falling | Double edge, ending falling | Driven level | Out after 250 ns |
+|---|---|---|---|---|
+| merged design (old drive) | 931.0 ns | 952.2 ns | | |
+| old drive removed | 80.5 ns | 106.4 ns | -0.06 mV | 0.021 mV |
+| static2: reference doubled | 126.3 ns | 95.6 ns | -0.11 mV | 0.038 mV |
+| static2b: static2 with MCI and MCG doubled | 133.5 ns | | -0.11 mV | 0.038 mV |
+| d1: copy with its own PTAT diode and CTAT gates joined to cb | 730.1 ns | 818.0 ns | +0.14 mV | 0.171 mV |
+| s1: steered legs into a copy diode, 2 um link in series with a speed switch | 184.4 ns | 92.5 ns | +0.37 mV | 0.081 mV |
+| s2: s1 with MXH 1% narrower | 171.1 ns | 93.2 ns | +0.32 mV | 0.073 mV |
+| s3: s1 with a 6 um link | 365.7 ns | | +0.93 mV | 0.157 mV |
+| s4: 8 um link, MSP2 and MSC2 16 um | 143.5 ns | 82.6 ns | +0.27 mV | 0.050 mV |
+| s5a: s4 with MXS and the park switches, copy at 11/5 | 60.7 ns | | -0.45 mV | 0.069 mV |
+| s5b: s5a with the copy 2% smaller | 360.2 ns | | -1.04 mV | 0.159 mV |
+| s5c: s5a with the copy 1.8% larger | 103.8 ns | 93.1 ns | +0.08 mV | 0.021 mV |
+
+Commands (run folder /work/runs/vdac): the bias netlists come from `python3 tools/variant.py nodrive|static2`,
+`python3 tools/copy.py d1`, `python3 tools/steer.py NAME 'ARGS'` and `python3 tools/s5.py NAME 'ARGS'`, and each
+run is `python3 tools/tryrun.py base-slow-c31/spec/range/slow_code_31.0_double_D_rising_R try/NAME-slow-c31-double_D_rising_R bias/NAME.spice`,
+with D=0, R=0 for the single falling edge and D=1, R=1 for the double edge ending falling. The base folder is
+`signoff sim signoff/annbuf.toml range --corner slow --at code=31 -j 2 --samples 0 --out /work/runs/vdac/base-slow-c31`
+on commit b270e44, which also gives the merged design's row. The ideal probes (nbias and cb held by a source
+stepped from their fast-range to their slow-range level at the edge, `EXTRA='Vprobe_nb ...'` in tryrun.py)
+gave 105.0 ns with nbias held and 76.3 ns with cb held, on the design without drive.
+
+#### Figures of the committed design
+
+These runs still had the cascode line's driven copy, which was removed afterwards (next section).
+
+Commit 0512272, from the sign-off bench runner (extracted amplifier, other blocks on the schematic), one run
+of benches/range.sp per case. recovery_ns, and out's largest distance from its final value from 250 ns after
+the last edge on (`python3 tools/outtail.py FOLDER`), which is what the release moves.
+
+`signoff sim signoff/annbuf.toml range --corner slow -j 2 --samples 0 --out /work/runs/vdac/range-slow-c1`:
+
+| Code | Rising | Falling | Rising, then falling 100 ns later | Falling, then rising 100 ns later |
+|---|---|---|---|---|
+| 0 | 81.2 ns, 0.014 mV | 62.7 ns, 0.038 mV | 70.7 ns, 0.039 mV | 72.5 ns, 0.013 mV |
+| 16 | 59.4 ns, 0.008 mV | 43.2 ns, 0.019 mV | 89.6 ns, 0.019 mV | 60.0 ns, 0.008 mV |
+| 31 | 85.2 ns, 0.015 mV | 57.8 ns, 0.029 mV | 99.98 ns, 0.030 mV | 62.5 ns, 0.015 mV |
+
+range_change is met at the slow corner, but code 31, rising then falling, has no margin left (99.98 ns): out
+is 0.098 mV from its final value 100 to 150 ns after the last edge. Without any drive the same case took
+106.4 ns in the scratch runs above.
+
+Typ and fast corners on commit 0512272 (before the park fix), `signoff sim signoff/annbuf.toml range --corner
+typ --at code=0,31 -j 1 --samples 0 --out /work/runs/vdac/range-typ-c1` and the same with `--corner fast`
+(stopped after the first cases): typ, code 0, falling 420.7 ns and rising 366.4 ns, fast, code 0, falling
+360.8 ns and rising 299.0 ns. All four move out by 2.4 to 49.6 mV after 250 ns, from the release of the cascode
+line copy described above.
+
+The park fix in scratch copies of those runs (bias netlist of commit c4e39a2, `python3 tools/tryrun.py
+range-typ-c1/spec/range/typ_code_0.0_double_0_rising_0 try/c2-typ-c0-double_0_rising_0 bias/c2.spice`, and the
+same at fast): typ, code 0, falling 54.7 ns (409.2 ns without the vbp_dac drive and before the fix), fast, code
+0, falling 295.9 ns.
+
+Slow corner on commit c4e39a2 (park on hold), `signoff sim signoff/annbuf.toml range --corner slow --at
+code=0,31 -j 2 --samples 0 --out /work/runs/vdac/range-slow-c2`, recovery_ns and out after 250 ns:
+
+| Code | Rising | Falling | Rising, then falling 100 ns later | Falling, then rising 100 ns later |
+|---|---|---|---|---|
+| 0 | 81.5 ns, 0.010 mV | 53.8 ns, 0.037 mV | 70.7 ns, 0.038 mV | 72.5 ns, 0.011 mV |
+| 31 | 84.2 ns, 0.015 mV | 63.7 ns, 0.029 mV | 99.97 ns, 0.030 mV | 62.5 ns, 0.015 mV |
+
+Supply current, from the idle windows of the typ range runs (tryrun.py prints them): 303.0 uA in the fast range
+and 118.3 uA in the slow range, the same with and without the vbp_dac drive, because the copy carries only the
+current that used to be steered into vdd. At the slow corner 207.1 and 81.6 uA, likewise unchanged.
+
+Typ corner on commit c4e39a2, `signoff sim signoff/annbuf.toml range --corner typ --at code=0,31 -j 2 --samples 0
+--out /work/runs/vdac/range-typ-c2`, recovery_ns and out after 250 ns:
+
+| Code | Rising | Falling | Rising, then falling 100 ns later | Falling, then rising 100 ns later |
+|---|---|---|---|---|
+| 0 | 59.7 ns, 0.012 mV | 54.7 ns, 0.028 mV | 53.9 ns, 0.033 mV | 59.3 ns, 0.013 mV |
+| 31 | 43.4 ns, 0.014 mV | 44.8 ns, 0.041 mV | 76.9 ns, 0.040 mV | 47.0 ns, 0.013 mV |
+
+### The cascode line without its copy
+
+Once the three changes were merged, the range bench at the fast corner failed every case that ends with speed
+falling (293.9 to 301.9 ns, codes 0, 16 and 31) and code 31 rising (244.0 ns), where the lines' branch alone
+had kept 60.5 ns there. The cause was the release of the cascode line's driven copy ("vbn_casc dipped when the
+cascode line copy stopped at the fast corner" above). Three ways were tried, each in a scratch copy of the
+merged design's netlist (extracted amplifier, other blocks on the schematic):
+
+| Attempt | Fast, code 0, falling | Slow, code 31, rising then falling | Worst of the runs made | Supply at typ, fast / slow range |
+|---|---|---|---|---|
+| Copy as merged, link gate on drive | 295.9 ns | 99.97 ns | 301.9 ns (fast, 12 cases) | 303.0 / 118.3 uA |
+| Link gate from an inverter on drive, so it opens sharply | 219.1 ns | 533.4 ns | 533.4 ns | not run |
+| No copy, static line at three times its settled current | 56.2 ns | 90.7 ns | 93.4 ns (fast, code 31, falling; slow and fast, codes 0 and 31) | about 324 uA fast, over the 320 uA budget (estimate from the line's share) |
+| No copy, static line at twice its settled current (built) | 61.3 ns | 91.5 ns | 96.6 ns (fast, code 31, falling; every case at typ, slow and fast) | 313.9 / 121.3 uA |
+
+The sharp link moved the problem to the slow corner, where its charge injection lands on vbn_casc with the
+line at its weakest. The static lines need no release at all, and twice the settled current is the least that
+holds the row: at three times the fast range would miss its 320 uA budget. The line's devices (MCS0 to MCS3,
+MCR, R2 to R5 and MRC) are twice as wide as the settled sizing, at the same densities, so the folding nodes keep
+the levels of "Level of the built line" above. The first two rows come from scratch copies of the range
+run with the bias netlist swapped, the last two from `signoff sim
+signoff/annbuf.toml range --corner fast,slow --at code=0,31 -j 3 --samples 0`, `range --corner typ`, `range step
+--corner slow,fast --at code=16` and `step --corner typ` with the bias netlist swapped.
+
+### Shift between ranges in the trim bench and in a DC deck
+
+The trim bench reported the offset shift from the fast to the slow range as about 8.4 mV at 3 sigma at typ, while
+a DC deck of the buffer gave about 1.4 mV sigma, half as much. We checked both ways on the design of commit
+99cd63a (extracted amplifier, other blocks on the schematic, typ, scratch runs outside CI).
+
+A mismatch sample's draw follows the order of the deck's device instances, so the same seed gives another die in
+another deck ("Trim runs of 300 to 580 CPU seconds"). One bench inverter added before the buffer moved the DC
+deck's offset at code 12 from 3.75 to 3.19 mV. To compare the two on the same die, we took the trim deck of a
+sample, put every source on its DC value (the search held in reset, the code forced) and ran two operating
+points in one session, fast and slow range. For samples 5 and 7 they gave 0.175 and -4.080 mV (sample 5, code
+16) and -0.071 and -4.690 mV (sample 7, code 17), against 0.175 and -4.080 mV, and -0.071 and -4.691 mV, in the
+trim bench's transient. Within a trim run, the shift at mid-scale before the search (from the codes 0 and 31
+of both ranges) and the shift after it agree within 0.3 mV in all 10 samples, the difference being the slow
+step's deficit times the distance from mid-scale.
+
+The two benches agree, so neither was wrong. The difference is the draw. Over 30 seeds at code 16:
+
+| Deck | Fast range, sigma | Slow range, sigma | Shift, mean and sigma | Shift sigma, first 10 seeds |
+|---|---|---|---|---|
+| Trim deck with DC sources | 1.17 mV | 1.94 mV | -0.15 mV, 1.79 mV | 2.80 mV |
+| Plain DC deck | 1.40 mV | 1.65 mV | 0.02 mV, 1.59 mV | 1.63 mV |
+
+The trim bench's first 10 samples hold two dies with -4.3 and -4.6 mV of shift, which give 2.74 mV sigma where
+30 samples of the same deck give 1.79 mV. Ten samples estimate a sigma only to about 25%, so the datasheet takes
+the trim bench's figure and says how many samples it rests on.
