@@ -43,10 +43,12 @@ to vdd keeps that loop above 45 degrees of phase margin. The I R replica behind 
 resistor, and its current mixes a PTAT and a CTAT part, so the folding nodes stay between 0.12 and 0.14 V over the
 processes, both resistor corners and both temperature ends.
 
-The bias lines that the speed pin's legs switch onto (vbp_tail, vbn_fold, vbn_casc, vbp_casc and the DAC's
-vbp_dac) run at the current that their settled levels need. A retriggerable one-shot on the bias block's own
-range input joins a driven copy of each line's diode and feed for a few hundred ns after the last edge, so a
-range change while buffering recovers within 100 ns without paying for the drive the rest of the time. The drawn core is
+The gate lines that the speed pin's legs switch onto (vbp_tail, vbn_fold and vbp_casc) run at the current that
+their settled levels need. A retriggerable one-shot on the bias block's own range input joins a driven copy of
+each line's diode and feed for 175 to 480 ns after the last edge, so a range change while buffering recovers
+within 100 ns without paying for the drive the rest of the time. The DAC's vbp_dac is joined during the drive
+to a copy diode that the slow range's steered reference current feeds anyway, and vbn_casc runs at twice its
+settled current. The drawn core is
 described in [layout/README.md](layout/README.md), and the design notes in [doc/notes.md](doc/notes.md).
 
 ![annbuf_ota layout](doc/annbuf_ota_layout.png)
