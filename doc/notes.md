@@ -2030,3 +2030,48 @@ The two benches agree, so neither was wrong. The difference is the draw. Over 30
 The trim bench's first 10 samples hold two dies with -4.3 and -4.6 mV of shift, which give 2.74 mV sigma where
 30 samples of the same deck give 1.79 mV. Ten samples estimate a sigma only to about 25%, so the datasheet takes
 the trim bench's figure and says how many samples it rests on.
+
+### Runs of the merged bias block outside CI
+
+These runs use the design of commit c594e4c (extracted amplifier, other blocks on the schematic), once each,
+outside CI.
+
+The resistor runs of the folding replica, at ff, 1.08 V, 105 C with rppd at 234 and 286 Ohm/sq (the kit's
+res_bcs and res_wcs sections, as two extra corners of a scratch configuration that includes
+signoff/annbuf.toml), fast range, switch closed: `signoff sim CONFIG loopgain --corner ffcross,ffcrossw --at
+speed=1 --at closed=1 --at vcm=0.25,0.35,0.45 --samples 0 -j 3`.
+
+| rppd sheet | dc_gain at 0.25 / 0.35 / 0.45 V | Before, with the rhigh replica |
+|---|---|---|
+| 234 Ohm/sq | 56.10 / 60.21 / 59.05 dB | 55.97 dB at 0.25 V (56.0 dB in the sign-off crossing of c91ffb9) |
+| 286 Ohm/sq | 57.89 / 61.07 / 60.63 dB | not run |
+
+The kit's statistics can no longer move the level by a ratio of two sheets, so these two runs bound it.
+
+The folding nodes' level, from operating points of the loopgain deck with the final netlist (scratch decks,
+option temp swept in one session, 0.35 V in, switch closed, cap and hbt at typ), is 0.112 to 0.138 V over the
+three processes, both resistor sections, both ranges and -20, 27 and 105 C, and at the ff, 1.08 V crossing.
+The ss, -20 C points failed to converge with rshunt at 1 TOhm in these decks and were taken again at 100 GOhm,
+as the benches now run. At the limits file's corners, fast range:
+
+| Corner | foldl / foldr at -20 C | 27 C | 105 C |
+|---|---|---|---|
+| typ (tt, 1.20 V, res typ) | 0.131 / 0.128 V | 0.132 / 0.130 V | 0.134 / 0.133 V |
+| slow (ss, 1.08 V, res wcs) | 0.131 / 0.128 V | 0.132 / 0.129 V | 0.133 / 0.131 V |
+| fast (ff, 1.32 V, res bcs) | 0.132 / 0.129 V | 0.134 / 0.132 V | 0.136 / 0.135 V |
+
+The lowest point is 0.112 V (ff, 1.08 V, res wcs, slow range, 105 C) and the highest 0.138 V (ss, 1.08 V, res
+bcs, fast range, 105 C).
+
+The crossings of the specification's ranges, with the bias block's shortest benches:
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/annbuf.toml startup --corner slow -j 2 --samples 0` (ss, 1.08 V, -20 C) | 0.537 us (1 us ramp), 0 us (100 us ramp) |
+| `signoff sim signoff/annbuf.toml startup --corner fast --at vdd=1.08 -j 2 --samples 0` (ff, 1.08 V, 105 C) | 0 and 0 us |
+| `signoff sim signoff/annbuf.toml range --corner fast --at vdd=1.08 --at code=0,31 -j 3 --samples 0` | 44.5 to 77.6 ns, except code 31, speed falling, single edge: 130.4 ns |
+| `signoff sim signoff/annbuf.toml boostloop loopgain --corner slow -j 2 --samples 0` | booster_margin 55.2 deg, phase_margin 74.2 deg, dc_gain 66.6 dB, all 24 operating points found |
+
+The slow corner is itself the slow and cold crossing. The range change at ff, 1.08 V, 105 C misses 100 ns in
+one case, so that crossing is now an own row, range_change_low_supply, open in signoff/pending with this
+figure.
