@@ -212,6 +212,12 @@ The slow range's steered legs, which used to run into vdd, now feed a copy diode
 density, and drive only joins that copy to the line. No drive gate sits on nbias, cb or ca, and nothing
 switches on or off at the release. Covered by range_change at codes 0 and 31.
 
+### Range change at ff, 1.08 V, 105 C (open)
+
+At the fast process and 105 C with the supply at 1.08 V, code 31 with speed falling takes 130.4 ns, where the
+fast corner at 1.32 V takes 96.6 ns. The cause is not isolated yet. The case is an own row,
+range_change_low_supply, open in signoff/pending ("Runs of the merged bias block outside CI").
+
 ### Shift between ranges twice a DC deck's
 
 The trim bench reported a 3 sigma shift of about 8.4 mV where a DC deck gave about 1.4 mV sigma. On the same die
