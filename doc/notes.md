@@ -2081,3 +2081,41 @@ The crossings of the specification's ranges, with the bias block's shortest benc
 The slow corner is itself the slow and cold crossing. The range change at ff, 1.08 V, 105 C misses 100 ns in
 one case, so that crossing is now an own row, range_change_low_supply, open in signoff/pending with this
 figure.
+
+### Figures of the reworked bias block
+
+The figures below come from the sign-off run inside the `.ci/run` of commit ab5e648 in a fresh clone with an
+empty HOME (2026-12-26, amplifier extracted, other blocks on the schematic). The datasheet and the README were
+written from the same run.
+
+| Row | Worst | Where | Before (sign-off run of c91ffb9) |
+|---|---|---|---|
+| supply_current_budget, supply_current | 313.9 uA | typ, fast range | 380.6 uA |
+| supply_current_slow | 121.3 uA | typ, slow range | 175.7 uA |
+| range_change, single and double edges | 96.6 ns | fast, code 31, speed falling | 86.0 ns (single edges only) |
+| range_change_low_supply (open) | 130.4 ns | ff, 1.08 V, 105 C, code 31, speed falling | not run |
+| dac_span, every sample | 8.37 mV | typ, sample 6 | 8.25 mV (nominal runs only) |
+| slow_span, every sample | 8.06 mV | typ, sample 6 | 7.0 to 7.9 mV |
+| step_match | 4.1% | typ, sample 10 | 13 to 14% |
+| offset_after_trim, and its stretch row | 0.277 mV | typ, sample 7 | 0.505 mV |
+| offset_held | 0.353 mV | typ, sample 9 | 0.398 mV |
+| dc_gain | 57.0 dB | fast, 0.25 V | 57.2 dB |
+| phase_margin | 64.5 deg | fast, fast range, switch open, 0.25 V | 64.0 deg |
+| booster_margin | 55.2 deg | slow, fast range, switch open, 0.25 V | 57.0 deg |
+| settle_fast, settle_slow | 44.3 ns, 138.7 ns | slow, rising | 43.7 ns, 138 ns |
+| startup | 0.54 us | slow, 1 us ramp | 0.24 us |
+| model_settling | 4.9% | typ | 7.7% |
+
+The supply current at the fast corner is 481 uA in the fast range (596 uA before), and the slow corner's slow
+range draws 84 uA. The offset before trim is 0.91 to 0.95 mV sigma (1.55 to 1.61 mV before), and the shift
+between ranges -4.2 to 5.2 mV at 3 sigma over 10 samples a corner. Each new device in annbuf_bias changes the
+order of the mismatch draws, so sample numbers do not match earlier runs, and the drop of the offset's sigma has
+not been traced to a device. Start-up takes longer because the one-shot fires at power-up and the copies' current
+counts until it is released.
+
+That `.ci/run` took 34 minutes on 8 cores: 23 minutes for the buffer's rows and 10 minutes for its three planted
+faults, above the 30 minutes aimed at (21 minutes before). The range bench now runs 48 cases (36 for
+range_change with its second edge, 12 for the low-supply crossing) against 18, each about 64 CPU seconds, and a
+trim run takes about 86 CPU seconds against about 50, because the bias block's one-shot and copies add nodes and
+fire at every change of range in the run. The model bench (about 340 CPU seconds a corner) sets the faults' time.
+
