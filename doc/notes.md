@@ -909,7 +909,7 @@ this change hold the row with 23 ns to spare. With the old DAC reference the row
 codes 0 and 31 in both directions (160 to 192 ns), where vbp_dac sets the recovery, and just missed at code 16
 falling at the slow corner (100.2 ns), most likely because the reference legs' gates leaving nbias disturb the
 tail reference MNT (the same case takes 64.1 ns with the reference emulated). The rebuilt DAC reference
-cures both ("With the rebuilt DAC reference" below). The fast corner's rising edge at codes 0 and 31 had gone
+cures both ("Range change of the DAC reference" below). The fast corner's rising edge at codes 0 and 31 had gone
 from 154 and 150 ns to 172 and 174 ns, because MNT put three times its gate on nbias, which recovered through
 MN2 alone after the reference legs shared their charge with it.
 
