@@ -1,25 +1,29 @@
-# Drawn amplifier: GDS and picture from the Magic script, and benches on its extraction
+# Drawn leaves: a GDS from each Magic script layout/CELL.tcl, one picture of them, and their extractions
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(BUILD)/layout/annbuf_ota.gds
+LAYOUT_CELLS := $(sort $(basename $(notdir $(wildcard layout/annbuf_*.tcl))))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 LAYOUT_PNG := doc/annbuf_ota_layout.png
 
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 # Magic carries on after a Tcl error, so its log is searched as well.
-$(LAYOUT_GDS): layout/annbuf_ota.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/annbuf_ota.tcl < /dev/null > $(@D)/annbuf_ota.log 2>&1
-	@! grep -n '^Error' $(@D)/annbuf_ota.log && test -s $@ || { echo "magic wrote no $@, see $(@D)/annbuf_ota.log"; rm -f $@; exit 1; }
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@! grep -n '^Error' $(@D)/$*.log && test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; rm -f $@; exit 1; }
 
-$(LAYOUT_PNG): $(LAYOUT_GDS) layout/layout_png.py
+$(LAYOUT_PNG): $(BUILD)/layout/annbuf_ota.gds layout/layout_png.py
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@
 
-EXTRACTED := $(BUILD)/extracted/annbuf_ota.spice
+# Each leaf is extracted through its own configuration. Two extractions at once collide, also from two makes,
+# so each waits for a lock.
+EXTRACTED := $(LAYOUT_CELLS:%=$(BUILD)/extracted/%.spice)
 
-$(EXTRACTED): $(LAYOUT_GDS) $(BUILD)/xschem/annbuf_ota.spice
-	signoff extract signoff/annbuf_ota.toml annbuf_ota
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	@mkdir -p $(BUILD)
+	flock $(BUILD)/.extract.lock signoff extract signoff/$*.toml $*
 
 # ota's gain row, then step and loop gain, at one corner
 extract: check-corner netlist $(EXTRACTED)
