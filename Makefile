@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SPEED_fast := 1
 SPEED_slow := 0
 
-.PHONY: all netlist sim trim hold test signoff check-corner layout extract datasheet clean
+.PHONY: all netlist sim trim hold test signoff schematic-figures check-corner layout extract datasheet clean
 
 all: netlist cosim model
 
@@ -62,9 +62,16 @@ hold: check-corner all $(EXTRACTED)
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := annbuf_ota annbuf_bias annbuf_dac annbuf_fbsw annbuf_slicer annbuf
+
 signoff: all layout
-	signoff run signoff/annbuf_ota.toml
-	signoff run signoff/annbuf.toml
+	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+# Every binding row with each leaf on its schematic, nominal runs at the three corners, into
+# doc/schematic_figures.csv for the datasheet. It runs outside CI, JOBS simulations at a time.
+JOBS ?= 6
+schematic-figures: all
+	$(PYTHON) -m annbuf.schematic --jobs $(JOBS)
 
 # from the last make signoff (build/signoff), so it runs nothing itself
 datasheet:

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, plots, waves
-from .runs import CORNERS, DatasheetError, figure, hold_samples, read_figures, read_pending, read_rows, read_values, run_folders
+from . import measure, plots, schematic, waves
+from .runs import (CONFIGS, CORNERS, DatasheetError, figure, hold_samples, read_figures, read_pending, read_rows,
+                   read_values, run_folders, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = {
@@ -38,17 +39,6 @@ SOURCES = {
 NO_CORNER = {"logic": "no corner", "reset": "no corner", "flow": "the flow's slow and fast corners"}
 
 
-def worst(row, entries):
-    """The entry that is worst for the row's limit: the greatest under a max, the least under a min."""
-    if not entries:
-        return None
-    if "max" in row:
-        return max(entries, key=lambda entry: entry[1])
-    if "min" in row:
-        return min(entries, key=lambda entry: entry[1])
-    return None
-
-
 def describe(where):
     """A where of signoff's table in words, for example "slow falling=0 speed=1" as "slow, rising, fast range"."""
     parts, last = [], []
@@ -70,6 +60,9 @@ def describe(where):
     return ", ".join(parts + last)
 
 
+CELL_LINE = re.compile(r"^\* (annbuf_\w+)(, extracted by Magic)?$")
+
+
 def source(spec, bench):
     """Where a bench's figures come from, read from the cells that its first run simulated."""
     if bench in SOURCES:
@@ -77,8 +70,18 @@ def source(spec, bench):
     cells = run_folders(spec, bench)[0] / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells} is missing, so the netlist of bench {bench} is unknown")
-    extracted = "extracted by Magic" in cells.read_text(errors="replace")
-    netlist = "extracted amplifier, other blocks schematic" if extracted else "schematic"
+    found = [CELL_LINE.match(line) for line in cells.read_text(errors="replace").splitlines()]
+    extracted = {match[1]: bool(match[2]) for match in found if match}
+    if not extracted:
+        raise DatasheetError(f"{cells} names no cell of the buffer")
+    drawn = sorted(cell for cell, flag in extracted.items() if flag)
+    drafted = sorted(cell for cell, flag in extracted.items() if not flag)
+    if not drafted:
+        netlist = "extracted layout"
+    elif not drawn:
+        netlist = "schematic"
+    else:
+        netlist = f"extracted {', '.join(drawn)}, schematic {', '.join(drafted)}"
     return f"model against the {netlist}" if bench == "model" else netlist
 
 
@@ -119,18 +122,22 @@ def number(value):
 
 # sections
 
-def rows_section(configs, pending):
-    """One line for every row with a limit, of each configuration given as (name, rows, values, spec folder)."""
+def rows_section(configs, pending, sheet=None):
+    """One line for every row with a limit, of each configuration given as (name, rows, values, spec folder), beside
+    the same row on the schematics where sheet (schematic.read) gives it."""
     lines = []
     for config, rows, values, spec in configs:
-        lines += _row_lines(config, rows, values, pending, spec)
-    text = table(("Row", "Limit", "Worst", "Where", "From", "Status"), lines)
-    return text + (
-        "\n\nEach worst figure is taken over the three corners and, where a row has them, over its mismatch samples."
-        " The From column gives the netlist that was simulated.")
+        lines += _row_lines(config, rows, values, pending, spec, sheet[0] if sheet else {})
+    text = table(("Row", "Limit", "Worst", "Where", "From", "Status", "On the schematics"), lines)
+    text += ("\n\nEach worst figure is taken over the three corners and, where a row has them, over its mismatch samples."
+             " The From column gives the netlist that was simulated.")
+    if sheet:
+        text += (" The last column gives the same row with every leaf simulated from its schematic, from the nominal runs"
+                 " alone (no mismatch samples) at the three corners. " + sheet[1] + ".")
+    return text
 
 
-def _row_lines(config, rows, values, pending, spec):
+def _row_lines(config, rows, values, pending, spec, sheet):
     lines = []
     for row in rows:
         name = row["name"]
@@ -153,7 +160,9 @@ def _row_lines(config, rows, values, pending, spec):
         else:
             met = entry[1] <= row["max"] if "max" in row else entry[1] >= row["min"]
             status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        lines.append((row["about"], f"{limit} {unit}".strip(), figure, where, origin, status))
+        drafted = sheet.get((config, name))
+        beside = f"{number(drafted[0])} {drafted[1]} ({describe(drafted[2])})".strip() if drafted else "not run"
+        lines.append((row["about"], f"{limit} {unit}".strip(), figure, where, origin, status, beside))
     return lines
 
 
@@ -296,7 +305,8 @@ def plots_section(ident, layout_png):
     for name, png in PLOTS.items():
         text += [f"![{name}]({png})", "", f"{captions[name]} From the {run_name(ident)}.", ""]
     text += [f"![layout]({layout_png})", "",
-             "The drawn amplifier annbuf_ota, rendered by make layout from the GDS that layout/annbuf_ota.tcl draws in Magic."]
+             "The drawn leaves, rendered by make layout from the GDS that each layout/LEAF.tcl draws in Magic: annbuf_ota"
+             " on the left, then annbuf_bias, annbuf_dac, annbuf_fbsw and annbuf_slicer."]
     return "\n".join(text)
 
 
@@ -333,19 +343,21 @@ def model_section(spec):
         " that of the transistors.")
 
 
-def layout_section(ota):
-    report = Path(ota) / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report} is missing; run make signoff first")
-    data = json.loads(report.read_text())
+def layout_section(runs):
+    """DRC, LVS and extraction of each drawn leaf, with its area, from the leaves' own sign-off runs."""
     lines = []
-    for check in ("drc", "lvs", "pex"):
-        items = data["checks"].get(check, {}).get("items", [])
-        lines.append((check.upper() if check != "pex" else "Extraction", data["checks"].get(check, {}).get("status", "not run"),
-                      "; ".join(item["text"] for item in items) or "no item"))
-    area = data.get("figures", {}).get("annbuf_ota.area_um2")
-    text = table(("Check", "Status", "Result"), lines)
-    return text + f"\n\nThe drawn amplifier covers {number(area)} um2." if area else text
+    for config in CONFIGS[1:]:
+        report = Path(runs) / config / "report.json"
+        if not report.is_file():
+            raise DatasheetError(f"{report} is missing; run make signoff first")
+        data = json.loads(report.read_text())
+        status = [data["checks"].get(check, {}).get("status", "not run") for check in ("drc", "lvs", "pex")]
+        area = data.get("figures", {}).get(f"{config}.area_um2")
+        lines.append((config, *status, f"{number(area)} um2" if area else "not given"))
+    return table(("Leaf", "DRC", "LVS", "Extraction", "Area"), lines) + (
+        "\n\nEach leaf is checked in its own configuration (signoff/LEAF.toml) with the PDK's KLayout rules, matched"
+        " against its schematic by Magic and netgen, and extracted for every bench. Our own rule script checks LU.b and"
+        " the wide-line spacing rules on each GDS in make rules.")
 
 
 def pending_section(pending):
@@ -363,15 +375,12 @@ def diagram(readme):
     return blocks[0].rstrip("\n")
 
 
-def build(run, ota, template, readme, pending_path, layout_png):
-    spec, ota_spec = Path(run) / "spec", Path(ota) / "spec"
-    ident = identity(run)
-    values = read_values(spec / "values.csv")
-    configs = [
-        ("annbuf", read_rows(ROOT / "signoff" / "annbuf.limits.toml", ROOT / "signoff" / "annbuf.toml"), values, spec),
-        ("annbuf_ota", read_rows(ROOT / "signoff" / "annbuf_ota.limits.toml", ROOT / "signoff" / "annbuf_ota.toml"),
-         read_values(ota_spec / "values.csv"), ota_spec),
-    ]
+def build(runs, template, readme, pending_path, layout_png, sheet_path):
+    spec = Path(runs) / "annbuf" / "spec"
+    ident = identity(Path(runs) / "annbuf")
+    configs = [(name, read_rows(ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"),
+                read_values(Path(runs) / name / "spec" / "values.csv"), Path(runs) / name / "spec") for name in CONFIGS]
+    values = configs[0][2]
     pending = read_pending(pending_path)
     generated = (f"Generated by make datasheet (annbuf/datasheet.py and annbuf/plots.py) from the {run_name(ident)},"
                  f" whose verdict was SIGNOFF {ident['verdict']}. Edit the generator or doc/datasheet.md.in, not this file.")
@@ -380,7 +389,7 @@ def build(run, ota, template, readme, pending_path, layout_png):
     sections = {
         "generated": generated,
         "diagram": diagram(readme),
-        "rows": rows_section(configs, pending),
+        "rows": rows_section(configs, pending, schematic.read(sheet_path)),
         "reported": reported_section(values, spec),
         "dynamic": dynamic_section(values, spec),
         "hold": hold_section(spec),
@@ -388,7 +397,7 @@ def build(run, ota, template, readme, pending_path, layout_png):
         "plots": plots_section(ident, layout_png),
         "logic": logic_section(values),
         "model": model_section(spec),
-        "layout": layout_section(ota),
+        "layout": layout_section(runs),
         "pending": pending_section(pending),
     }
     text = Path(template).read_text()
@@ -402,17 +411,16 @@ def build(run, ota, template, readme, pending_path, layout_png):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m annbuf.datasheet")
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "annbuf"), help="sign-off run of signoff/annbuf.toml")
-    parser.add_argument("--ota", default=str(ROOT / "build" / "signoff" / "annbuf_ota"), help="sign-off run of signoff/annbuf_ota.toml")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"), help="folder of the sign-off runs of every configuration")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     try:
-        text, ident = build(args.run, args.ota, ROOT / "doc" / "datasheet.md.in", ROOT / "README.md",
-                            ROOT / "signoff" / "pending", "annbuf_ota_layout.png")
+        text, ident = build(args.runs, ROOT / "doc" / "datasheet.md.in", ROOT / "README.md",
+                            ROOT / "signoff" / "pending", "annbuf_layout.png", schematic.FIGURES)
         label = run_name(ident)
-        spec = Path(args.run) / "spec"
+        spec = Path(args.runs) / "annbuf" / "spec"
         plots.step(spec, out.parent / PLOTS["step"], label)
         plots.loopgain(spec, out.parent / PLOTS["loopgain"], label)
         plots.offset(spec, out.parent / PLOTS["offset"], label)

@@ -6,6 +6,8 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("typ", "slow", "fast")
+# the buffer, then each drawn leaf
+CONFIGS = ("annbuf", "annbuf_ota", "annbuf_bias", "annbuf_dac", "annbuf_fbsw", "annbuf_slicer")
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*) = (\S+)$")
 
 
@@ -30,6 +32,17 @@ def read_figures(path):
     if not figures:
         raise DatasheetError(f"{path} holds no figure")
     return figures
+
+
+def worst(row, entries):
+    """The entry that is worst for the row's limit: the greatest under a max, the least under a min."""
+    if not entries:
+        return None
+    if "max" in row:
+        return max(entries, key=lambda entry: entry[1])
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    return None
 
 
 def figure(figures, name, path):

@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := $(sort $(basename $(notdir $(wildcard layout/annbuf_*.tcl))))
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
-LAYOUT_PNG := doc/annbuf_ota_layout.png
+LAYOUT_PNG := doc/annbuf_layout.png
 
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
@@ -14,8 +14,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@! grep -n '^Error' $(@D)/$*.log && test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; rm -f $@; exit 1; }
 
-$(LAYOUT_PNG): $(BUILD)/layout/annbuf_ota.gds layout/layout_png.py
-	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@
+# the amplifier first, then the other leaves by name
+$(LAYOUT_PNG): $(LAYOUT_GDS) layout/layout_png.py
+	klayout -zz -r layout/layout_png.py -rd gds="$(filter %annbuf_ota.gds,$(LAYOUT_GDS)) $(filter-out %annbuf_ota.gds,$(LAYOUT_GDS))" -rd png=$@
 
 # Each leaf is extracted through its own configuration. Two extractions at once collide, also from two makes,
 # so each waits for a lock.
