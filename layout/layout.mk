@@ -7,12 +7,14 @@ LAYOUT_PNG := doc/annbuf_ota_layout.png
 
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
-# Magic carries on after a Tcl error, so its log is searched as well.
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+# Magic carries on after a Tcl error, so its log is searched as well. Magic writes rppd without EXTBlock,
+# which KLayout then adds over each resistor's salicide block.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@! grep -n '^Error' $(@D)/$*.log && test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; rm -f $@; exit 1; }
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 $(LAYOUT_PNG): $(BUILD)/layout/annbuf_ota.gds layout/layout_png.py
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@

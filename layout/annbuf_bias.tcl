@@ -1,0 +1,627 @@
+# annbuf_bias drawn with the kit's Magic generators, written to $LAYOUT_GDS (default build/layout/annbuf_bias.gds)
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# Units, row by row from the bottom. A MOS unit is one generator device on shared diffusion:
+#   mos NAME MODEL FINGER_WIDTH L COLUMNS GATES ?OPTIONS?
+# with a net per source or drain column and per finger. Options: well NET (PMOS), dummies (the end
+# fingers are dummies tied to their outer column). Resistors are `res NAME W L TOP BOTTOM`, MIMs
+# `mim NAME SIDE NET`, and the kit cells `cells {INSTANCE CELL PIN NET ...}`.
+
+proc alt {nf source drain} { alternate $nf $source $drain }
+proc gate {nf net} { repeat $nf $net }
+
+# Mirror columns with a shared rail, each drain column serving two fingers, and a dummy at each end
+proc mirror_cols {rail drains} {
+    set cols [list $rail $rail]
+    foreach drain $drains { lappend cols $drain $rail }
+    lappend cols $rail
+    return $cols
+}
+
+set rows {}
+
+# Resistors, MIMs and the one-shot's kit cells
+lappend rows [list passive {
+    {res R1 1 24.5 vdd rsrc}
+    {res RC1 1 24.5 rc1 ca}
+    {res RC2 1 24.5 rc1 rc2}
+    {res RC3 1 24.5 rc3 rc2}
+    {res RC4 1 24.5 rc3 rc4}
+    {res RC5 1 24.5 rc5 rc4}
+    {res RC6 1 24.5 rc5 vss}
+    {res R2 2 39.5 nseg1 ncas}
+    {res R3 2 39.5 nseg1 nseg2}
+    {res R4 2 39.5 nseg3 nseg2}
+    {res R5 2 39.5 nseg3 vss}
+    {res RR1a 1 39 rr1_1 rca}
+    {res RR1b 1 39 rr1_1 rr1_2}
+    {res RR1c 1 39 rr1_3 rr1_2}
+    {res RR1d 1 39 rr1_3 rr1}
+    {res RR2a 1 39 rr2_1 rr1}
+    {res RR2b 1 39 rr2_1 rr2_2}
+    {res RR2c 1 39 rr2_3 rr2_2}
+    {res RR2d 1 39 rr2_3 rr2}
+    {res RR3a 1 39 rr3_1 rr2}
+    {res RR3b 1 39 rr3_1 rr3_2}
+    {res RR3c 1 39 rr3_3 rr3_2}
+    {res RR3d 1 39 rr3_3 rr3}
+    {res RR4a 1 39 rr4_1 rr3}
+    {res RR4b 1 39 rr4_1 rr4_2}
+    {res RR4c 1 39 rr4_3 rr4_2}
+    {res RR4d 1 39 rr4_3 vss}
+    {mim COT 12 timer}
+    {mim COV 10 drive}
+    {mim COW 10 drive_b}
+    {mim COL 8 hold}
+    {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
+            OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
+            OX sg13g2_xor2_1 {A speed B speed_late X edge}
+            OI1 sg13g2_inv_1 {A timer Y run}
+            OI2 sg13g2_inv_1 {A run Y run_b}
+            OI4 sg13g2_inv_1 {A drive Y released}}}
+}]
+
+# Nets joined pad to pad between neighbouring resistors
+set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_3 rr3_1 rr3_2 rr3_3 rr4_1 rr4_2 rr4_3}
+
+# Constant-gm core, start-up, cascode lines and the folding-node replica
+lappend rows [list nmos [list \
+    [list mos MN sg13_lv_nmos 2 4 [mirror_cols vss {nmid nbias ntail ntail nbias nmid}] [concat vss [gate 12 nbias] vss] dummies] \
+    {mos MN3 sg13_lv_nmos 8 0.5 {nmid pbias} ncg} \
+    {mos MNC sg13_lv_nmos 8 0.5 {ntail vbp_tail} ncg} \
+    {mos MK2 sg13_lv_nmos 0.5 8 {vss ncg} ncg} \
+    {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
+    {mos MU3 sg13_lv_nmos 0.5 0.5 {vss pbias} start} \
+    [list mos MCR sg13_lv_nmos 6.4 0.5 [alt 4 ncas vbn_casc] [gate 4 vbn_casc]] \
+    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
+    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
+    [list mos MQS sg13_lv_nmos 4 0.8 [alt 4 vss vbp_casc] {vbn_fold fold_sw fold_sw fold_sw}] \
+    [list mos MCB sg13_lv_nmos 2 0.13 [alt 3 vss nseg1] [gate 3 speed]] \
+    [list mos MRB sg13_lv_nmos 2 0.13 [alt 3 vss rr1] [gate 3 speed]] \
+    {mos MRG sg13_lv_nmos 2 2 {vss rcb} rca} \
+    {mos MRD sg13_lv_nmos 10 1 {rca vbp_ctat} rcb} \
+    {mos MCG sg13_lv_nmos 2 2 {vss cb} ca} \
+    {mos MOB2 sg13_lv_nmos 1 2 {vss bias_n} bias_n} \
+    {mos MOB3 sg13_lv_nmos 1 2 {vss bias_p} bias_n} \
+    {mos MOR sg13_lv_nmos 4 0.13 {vss timer} edge} \
+    {mos MI2 sg13_lv_nmos 0.5 0.13 {vss speedb} speed} \
+    {mos MS7 sg13_lv_nmos 4 0.13 {vbp_tail tail_sw} speed} \
+    {mos MS3 sg13_lv_nmos 4 0.13 {vbn_fold fold_sw} speed} \
+    {mos MS4 sg13_lv_nmos 0.5 0.13 {vss fold_sw} speedb} \
+]]
+
+# DAC reference: its sinks, the resistor-set cascodes and the range switches
+lappend rows [list nmos [list \
+    [list mos MDS sg13_lv_nmos 0.96 13.7 [concat [alt 5 vbp_dac vss] [lrange [alt 11 vss psteer] 1 end]] [gate 16 nbias]] \
+    {mos MSP1 sg13_lv_nmos 1 0.13 {psteer vbp_dac} speed} \
+    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
+    [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
+    [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
+    {mos MSC1 sg13_lv_nmos 1 0.13 {csteer vbp_dac} speed} \
+    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
+    {mos MXLN sg13_lv_nmos 8 0.13 {vbp_dac dac_copy} drive} \
+    {mos MXPN sg13_lv_nmos 2 0.13 {vbp_dac dac_copy} speed} \
+]]
+
+# Keepers: 60 um long, so that they hold the copies' gates without loading the lines
+lappend rows [list nmos {
+    {mos MSK sg13_lv_nmos 0.15 60 {nbias sink_gate} vdd}
+    {mos MFK sg13_lv_nmos 0.15 60 {vbn_fold fold_gate} vdd}
+    {mos MNK sg13_lv_nmos 0.15 60 {vbn_casc ncasc_gate} vdd}
+    {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
+}]
+
+# One-shot drivers and the NMOS side of the line copies
+lappend rows [list nmos [list \
+    {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
+    {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
+    {mos MWN sg13_lv_nmos 1 0.13 {vss drive_b} run} \
+    {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
+    {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
+    {mos MTN sg13_lv_nmos 1 0.13 {vbp_tail tail_copy} drive} \
+    [list mos MNCD sg13_lv_nmos 8 0.5 [alt 2 tail_cascode tail_copy] [gate 2 cascode_gate]] \
+    {mos MTH sg13_lv_nmos 4 0.13 {tail_sink tail_cascode} hold} \
+    [list mos MNTD sg13_lv_nmos 8 4 [alt 2 vss tail_sink] [gate 2 sink_gate]] \
+    {mos MFH sg13_lv_nmos 4 0.13 {fold_copy fold_top} hold} \
+    {mos MFN sg13_lv_nmos 2 0.13 {vbn_fold fold_copy} drive} \
+    [list mos MBCD sg13_lv_nmos 12.8 0.5 [alt 2 fold_sink fold_copy] [gate 2 ncasc_gate]] \
+    [list mos MBFD sg13_lv_nmos 8.8 0.8 [alt 2 vss fold_sink] [gate 2 fold_gate]] \
+    {mos MCN sg13_lv_nmos 1 0.13 {vbp_casc casc_copy} drive} \
+    {mos MCH0 sg13_lv_nmos 1 0.13 {casc_sink0 casc_copy} hold} \
+    [list mos MQSD0 sg13_lv_nmos 4 0.8 [alt 2 vss casc_sink0] [gate 2 fold_gate]] \
+    {mos MCH1 sg13_lv_nmos 2 0.13 {casc_fast casc_copy} hold} \
+    {mos MCF sg13_lv_nmos 2 0.13 {casc_sink casc_fast} speed} \
+    [list mos MQSD1 sg13_lv_nmos 4 0.8 [alt 6 vss casc_sink] [gate 6 fold_gate]] \
+    {mos MGN sg13_lv_nmos 1 0.13 {vbp_tail tail_gate} drive} \
+    {mos MSN sg13_lv_nmos 1 0.13 {nbias sink_gate} drive} \
+    {mos MKN sg13_lv_nmos 1 0.13 {ncg cascode_gate} drive} \
+    {mos MFG sg13_lv_nmos 1 0.13 {vbn_fold fold_gate} drive} \
+    {mos MNG sg13_lv_nmos 1 0.13 {vbn_casc ncasc_gate} drive} \
+    {mos MQG sg13_lv_nmos 1 0.13 {vbp_casc casc_gate} drive} \
+]]
+
+# Beta multiplier's PMOS in common centroid: MP1 halved either side of MP2 (1 to 4), which sits in a
+# well of its own on rsrc. Then the line generators.
+lappend rows [list pmos [list \
+    {mos MP1a sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
+    [list mos MP2 sg13_lv_pmos 6.4 0.5 [concat rsrc [alt 16 rsrc nbias] rsrc] [concat rsrc [gate 16 pbias] rsrc] dummies well rsrc] \
+    {mos MP1b sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
+    {mos MK1 sg13_lv_pmos 6.4 0.5 {vdd ncg} pbias} \
+    {mos MU1 sg13_lv_pmos 0.3 20 {vdd start} vss} \
+    [list mos MBT sg13_lv_pmos 6.4 0.5 [mirror_cols vdd {vbp_tail vbn_fold vbp_tail}] [concat vdd [gate 6 vbp_tail] vdd] dummies] \
+    [list mos MCS sg13_lv_pmos 2.4 0.5 [alt 8 vdd vbn_casc] [concat [gate 2 vbp_tail] [gate 6 tail_sw]]] \
+    {mos MRI sg13_lv_pmos 1.6 0.5 {vdd rcb} pbias} \
+    {mos MRC sg13_lv_pmos 8 1 {vbp_ctat vdd vbn_casc vdd} {vbp_ctat vbp_ctat vbp_ctat}} \
+    {mos MQT sg13_lv_pmos 1 1 {vdd pcas} vbp_casc} \
+    {mos MQR sg13_lv_pmos 6.4 0.5 {pcas vbp_casc} vbp_casc} \
+    {mos MCI sg13_lv_pmos 1.6 0.5 {vdd cb} pbias} \
+    {mos MOB1 sg13_lv_pmos 1.28 0.5 {vdd bias_n} pbias} \
+    {mos MOB4 sg13_lv_pmos 1 1 {vdd bias_p} bias_p} \
+    {mos MOC sg13_lv_pmos 1 1 {vdd timer} bias_p} \
+]]
+
+# DAC reference diodes and their copy for the range change. MXD keeps the schematic's 35 fingers,
+# each rounded to 0.51 um (17.85 um in all against 17.76 um).
+lappend rows [list pmos [list \
+    [list mos MD sg13_lv_pmos 0.5 4 [alt 16 vdd vbp_dac] [gate 16 vbp_dac]] \
+    {mos MH sg13_lv_pmos 4.6 1 {vdd vbp_dac} vbp_dac} \
+    [list mos MXH sg13_lv_pmos 5.105 1 [alt 2 copy_src dac_copy] [gate 2 dac_copy]] \
+    [list mos MXD sg13_lv_pmos 0.51 4 [alt 35 copy_src dac_copy] [gate 35 dac_copy]] \
+    {mos MXS sg13_lv_pmos 16 0.13 {vdd copy_src} speed} \
+    {mos MXLP sg13_lv_pmos 8 0.13 {vbp_dac dac_copy} drive_b} \
+    {mos MXPP sg13_lv_pmos 2 0.13 {vbp_dac dac_copy} speedb} \
+    {mos MI1 sg13_lv_pmos 1 0.13 {vdd speedb} speed} \
+    {mos MS1 sg13_lv_pmos 8 0.13 {vbp_tail tail_sw} speedb} \
+    {mos MS2 sg13_lv_pmos 0.5 0.13 {vdd tail_sw} speed} \
+]]
+
+# PMOS side of the line copies and the one-shot
+lappend rows [list pmos [list \
+    [list mos MBTD sg13_lv_pmos 12.8 0.5 [alt 4 vdd tail_copy] [gate 4 tail_gate]] \
+    {mos MTP sg13_lv_pmos 4 0.13 {tail_copy vbp_tail} drive_b} \
+    [list mos MPFD sg13_lv_pmos 12.8 0.5 [alt 2 vdd fold_top] [gate 2 tail_gate]] \
+    [list mos MQTD sg13_lv_pmos 1 1 [alt 2 vdd casc_top] [gate 2 casc_gate]] \
+    [list mos MQRD sg13_lv_pmos 6.4 0.5 [alt 2 casc_top casc_copy] [gate 2 casc_gate]] \
+    {mos MCP sg13_lv_pmos 1 0.13 {casc_copy vbp_casc} drive_b} \
+    {mos MGP sg13_lv_pmos 2 0.13 {tail_gate vbp_tail} drive_b} \
+    {mos MKG sg13_lv_pmos 1 0.13 {cascode_gate ncg} drive_b} \
+    {mos MQP sg13_lv_pmos 1 0.13 {casc_gate vbp_casc} drive_b} \
+    {mos MVP sg13_lv_pmos 2 0.13 {vdd drive} run_b} \
+    {mos MWS sg13_lv_pmos 1.5 1 {vdd drive_b_tail} bias_p} \
+    {mos MWP sg13_lv_pmos 2 0.13 {drive_b_tail drive_b} run} \
+    {mos MLP sg13_lv_pmos 1 0.13 {vdd hold} released} \
+    {mos MGK sg13_lv_pmos 0.15 60 {tail_gate vbp_tail} vss} \
+    {mos MKK sg13_lv_pmos 0.15 60 {cascode_gate ncg} vss} \
+]]
+
+# Geometry
+
+set gap 0.9
+set well_gap 4.5
+set track_pitch 0.6
+set lane_pitch 0.6
+set m4 0.26
+
+proc pitch_of {w l} { expr {$l + ($w < 0.3 ? 0.44 : 0.38)} }
+
+# kit cell pins: x and y of a via in the pin's metal1, from the LEF
+array set cell_width {sg13g2_dlygate4sd3_1 4.32 sg13g2_xor2_1 3.84 sg13g2_inv_1 1.44}
+array set pin_at {
+    sg13g2_dlygate4sd3_1,A {0.6 1.745} sg13g2_dlygate4sd3_1,X {3.91 2.6}
+    sg13g2_xor2_1,A {0.51 1.69} sg13g2_xor2_1,B {2.21 1.69} sg13g2_xor2_1,X {3.58 2.6}
+    sg13g2_inv_1,A {0.47 1.685} sg13g2_inv_1,Y {0.97 2.6}
+}
+
+# Unit width to the left and right of its centre, and its height above the row's base
+proc unit_extent {unit} {
+    lassign $unit kind name
+    switch $kind {
+        mos {
+            lassign $unit kind name model w l cols
+            set half [expr {([llength $cols] - 1) * [pitch_of $w $l] / 2.0}]
+            return [list [expr {$half + 1.4}] [expr {$half + 0.7}] [expr {max($w, 0.3) + 2.4}]]
+        }
+        res {
+            lassign $unit kind name w l
+            return [list [expr {$w / 2.0 + 0.5}] [expr {$w / 2.0 + 0.5}] [expr {$l + 1.3}]]
+        }
+        mim {
+            set side [lindex $unit 2]
+            return [list [expr {$side / 2.0 + 0.8}] [expr {$side / 2.0 + 0.8}] [expr {$side + 4.9}]]
+        }
+        cells {
+            global cell_width
+            set width 0
+            foreach {inst cell pins} [lindex $unit 1] { set width [expr {$width + $cell_width($cell)}] }
+            return [list 1.6 [expr {$width + 0.4}] 7.5]
+        }
+    }
+}
+
+# The record of each unit's pins: items of "net x dy dir" with dy above the row's base
+set terms {}
+
+# Pass 1: x of every unit, and the height of each row
+set nrows [llength $rows]
+set row_right 0
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] kind units
+    set x 0.0
+    set last_well ""
+    set height($r) 0
+    set placed {}
+    foreach unit $units {
+        lassign [unit_extent $unit] left right high
+        set well [expr {[lindex $unit 0] eq "mos" && [lsearch [lindex $unit 7] well] >= 0 ? [lindex [lindex $unit 7] [expr {[lsearch [lindex $unit 7] well] + 1}]] : "vdd"}]
+        if {$kind ne "pmos"} { set well vss }
+        if {$kind eq "pmos" && $last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
+        set last_well $well
+        set xc [expr {$x + $left}]
+        lappend placed [list $unit $xc $well [expr {$x}] [expr {$xc + $right}]]
+        set x [expr {$xc + $right + $gap}]
+        set height($r) [expr {max($height($r), $high)}]
+    }
+    set placement($r) $placed
+    set row_right [expr {max($row_right, $x)}]
+    set depth($r) [expr {$kind eq "passive" ? 0.3 : 2.2}]
+}
+
+# Terminals of each unit, relative to the row's base (dir up: to the channel above; down: below)
+proc mos_terms {unit xc r} {
+    global terms
+    lassign $unit kind name model w l cols gates options
+    set p [pitch_of $w $l]
+    set nf [expr {[llength $cols] - 1}]
+    set y [expr {$w < 0.3 ? 0.25 : $w / 2.0 + 0.095}]
+    set yt [expr {$y + $w / 2.0 - 0.095}]
+    set yg [expr {$yt + ($w < 0.3 ? 0.225 : 0.22)}]
+    set yu [expr {$yg + 0.55}]
+    set ygs [expr {$yu + 0.75}]
+    set yd -0.45
+    set colx {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend colx [expr {$xc + ($j - $nf / 2.0) * $p}] }
+    set fingx {}
+    for {set i 0} {$i < $nf} {incr i} { lappend fingx [expr {$xc + ($i - ($nf - 1) / 2.0) * $p}] }
+    set rail [expr {$model eq "sg13_lv_nmos" ? "vss" : ([lsearch $options well] >= 0 ? [lindex $options [expr {[lsearch $options well] + 1}]] : "vdd")}]
+    set nets {}
+    foreach net $cols { if {$net ne $rail && [lsearch $nets $net] < 0} { lappend nets $net } }
+    if {[lsearch $cols $rail] < 0} { set rail "" }
+    lassign $nets up down mid
+    if {[llength $nets] > 3} { error "$name has more than three source and drain nets" }
+    set dummies [expr {[lsearch $options dummies] >= 0}]
+    set runs {}
+    set first [expr {$dummies ? 1 : 0}]
+    set end [expr {$dummies ? $nf - 1 : $nf}]
+    for {set i $first} {$i < $end} {incr i} {
+        set net [lindex $gates $i]
+        if {[llength $runs] && [lindex $runs end 0] eq $net && [lindex $runs end 2] == $i - 1} {
+            lset runs end 2 $i
+        } else {
+            lappend runs [list $net $i $i]
+        }
+    }
+    set d [dict create name $name model $model w $w l $l nf $nf y $y yt $yt yg $yg yu $yu ygs $ygs yd $yd \
+        colx $colx fingx $fingx cols $cols gates $gates rail $rail up $up down $down mid $mid runs $runs dummies $dummies]
+    if {$up ne ""} { lappend terms [list $r $up [expr {[lindex $colx 0] - 0.55}] $yu up] }
+    if {$down ne ""} { lappend terms [list $r $down [expr {[lindex $colx end] + 0.55}] $yd down] }
+    if {$mid ne ""} { lappend terms [list $r $mid [expr {[lindex $colx 0] - 1.25}] [expr {$y - 0.095}] up] }
+    foreach run $runs {
+        lassign $run net i j
+        lappend terms [list $r $net [lindex $fingx [expr {($i + $j) / 2}]] $ygs up]
+    }
+    return $d
+}
+
+for {set r 0} {$r < $nrows} {incr r} {
+    set segments($r) {}
+    set drawn($r) {}
+    foreach item $placement($r) {
+        lassign $item unit xc well xl xr
+        switch [lindex $unit 0] {
+            mos {
+                lappend drawn($r) [list mos [mos_terms $unit $xc $r] $well $xl $xr]
+                if {[llength $segments($r)] && [lindex $segments($r) end 0] eq $well} {
+                    lset segments($r) end 2 $xr
+                } else {
+                    lappend segments($r) [list $well $xl $xr]
+                }
+            }
+            res {
+                lassign $unit kind name w l top bottom
+                lappend drawn($r) [list res $name $w $l $top $bottom $xc]
+            }
+            mim {
+                lassign $unit kind name side net
+                lappend drawn($r) [list mim $name $side $net $xc]
+                lappend terms [list $r $net $xc [expr {$side + 3.7}] up]
+                lappend terms [list $r vss $xc 0.5 down]
+            }
+            cells {
+                set x0 [expr {$xc}]
+                lappend drawn($r) [list cells [lindex $unit 1] $x0]
+                foreach {inst cell pins} [lindex $unit 1] {
+                    foreach {pin net} $pins {
+                        lassign $pin_at($cell,$pin) px py
+                        lappend terms [list $r $net [expr {$x0 + $px}] [expr {1.8 + $py}] up]
+                    }
+                    set x0 [expr {$x0 + $cell_width($cell)}]
+                }
+                lappend terms [list $r vdd [expr {$xc - 0.9}] 6.38 up]
+                lappend terms [list $r vss [expr {$xc - 0.9}] 1.0 down]
+            }
+        }
+    }
+    foreach segment $segments($r) {
+        lassign $segment net xl xr
+        lappend terms [list $r $net [expr {$xl - 0.8}] -1.4 down]
+    }
+}
+
+# Resistor pads: neighbours on a strapped net are joined directly, every other pad is a terminal
+for {set r 0} {$r < $nrows} {incr r} {
+    set previous {}
+    foreach item $drawn($r) {
+        if {[lindex $item 0] ne "res"} { continue }
+        lassign $item kind name w l top bottom xc
+        foreach net [list $top $bottom] dy [list [expr {0.3 + $l + 0.48}] 0.3] dir {up down} {
+            if {[lsearch $strapped $net] < 0} { lappend terms [list $r $net $xc $dy $dir] }
+        }
+    }
+}
+
+# Channels: channel c lies below row c. Its lower tracks take the row below's nets, its upper tracks
+# the row above's, so that the metal4 drops from the two sides never meet.
+for {set c 0} {$c <= $nrows} {incr c} { set lower($c) {}; set upper($c) {} }
+foreach term $terms {
+    lassign $term r net x dy dir
+    if {$dir eq "up"} {
+        set c [expr {$r + 1}]
+        if {[lsearch $lower($c) $net] < 0} { lappend lower($c) $net }
+    } else {
+        if {[lsearch $upper($r) $net] < 0} { lappend upper($r) $net }
+    }
+}
+
+# Row bases and track heights from the bottom up
+set y 0.0
+for {set c 0} {$c <= $nrows} {incr c} {
+    set n [expr {[llength $lower($c)] + [llength $upper($c)]}]
+    set k 0
+    foreach net [concat $lower($c) $upper($c)] half [concat [lrepeat [llength $lower($c)] lower] [lrepeat [llength $upper($c)] upper]] {
+        if {$net eq ""} { continue }
+        set track_y($c,$half,$net) [expr {$y + 0.6 + $k * $track_pitch}]
+        incr k
+    }
+    set y [expr {$y + 1.2 + $n * $track_pitch}]
+    if {$c < $nrows} {
+        set base($c) [expr {$y + $depth($c)}]
+        set y [expr {$base($c) + $height($c)}]
+    }
+}
+set y_top $y
+
+# Nets on more than one track get a metal4 lane at the left
+set lanes {}
+foreach key [array names track_y] {
+    lassign [split $key ,] c half net
+    lappend tracks_of($net) $key
+}
+foreach net [lsort [array names tracks_of]] {
+    if {[llength $tracks_of($net)] > 1 || [lsearch {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} $net] >= 0} {
+        lappend lanes $net
+    }
+}
+set x_lane0 -3.0
+set k 0
+foreach net $lanes { set lane_x($net) [expr {$x_lane0 - $k * $lane_pitch}]; incr k }
+
+# Drawing
+
+begin_cell annbuf_bias
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load annbuf_bias
+
+proc generate {name model params x y} {
+    global top
+    box 0 0 0 0
+    magic::gencell sg13g2::$model gen {*}$params
+    set def [instance list celldef gen]
+    select cell gen
+    delete
+    cellname rename $def ${top}_$name
+    box 0 0 0 0
+    getcell ${top}_$name child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc draw_mos {d b} {
+    foreach key {name model w l nf y yt yg yu ygs yd colx fingx cols gates rail up down mid runs dummies} { set $key [dict get $d $key] }
+    set y [expr {$b + $y}]
+    foreach key {yt yg yu ygs yd} { set $key [expr {$b + [set $key]}] }
+    set xc [expr {([lindex $colx 0] + [lindex $colx end]) / 2.0}]
+    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0] $xc $y
+    set ym [expr {$y - 0.095}]
+    set tie_top [expr {$b - 0.9}]
+
+    # sources and drains: up on metal2 above the gate, down on metal2 below, the rail on metal1 to the tie
+    set ups {}
+    set downs {}
+    foreach net $cols x $colx {
+        if {$net eq $rail} {
+            rect metal1 [expr {$x - 0.15}] [expr {$tie_top - 0.2}] [expr {$x + 0.15}] $ym
+        } elseif {$net eq $up} {
+            rect metal2 [expr {$x - 0.1}] $ym [expr {$x + 0.1}] $yu
+            lappend ups $x
+        } elseif {$net eq $down} {
+            rect metal2 [expr {$x - 0.1}] $yd [expr {$x + 0.1}] $ym
+            lappend downs $x
+        } else {
+            via 2 $x $ym
+            lappend mids $x
+        }
+    }
+    if {[llength $ups]} {
+        set xe [expr {[lindex $colx 0] - 0.55}]
+        hwire metal2 $yu $xe [lindex $ups end]
+        stack $xe $yu 2 4
+    }
+    if {[llength $downs]} {
+        set xe [expr {[lindex $colx end] + 0.55}]
+        hwire metal2 $yd [lindex $downs 0] $xe
+        stack $xe $yd 2 4
+    }
+    if {[info exists mids]} {
+        set xe [expr {[lindex $colx 0] - 1.25}]
+        hwire m3 $ym $xe [lindex $mids end]
+        stack $xe $ym 3 4
+    }
+
+    # gates: a metal1 bar along each run of fingers on one net, and a riser to a via stack above the up bus
+    foreach run $runs {
+        lassign $run net i j
+        rect metal1 [lindex $fingx $i] [expr {$yg - 0.08}] [lindex $fingx $j] [expr {$yg + 0.08}]
+        set xr [lindex $fingx [expr {($i + $j) / 2}]]
+        rect metal1 [expr {$xr - 0.1}] $yg [expr {$xr + 0.1}] $ygs
+        stack $xr $ygs 1 4
+    }
+
+    # dummy gates to their outer column
+    if {$dummies} {
+        foreach i [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
+            set xf [lindex $fingx $i]
+            set xo [lindex $colx $j]
+            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + 0.08}]
+            rect metal1 [expr {min($xo, $xf)}] [expr {$yg - 0.08}] [expr {max($xo, $xf)}] [expr {$yg + 0.08}]
+        }
+    }
+}
+
+for {set r 0} {$r < $nrows} {incr r} {
+    set b $base($r)
+    set kind [lindex $rows $r 0]
+    foreach item $drawn($r) {
+        switch [lindex $item 0] {
+            mos { draw_mos [lindex $item 1] $b }
+            res {
+                lassign $item kind name w l top bottom xc
+                set yc [expr {$b + 0.3 + 0.24 + $l / 2.0}]
+                generate $name rppd [list w $w l $l bar 0 guard 0 doports 0] $xc $yc
+                foreach net [list $top $bottom] yp [list [expr {$yc + $l / 2.0 + 0.24}] [expr {$yc - $l / 2.0 - 0.24}]] {
+                    if {[lsearch $strapped $net] < 0} {
+                        stack $xc $yp 2 4
+                    } else {
+                        lappend pads($net) [list $xc $yp]
+                    }
+                }
+            }
+            mim {
+                lassign $item kind name side net xc
+                set yc [expr {$b + 1.9 + $side / 2.0}]
+                mim $name $side $side $xc $yc
+                # top plate on TopMetal1 out past the bottom plate, bottom plate on a Metal5 tab
+                set yo [expr {$b + $side + 3.7}]
+                stack $xc $yo 4 5
+                square via5 $xc $yo 0.62
+                rect metal6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$yo + 0.82}]
+                set yb [expr {$b + 0.5}]
+                rect metal5 [expr {$xc - 0.5}] [expr {$yb - 0.25}] [expr {$xc + 0.5}] $yc
+                stack $xc $yb 4 5
+            }
+            cells {
+                lassign $item kind list x0
+                set xs $x0
+                set yr [expr {$b + 1.8}]
+                foreach {inst cell pins} $list {
+                    box 0 0 0 0
+                    getcell $cell child 0 0 parent [um $xs] [um $yr]
+                    identify $inst
+                    foreach {pin net} $pins {
+                        lassign $pin_at($cell,$pin) px py
+                        set xp [expr {$xs + $px}]
+                        set yp [expr {$yr + $py}]
+                        square via1 $xp $yp 0.19
+                        rect metal2 [expr {$xp - 0.1}] [expr {$yp - 0.36}] [expr {$xp + 0.1}] [expr {$yp + 0.36}]
+                        via 2 $xp $yp
+                        rect metal3 [expr {$xp - 0.1}] [expr {$yp - 0.36}] [expr {$xp + 0.1}] [expr {$yp + 0.36}]
+                        via 3 $xp $yp
+                        vwire m4 $xp $yp $yp $::m4
+                    }
+                    set xs [expr {$xs + $cell_width($cell)}]
+                }
+                # rails to a substrate tie below and an n-well tie above
+                set xl [expr {$x0 - 1.5}]
+                tie p $xl [expr {$b + 0.5}] $xs [expr {$b + 1.5}]
+                rect metal1 $x0 [expr {$b + 1.4}] $xs [expr {$yr + 0.1}]
+                rect nwell [expr {$xl - 0.3}] [expr {$yr + 2.4}] [expr {$xs + 0.3}] [expr {$b + 7.2}]
+                tie n $xl [expr {$b + 5.88}] $xs [expr {$b + 6.88}]
+                rect metal1 $x0 [expr {$yr + 3.68}] $xs [expr {$b + 6.0}]
+                stack [expr {$x0 - 0.9}] [expr {$b + 6.38}] 1 4
+                stack [expr {$x0 - 0.9}] [expr {$b + 1.0}] 1 4
+            }
+        }
+    }
+
+    # ties under each row, in an n-well for the PMOS rows
+    foreach segment $segments($r) {
+        lassign $segment net xl xr
+        if {$kind eq "pmos"} {
+            set high 0
+            foreach item $drawn($r) {
+                if {[lindex $item 0] eq "mos" && [lindex $item 3] >= $xl && [lindex $item 4] <= $xr} {
+                    set high [expr {max($high, [dict get [lindex $item 1] w])}]
+                }
+            }
+            rect nwell [expr {$xl - 1.7}] [expr {$b - 2.2}] [expr {$xr + 0.6}] [expr {$b + $high + 0.5}]
+            tie n [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
+        } else {
+            tie p [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
+        }
+        stack [expr {$xl - 0.8}] [expr {$b - 1.4}] 1 4
+    }
+}
+
+# straps between resistor pads
+foreach net [array names pads] {
+    lassign $pads($net) a b
+    lassign $a x1 y1
+    lassign $b x2 y2
+    rect metal2 $x1 [expr {$y1 - 0.185}] $x2 [expr {$y1 + 0.185}]
+}
+
+# Metal4 drops from every terminal to its track, and the tracks
+foreach term $terms {
+    lassign $term r net x dy dir
+    set yt [expr {$base($r) + $dy}]
+    set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
+    set yk $track_y($key)
+    vwire m4 $x $yt $yk $m4
+    via 3 $x $yk
+    lappend track_x($key) $x
+}
+foreach key [array names track_x] {
+    lassign [split $key ,] c half net
+    set xs $track_x($key)
+    if {[info exists lane_x($net)]} { lappend xs $lane_x($net); via 3 $lane_x($net) $track_y($key) }
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.4)}]
+    hwire m3 $track_y($key) $lo $hi
+}
+
+# Lanes
+foreach net $lanes {
+    set ys {}
+    foreach key $tracks_of($net) { lappend ys $track_y($key) }
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [expr {max([tcl::mathfunc::max {*}$ys], $lo + 0.6)}]
+    vwire m4 $lane_x($net) $lo $hi $m4
+}
+
+# Ports
+foreach net {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} {
+    set key [lindex $tracks_of($net) 0]
+    label_port $net metal4 $lane_x($net) $track_y($key)
+}
+
+finish_cell
