@@ -253,7 +253,8 @@ for {set r 0} {$r < $nrows} {incr r} {
     set placed {}
     foreach unit $units {
         lassign [unit_extent $unit] left right high
-        set well [expr {[lindex $unit 0] eq "mos" && [lsearch [lindex $unit 7] well] >= 0 ? [lindex [lindex $unit 7] [expr {[lsearch [lindex $unit 7] well] + 1}]] : "vdd"}]
+        set options [lrange $unit 8 end]
+        set well [expr {[lindex $unit 0] eq "mos" && [lsearch $options well] >= 0 ? [lindex $options [expr {[lsearch $options well] + 1}]] : "vdd"}]
         if {$kind ne "pmos"} { set well vss }
         if {$kind eq "pmos" && $last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
         set last_well $well
@@ -270,7 +271,8 @@ for {set r 0} {$r < $nrows} {incr r} {
 # Terminals of each unit, relative to the row's base (dir up: to the channel above; down: below)
 proc mos_terms {unit xc r} {
     global terms
-    lassign $unit kind name model w l cols gates options
+    lassign $unit kind name model w l cols gates
+    set options [lrange $unit 8 end]
     set p [pitch_of $w $l]
     set nf [expr {[llength $cols] - 1}]
     set y [expr {$w < 0.3 ? 0.25 : $w / 2.0 + 0.095}]
@@ -347,8 +349,8 @@ for {set r 0} {$r < $nrows} {incr r} {
                     }
                     set x0 [expr {$x0 + $cell_width($cell)}]
                 }
-                lappend terms [list $r vdd [expr {$xc - 0.9}] 6.38 up]
-                lappend terms [list $r vss [expr {$xc - 0.9}] 1.0 down]
+                lappend terms [list $r vdd [expr {$xc - 0.9}] 5.58 up]
+                lappend terms [list $r vss [expr {$xc - 0.9}] 1.8 down]
             }
         }
     }
@@ -436,12 +438,21 @@ proc generate {name model params x y} {
     identify $name
 }
 
+# A via3 with metal4 past it at both ends, because a drop or a lane may end on it (M4.c1)
+proc landing {x y} {
+    via 3 $x $y
+    rect metal4 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+
 proc draw_mos {d b} {
     foreach key {name model w l nf y yt yg yu ygs yd colx fingx cols gates rail up down mid runs dummies} { set $key [dict get $d $key] }
     set y [expr {$b + $y}]
     foreach key {yt yg yu ygs yd} { set $key [expr {$b + [set $key]}] }
     set xc [expr {([lindex $colx 0] + [lindex $colx end]) / 2.0}]
-    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0] $xc $y
+    # On a finger under 0.3 um the gate contact runs the full length and comes within 0.15 um of the
+    # column contacts (M1.b), so it is shortened to 90% of the gate.
+    set cover [expr {$w < 0.3 ? 90 : 100}]
+    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0 polycov $cover] $xc $y
     set ym [expr {$y - 0.095}]
     set tie_top [expr {$b - 0.9}]
 
@@ -449,6 +460,9 @@ proc draw_mos {d b} {
     set ups {}
     set downs {}
     foreach net $cols x $colx {
+        # the column's own metal is below the minimum area on narrow fingers
+        rect metal2 [expr {$x - 0.1}] [expr {$ym - 0.2}] [expr {$x + 0.1}] [expr {$ym + 0.55}]
+        if {$w < 0.6} { rect metal1 [expr {$x - 0.15}] [expr {$ym - 0.3}] [expr {$x + 0.15}] [expr {$ym + 0.1}] }
         if {$net eq $rail} {
             rect metal1 [expr {$x - 0.15}] [expr {$tie_top - 0.2}] [expr {$x + 0.15}] $ym
         } elseif {$net eq $up} {
@@ -541,24 +555,20 @@ for {set r 0} {$r < $nrows} {incr r} {
                         lassign $pin_at($cell,$pin) px py
                         set xp [expr {$xs + $px}]
                         set yp [expr {$yr + $py}]
-                        square via1 $xp $yp 0.19
+                        via 1 $xp $yp
                         rect metal2 [expr {$xp - 0.1}] [expr {$yp - 0.36}] [expr {$xp + 0.1}] [expr {$yp + 0.36}]
                         via 2 $xp $yp
                         rect metal3 [expr {$xp - 0.1}] [expr {$yp - 0.36}] [expr {$xp + 0.1}] [expr {$yp + 0.36}]
-                        via 3 $xp $yp
-                        vwire m4 $xp $yp $yp $::m4
+                        landing $xp $yp
                     }
                     set xs [expr {$xs + $cell_width($cell)}]
                 }
-                # rails to a substrate tie below and an n-well tie above
-                set xl [expr {$x0 - 1.5}]
-                tie p $xl [expr {$b + 0.5}] $xs [expr {$b + 1.5}]
-                rect metal1 $x0 [expr {$b + 1.4}] $xs [expr {$yr + 0.1}]
-                rect nwell [expr {$xl - 0.3}] [expr {$yr + 2.4}] [expr {$xs + 0.3}] [expr {$b + 7.2}]
-                tie n $xl [expr {$b + 5.88}] $xs [expr {$b + 6.88}]
-                rect metal1 $x0 [expr {$yr + 3.68}] $xs [expr {$b + 6.0}]
-                stack [expr {$x0 - 0.9}] [expr {$b + 6.38}] 1 4
-                stack [expr {$x0 - 0.9}] [expr {$b + 1.0}] 1 4
+                # The kit cells carry their own well and substrate ties under the rails. The rails are
+                # brought out to the left for their via stacks.
+                rect metal1 [expr {$x0 - 1.2}] [expr {$yr - 0.22}] $x0 [expr {$yr + 0.22}]
+                rect metal1 [expr {$x0 - 1.2}] [expr {$yr + 3.56}] $x0 [expr {$yr + 4.0}]
+                stack [expr {$x0 - 0.9}] [expr {$yr + 3.78}] 1 4
+                stack [expr {$x0 - 0.9}] $yr 1 4
             }
         }
     }
@@ -597,13 +607,13 @@ foreach term $terms {
     set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
     set yk $track_y($key)
     vwire m4 $x $yt $yk $m4
-    via 3 $x $yk
+    landing $x $yk
     lappend track_x($key) $x
 }
 foreach key [array names track_x] {
     lassign [split $key ,] c half net
     set xs $track_x($key)
-    if {[info exists lane_x($net)]} { lappend xs $lane_x($net); via 3 $lane_x($net) $track_y($key) }
+    if {[info exists lane_x($net)]} { lappend xs $lane_x($net); landing $lane_x($net) $track_y($key) }
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.4)}]
     hwire m3 $track_y($key) $lo $hi
