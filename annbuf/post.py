@@ -42,6 +42,11 @@ def startup(folder):
     return {"time_us": measure.startup_time(table["time"], table["v(vdd)"], -table["i(vdd)"]) * 1e6}
 
 
+def bias(folder):
+    table = waves.read_table(folder / "bias.txt", ["time", "v(vdd)", "i(vtail)"])
+    return {"startup_us": measure.startup_time(table["time"], table["v(vdd)"], table["i(vtail)"]) * 1e6}
+
+
 def range_change(folder):
     table = waves.read_table(folder / "range.txt", ["time", "v(speed)", "v(cs)"])
     recovery, excursion = measure.range_recovery(table["time"], table["v(speed)"], table["v(cs)"])
@@ -64,7 +69,7 @@ def psrr(folder):
 
 
 BENCHES = {"step": step, "loopgain": loopgain, "boostloop": boostloop, "startup": startup, "noise": noise, "psrr": psrr,
-           "range": range_change}
+           "range": range_change, "bias": bias}
 
 
 def main(argv=None):

@@ -115,3 +115,41 @@ def test_range_fails_on_a_garbled_table(tmp_path, capsys):
     (tmp_path / "range.txt").write_text("\n".join(lines) + "\n")
     assert post.main(["range", str(tmp_path)]) == 1
     assert "no number" in capsys.readouterr().err
+
+
+def bias_run(folder, ramp=1e-6, delay=2e-6, final=50e-6):
+    """A supply ramp to 1.2 V, and a tail current that rises with a 0.5 us time constant from delay after the
+    supply reaches 90%."""
+    time = np.linspace(0, ramp + 20e-6, 20001)
+    supply = 1.2 * np.clip(time / ramp, 0, 1)
+    ready = 0.9 * ramp
+    current = final * np.where(time > ready + delay, 1 - np.exp(-(time - ready - delay) / 0.5e-6), 0)
+    write_table(folder / "bias.txt", ["time", "v(vdd)", "i(vtail)"], [time, supply, current])
+
+
+def test_bias_times_the_tail_current_from_the_supply(tmp_path, capsys):
+    bias_run(tmp_path)
+    assert post.main(["bias", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # within 5% of final 0.5 us * ln(20) after the delay
+    assert float(figures["startup_us"]) == pytest.approx(2 + 0.5 * math.log(20), rel=0.01)
+
+
+def test_bias_fails_on_a_missing_file(tmp_path, capsys):
+    assert post.main(["bias", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bias_fails_on_a_garbled_table(tmp_path, capsys):
+    bias_run(tmp_path)
+    lines = (tmp_path / "bias.txt").read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x")
+    (tmp_path / "bias.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["bias", str(tmp_path)]) == 1
+    assert "no number" in capsys.readouterr().err
+
+
+def test_bias_fails_when_the_tail_never_starts(tmp_path, capsys):
+    bias_run(tmp_path, final=1e-9)
+    assert post.main(["bias", str(tmp_path)]) == 1
+    assert "never started" in capsys.readouterr().err
