@@ -32,9 +32,11 @@ Xadc out cs low_in dvdd 0 bench_adc
 
 * The amplifier's tail can't be probed inside its extraction, so a copy of MT0 (same size, gate on vbp_tail)
 * has its drain held at the tail's working level. Its current is the tail bias current, and it adds only a
-* gate to vbp_tail, as a fifth tail leg would.
+* gate to vbp_tail, as a fifth tail leg would. The level follows the supply while the supply is below it,
+* so that the drain junction never conducts during the ramp.
 XMcopy tcopy vbp_tail vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 m=1
-Vtail tcopy 0 {vtail}
+Vtail tcopy held 0
+Bheld held 0 v=min({vtail}, v(vdd))
 
 .tran 1n {tstop} 0 {tramp/200}
 
