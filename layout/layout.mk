@@ -7,12 +7,14 @@ LAYOUT_PNG := doc/annbuf_layout.png
 
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
-# Magic carries on after a Tcl error, so its log is searched as well.
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+# Magic carries on after a Tcl error, so its log is searched as well. Magic writes rppd without EXTBlock,
+# which KLayout then adds over each resistor's salicide block.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@! grep -n '^Error' $(@D)/$*.log && test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; rm -f $@; exit 1; }
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 # the amplifier first, then the other leaves by name
 $(LAYOUT_PNG): $(LAYOUT_GDS) layout/layout_png.py
