@@ -225,3 +225,65 @@ proc alternate {nf source drain} {
 }
 
 proc repeat {n item} { lrepeat $n {*}$item }
+
+# Switch rows of 0.13 um (annbuf_fbsw, annbuf_slicer)
+
+# Generator device with its gate contacts on one side only (top or bottom), so that every source and drain
+# stripe can run on metal2 past the other side. The generator moves the channel away from the contacts, so
+# the cell is shifted back to put the channel at y. Under 0.3 um the generator draws the contact heads 0.3 um
+# wide, and pady takes that width. Naming viagate keeps block from lengthening the pads on both sides.
+proc sided_block {name model w l cols gates x y side} {
+    global blk
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set nf [expr {[llength $cols] - 1}]
+    set shift [expr {$w < 0.3 ? 0.135 : 0.095}]
+    # A single finger's via gate pad lies within 0.21 um of its stripes below 1 um, so it gets a metal1 pad
+    # and a via of its own further out.
+    set via [expr {$nf > 1 ? 100 : 0}]
+    block $name $model $w $l $cols $gates $x [expr {$y + $sign * $shift}] \
+        [list topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] viagate $via]
+    dict set blk($name) y $y
+    dict set blk($name) w [expr {max($w, 0.3)}]
+    set yp [pady $name $side]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xf [fingx $name $i]
+        if {$via} {
+            rect metal2 [expr {$xf - 0.14}] $yp [expr {$xf + 0.14}] [expr {$yp + $sign * 0.5}]
+        } else {
+            rect metal1 [expr {$xf - 0.13}] $yp [expr {$xf + 0.13}] [expr {$yp + $sign * 0.5}]
+            rect metal2 [expr {$xf - 0.2}] [expr {$yp + $sign * 0.1}] [expr {$xf + 0.2}] [expr {$yp + $sign * 0.5}]
+            via 1 $xf [expr {$yp + $sign * 0.3}]
+        }
+    }
+    # the generator's metal1 gate pads of 0.13 um fingers sit closer than 0.18 um, so pads of one net are joined
+    for {set i 0} {$i < $nf - 1} {incr i} {
+        if {[lindex $gates $i] eq [lindex $gates [expr {$i + 1}]]} {
+            rect metal1 [fingx $name $i] [expr {$yp - 0.105}] [fingx $name [expr {$i + 1}]] [expr {$yp + 0.105}]
+        }
+    }
+}
+
+# Metal3 bus over the lengthened gate pads of a sided_block, on the fingers of net
+proc sidebus {b net side args} {
+    set y [expr {[pady $b $side] + ($side eq "top" ? 0.3 : -0.3)}]
+    netbus $b $y gates fingx $net $args
+}
+
+# Source and drain stripes of net run on metal2 from the device to a metal3 wire at y, stretched to any x given
+proc reach {b net y args} {
+    set y0 [get $b y]
+    set past [expr {$y > $y0 ? 0.1 : -0.1}]
+    set xs $args
+    set j 0
+    foreach n [get $b cols] {
+        if {$n eq $net} {
+            set x [colx $b $j]
+            vwire m2 $x $y0 [expr {$y + $past}] 0.2
+            via 2 $x $y
+            lappend xs $x
+        }
+        incr j
+    }
+    minimum_wire $y $xs
+    return $y
+}

@@ -52,21 +52,3 @@ C {lab_pin.sym} 120 370 0 1 {name=l22 lab=open_n}
 C {lab_pin.sym} 120 400 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 120 430 0 1 {name=l24 lab=vss}
 T {open_n follows open within 0.15 ns at the slow corner} 60 480 0 0 0.2 0.2 {}
-
-T {wire loads} 640 140 0 0 0.3 0.3 {}
-T {Estimated wire loads, ideal capacitors to vss} 640 180 0 0 0.2 0.2 {}
-C {capa.sym} 680 280 0 0 {name=CWINM m=1 value=3f}
-C {lab_pin.sym} 680 250 0 0 {name=l31 lab=inm}
-C {lab_pin.sym} 680 310 0 0 {name=l32 lab=vss}
-C {capa.sym} 820 280 0 0 {name=CWOUT m=1 value=4f}
-C {lab_pin.sym} 820 250 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 820 310 0 0 {name=l34 lab=vss}
-C {capa.sym} 960 280 0 0 {name=CWIN m=1 value=3f}
-C {lab_pin.sym} 960 250 0 0 {name=l35 lab=in}
-C {lab_pin.sym} 960 310 0 0 {name=l36 lab=vss}
-C {capa.sym} 1100 280 0 0 {name=CWOPEN m=1 value=1f}
-C {lab_pin.sym} 1100 250 0 0 {name=l37 lab=open}
-C {lab_pin.sym} 1100 310 0 0 {name=l38 lab=vss}
-C {capa.sym} 1240 280 0 0 {name=CWOPENN m=1 value=1f}
-C {lab_pin.sym} 1240 250 0 0 {name=l39 lab=open_n}
-C {lab_pin.sym} 1240 310 0 0 {name=l40 lab=vss}

@@ -141,40 +141,3 @@ C {lab_pin.sym} 1420 -310 0 1 {name=l34 sig_type=std_logic lab=trimn}
 C {lab_pin.sym} 1420 -250 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -280 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Minimum inverter} 1480 -295 0 0 0.2 0.2 {}
-
-T {Wire-load estimates, not devices} 160 0 0 0 0.3 0.3 {}
-C {capa.sym} 200 100 0 0 {name=CW1
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 200 70 0 1 {name=l37 sig_type=std_logic lab=out}
-C {lab_pin.sym} 200 130 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 400 100 0 0 {name=CW2
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 70 0 1 {name=l39 sig_type=std_logic lab=first}
-C {lab_pin.sym} 400 130 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 600 100 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 70 0 1 {name=l41 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 600 130 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 800 100 0 0 {name=CW4
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 70 0 1 {name=l43 sig_type=std_logic lab=trimn}
-C {lab_pin.sym} 800 130 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 100 0 0 {name=CW5
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 70 0 1 {name=l45 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1000 130 0 1 {name=l46 sig_type=std_logic lab=vss}
