@@ -36,9 +36,9 @@ proc prow {name x cols gates} {
 
 begin_cell annbuf_fbsw
 
-# Feedback gate on the left, open inverter in the middle, input gate on the right, the input gate drawn as
-# the mirror image of the feedback gate. inm takes the inner columns of each gate, and every PMOS column
-# lies over an NMOS column of the same net, so their stripes meet on the same track.
+# Feedback gate on the left, open inverter in the middle, input gate on the right. The two gates are drawn
+# alike: inm on the inner columns, the PMOS over the NMOS and shifted towards the inverter, so
+# that every PMOS column lies over an NMOS column of the same net and their stripes meet on one track.
 nrow MFBN 0 [alternate $ng(MFBN) out inm] [repeat $ng(MFBN) open_n]
 prow MFBP [colx MFBN 5] [alternate $ng(MFBP) out inm] [repeat $ng(MFBP) open]
 
@@ -48,13 +48,13 @@ prow MINVP $x_inv {open_n vdd} {open}
 
 set x_trn 5.5
 nrow MTRN $x_trn [alternate $ng(MTRN) in inm] [repeat $ng(MTRN) open]
-prow MTRP [expr {$x_trn + $step / 2.0}] {inm in} {open_n}
+prow MTRP [expr {$x_trn - $step / 2.0}] {in inm} {open_n}
 
 # Metal4 lanes
 set x_open 2.6
 set x_supply [expr {$x_inv + 0.9}]
 set x_left [expr {[colx MFBN 0] - 0.9}]
-set x_right [expr {[colx MTRP 1] + 0.9}]
+set x_right [expr {[colx MTRN 2] + 0.9}]
 
 # Wells and ties
 set x1 [expr {$x_left - 0.8}]

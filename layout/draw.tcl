@@ -229,19 +229,20 @@ proc repeat {n item} { lrepeat $n {*}$item }
 # Switch rows of 0.13 um (annbuf_fbsw, annbuf_slicer)
 
 # Generator device with its gate contacts on one side only (top or bottom), so that every source and drain
-# stripe can run on metal2 past the other side. The generator moves the channel away from the contacts, so
-# the cell is shifted back to put the channel at y. Under 0.3 um the generator draws the contact heads 0.3 um
-# wide, and pady takes that width. Naming viagate keeps block from lengthening the pads on both sides.
-proc sided_block {name model w l cols gates x y side} {
+# stripe can run on metal2 past the other side. The generator moves the channel away from the contacts, by an
+# amount measured for each case below, so the cell is shifted back to put the channel at y. Under 0.3 um the
+# generator draws the contact heads 0.3 um wide, and pady takes that width. Naming viagate keeps block from
+# lengthening the pads on both sides.
+proc sided_block {name model w l cols gates x y side {extra {}}} {
     global blk
     set sign [expr {$side eq "top" ? 1 : -1}]
     set nf [expr {[llength $cols] - 1}]
-    set shift [expr {$w < 0.3 ? 0.135 : 0.095}]
+    set shift [expr {$w >= 0.3 ? 0.095 : ($l < 0.5 ? 0.135 : 0.1)}]
     # A single finger's via gate pad lies within 0.21 um of its stripes below 1 um, so it gets a metal1 pad
     # and a via of its own further out.
     set via [expr {$nf > 1 ? 100 : 0}]
     block $name $model $w $l $cols $gates $x [expr {$y + $sign * $shift}] \
-        [list topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] viagate $via]
+        [list topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] viagate $via {*}$extra]
     dict set blk($name) y $y
     dict set blk($name) w [expr {max($w, 0.3)}]
     set yp [pady $name $side]
@@ -259,6 +260,13 @@ proc sided_block {name model w l cols gates x y side} {
     for {set i 0} {$i < $nf - 1} {incr i} {
         if {[lindex $gates $i] eq [lindex $gates [expr {$i + 1}]]} {
             rect metal1 [fingx $name $i] [expr {$yp - 0.105}] [fingx $name [expr {$i + 1}]] [expr {$yp + 0.105}]
+        }
+    }
+    # narrow columns are below the metal1 minimum area, so their metal1 runs on past the channel
+    if {$w < 0.6} {
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xc [colx $name $j]
+            rect metal1 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] [expr {$y - $sign * 0.45}]
         }
     }
 }
