@@ -229,21 +229,32 @@ proc repeat {n item} { lrepeat $n {*}$item }
 # Switch rows of 0.13 um (annbuf_fbsw, annbuf_slicer)
 
 # Generator device with its gate contacts on one side only (top or bottom), so that every source and drain
-# stripe can run on metal2 past the other side. The generator moves the channel away from the contacts, by an
-# amount measured for each case below, so the cell is shifted back to put the channel at y. Under 0.3 um the
-# generator draws the contact heads 0.3 um wide, and pady takes that width. Naming viagate keeps block from
+# stripe can run on metal2 past the other side. The generator then moves the channel away from the contacts,
+# so the channel is found in the cell and the cell moved to put it at y. Naming viagate keeps block from
 # lengthening the pads on both sides.
 proc sided_block {name model w l cols gates x y side {extra {}}} {
-    global blk
+    global blk top
     set sign [expr {$side eq "top" ? 1 : -1}]
     set nf [expr {[llength $cols] - 1}]
-    set shift [expr {$w >= 0.3 ? 0.095 : ($l < 0.5 ? 0.135 : 0.1)}]
     # A single finger's via gate pad lies within 0.21 um of its stripes below 1 um, so it gets a metal1 pad
     # and a via of its own further out.
     set via [expr {$nf > 1 ? 100 : 0}]
-    block $name $model $w $l $cols $gates $x [expr {$y + $sign * $shift}] \
+    block $name $model $w $l $cols $gates $x $y \
         [list topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] viagate $via {*}$extra]
+    load ${top}_$name
+    box values -20000 -20000 20000 20000
+    select area [expr {[string match *pmos $model] ? "pmos" : "nmos"}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $top
+    set centre [expr {($y1 + $y2) / 2.0}]
+    select cell $name
+    move [expr {$centre > 0 ? "s" : "n"}] [um [expr {abs($centre)}]]
+    select clear
     dict set blk($name) y $y
+    # Under 0.3 um the generator draws the contact heads 0.3 um wide, and the finger pitch grows to l + 0.44 um.
+    # The record takes that width for pady and the length of that pitch for colx and fingx.
+    if {$w < 0.3} { dict set blk($name) l [expr {$l + 0.06}] }
     dict set blk($name) w [expr {max($w, 0.3)}]
     set yp [pady $name $side]
     for {set i 0} {$i < $nf} {incr i} {
