@@ -225,3 +225,84 @@ proc alternate {nf source drain} {
 }
 
 proc repeat {n item} { lrepeat $n {*}$item }
+
+# Switch rows of 0.13 um (annbuf_fbsw, annbuf_slicer)
+
+# Generator device with its gate contacts on one side only (top or bottom), so that every source and drain
+# stripe can run on metal2 past the other side. The generator then moves the channel away from the contacts,
+# so the channel is found in the cell and the cell moved to put it at y. Naming viagate keeps block from
+# lengthening the pads on both sides.
+proc sided_block {name model w l cols gates x y side {extra {}}} {
+    global blk top
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set nf [expr {[llength $cols] - 1}]
+    # A single finger's via gate pad lies within 0.21 um of its stripes below 1 um, so it gets a metal1 pad
+    # and a via of its own further out.
+    set via [expr {$nf > 1 ? 100 : 0}]
+    block $name $model $w $l $cols $gates $x $y \
+        [list topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] viagate $via {*}$extra]
+    load ${top}_$name
+    box values -20000 -20000 20000 20000
+    select area [expr {[string match *pmos $model] ? "pmos" : "nmos"}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $top
+    set centre [expr {($y1 + $y2) / 2.0}]
+    select cell $name
+    move [expr {$centre > 0 ? "s" : "n"}] [um [expr {abs($centre)}]]
+    select clear
+    dict set blk($name) y $y
+    # Under 0.3 um the generator draws the contact heads 0.3 um wide, and the finger pitch grows to l + 0.44 um.
+    # The record takes that width for pady and the length of that pitch for colx and fingx.
+    if {$w < 0.3} { dict set blk($name) l [expr {$l + 0.06}] }
+    dict set blk($name) w [expr {max($w, 0.3)}]
+    set yp [pady $name $side]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xf [fingx $name $i]
+        if {$via} {
+            rect metal2 [expr {$xf - 0.14}] $yp [expr {$xf + 0.14}] [expr {$yp + $sign * 0.5}]
+        } else {
+            rect metal1 [expr {$xf - 0.13}] $yp [expr {$xf + 0.13}] [expr {$yp + $sign * 0.5}]
+            rect metal2 [expr {$xf - 0.2}] [expr {$yp + $sign * 0.1}] [expr {$xf + 0.2}] [expr {$yp + $sign * 0.5}]
+            via 1 $xf [expr {$yp + $sign * 0.3}]
+        }
+    }
+    # the generator's metal1 gate pads of 0.13 um fingers sit closer than 0.18 um, so pads of one net are joined
+    for {set i 0} {$i < $nf - 1} {incr i} {
+        if {[lindex $gates $i] eq [lindex $gates [expr {$i + 1}]]} {
+            rect metal1 [fingx $name $i] [expr {$yp - 0.105}] [fingx $name [expr {$i + 1}]] [expr {$yp + 0.105}]
+        }
+    }
+    # narrow columns are below the metal1 minimum area, so their metal1 runs on past the channel
+    if {$w < 0.6} {
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xc [colx $name $j]
+            rect metal1 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] [expr {$y - $sign * 0.45}]
+        }
+    }
+}
+
+# Metal3 bus over the lengthened gate pads of a sided_block, on the fingers of net
+proc sidebus {b net side args} {
+    set y [expr {[pady $b $side] + ($side eq "top" ? 0.3 : -0.3)}]
+    netbus $b $y gates fingx $net $args
+}
+
+# Source and drain stripes of net run on metal2 from the device to a metal3 wire at y, stretched to any x given
+proc reach {b net y args} {
+    set y0 [get $b y]
+    set past [expr {$y > $y0 ? 0.1 : -0.1}]
+    set xs $args
+    set j 0
+    foreach n [get $b cols] {
+        if {$n eq $net} {
+            set x [colx $b $j]
+            vwire m2 $x $y0 [expr {$y + $past}] 0.2
+            via 2 $x $y
+            lappend xs $x
+        }
+        incr j
+    }
+    minimum_wire $y $xs
+    return $y
+}
