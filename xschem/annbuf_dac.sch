@@ -186,69 +186,3 @@ C {lab_pin.sym} 2720 130 0 1 {name=l526 lab=trim_n}
 C {lab_pin.sym} 2720 160 0 1 {name=l527 lab=vss}
 C {lab_pin.sym} 2720 190 0 1 {name=l528 lab=vss}
 T {Minimum inverters, the largest load is 16 switch gates} 60 240 0 0 0.2 0.2 {}
-
-T {wire loads} 60 300 0 0 0.3 0.3 {}
-T {Estimated wire loads, ideal capacitors to vss} 60 340 0 0 0.2 0.2 {}
-C {capa.sym} 100 440 0 0 {name=CWFOLDL m=1 value=4f}
-C {lab_pin.sym} 100 410 0 0 {name=l601 lab=foldl}
-C {lab_pin.sym} 100 470 0 0 {name=l602 lab=vss}
-C {capa.sym} 240 440 0 0 {name=CWFOLDR m=1 value=4f}
-C {lab_pin.sym} 240 410 0 0 {name=l603 lab=foldr}
-C {lab_pin.sym} 240 470 0 0 {name=l604 lab=vss}
-C {capa.sym} 380 440 0 0 {name=CWBIAS m=1 value=6f}
-C {lab_pin.sym} 380 410 0 0 {name=l605 lab=vbp_dac}
-C {lab_pin.sym} 380 470 0 0 {name=l606 lab=vss}
-C {capa.sym} 520 440 0 0 {name=CWUNIT4[15:0] m=1 value=0.2f}
-C {lab_pin.sym} 520 410 0 0 {name=l607 lab=unit4[15:0]}
-C {lab_pin.sym} 520 470 0 0 {name=l608 lab=vss}
-C {capa.sym} 660 440 0 0 {name=CWUNIT3[7:0] m=1 value=0.2f}
-C {lab_pin.sym} 660 410 0 0 {name=l609 lab=unit3[7:0]}
-C {lab_pin.sym} 660 470 0 0 {name=l610 lab=vss}
-C {capa.sym} 800 440 0 0 {name=CWUNIT2[3:0] m=1 value=0.2f}
-C {lab_pin.sym} 800 410 0 0 {name=l611 lab=unit2[3:0]}
-C {lab_pin.sym} 800 470 0 0 {name=l612 lab=vss}
-C {capa.sym} 940 440 0 0 {name=CWUNIT1[1:0] m=1 value=0.2f}
-C {lab_pin.sym} 940 410 0 0 {name=l613 lab=unit1[1:0]}
-C {lab_pin.sym} 940 470 0 0 {name=l614 lab=vss}
-C {capa.sym} 1080 440 0 0 {name=CWUNIT0 m=1 value=0.2f}
-C {lab_pin.sym} 1080 410 0 0 {name=l615 lab=unit0}
-C {lab_pin.sym} 1080 470 0 0 {name=l616 lab=vss}
-C {capa.sym} 1220 440 0 0 {name=CWUNITH m=1 value=0.2f}
-C {lab_pin.sym} 1220 410 0 0 {name=l617 lab=unith}
-C {lab_pin.sym} 1220 470 0 0 {name=l618 lab=vss}
-C {capa.sym} 1360 440 0 0 {name=CWCODE4 m=1 value=2f}
-C {lab_pin.sym} 1360 410 0 0 {name=l619 lab=code4}
-C {lab_pin.sym} 1360 470 0 0 {name=l620 lab=vss}
-C {capa.sym} 1500 440 0 0 {name=CWCODE4N m=1 value=2f}
-C {lab_pin.sym} 1500 410 0 0 {name=l621 lab=code4_n}
-C {lab_pin.sym} 1500 470 0 0 {name=l622 lab=vss}
-C {capa.sym} 1640 440 0 0 {name=CWCODE3 m=1 value=1f}
-C {lab_pin.sym} 1640 410 0 0 {name=l623 lab=code3}
-C {lab_pin.sym} 1640 470 0 0 {name=l624 lab=vss}
-C {capa.sym} 1780 440 0 0 {name=CWCODE3N m=1 value=1f}
-C {lab_pin.sym} 1780 410 0 0 {name=l625 lab=code3_n}
-C {lab_pin.sym} 1780 470 0 0 {name=l626 lab=vss}
-C {capa.sym} 1920 440 0 0 {name=CWCODE2 m=1 value=0.5f}
-C {lab_pin.sym} 1920 410 0 0 {name=l627 lab=code2}
-C {lab_pin.sym} 1920 470 0 0 {name=l628 lab=vss}
-C {capa.sym} 2060 440 0 0 {name=CWCODE2N m=1 value=0.5f}
-C {lab_pin.sym} 2060 410 0 0 {name=l629 lab=code2_n}
-C {lab_pin.sym} 2060 470 0 0 {name=l630 lab=vss}
-C {capa.sym} 2200 440 0 0 {name=CWCODE1 m=1 value=0.5f}
-C {lab_pin.sym} 2200 410 0 0 {name=l631 lab=code1}
-C {lab_pin.sym} 2200 470 0 0 {name=l632 lab=vss}
-C {capa.sym} 2340 440 0 0 {name=CWCODE1N m=1 value=0.5f}
-C {lab_pin.sym} 2340 410 0 0 {name=l633 lab=code1_n}
-C {lab_pin.sym} 2340 470 0 0 {name=l634 lab=vss}
-C {capa.sym} 2480 440 0 0 {name=CWCODE0 m=1 value=0.5f}
-C {lab_pin.sym} 2480 410 0 0 {name=l635 lab=code0}
-C {lab_pin.sym} 2480 470 0 0 {name=l636 lab=vss}
-C {capa.sym} 2620 440 0 0 {name=CWCODE0N m=1 value=0.5f}
-C {lab_pin.sym} 2620 410 0 0 {name=l637 lab=code0_n}
-C {lab_pin.sym} 2620 470 0 0 {name=l638 lab=vss}
-C {capa.sym} 2760 440 0 0 {name=CWTRIM m=1 value=0.5f}
-C {lab_pin.sym} 2760 410 0 0 {name=l639 lab=trim}
-C {lab_pin.sym} 2760 470 0 0 {name=l640 lab=vss}
-C {capa.sym} 2900 440 0 0 {name=CWTRIMN m=1 value=0.5f}
-C {lab_pin.sym} 2900 410 0 0 {name=l641 lab=trim_n}
-C {lab_pin.sym} 2900 470 0 0 {name=l642 lab=vss}
