@@ -15,7 +15,8 @@ set columns 8
 set rows 4
 array set group_size {4 16 3 8 2 4 1 2 0 1 h 1}
 
-# Unit pitch across, and the pitch of the steering pairs up each side
+# A unit is 4.68 um across with its stripes, so 5.2 um leaves 0.52 um of field between diffusions. A
+# steering pair needs 2.4 um up the column for its two gate stacks and its track.
 set unit_pitch 5.2
 set pair_pitch 2.4
 
@@ -56,6 +57,7 @@ proc unit_y {r} { global y_row; expr {$y_row($r) + ([faces_up $r] ? -0.095 : 0.0
 set x_left [expr {[unit_x -1] - 4.6}]
 set x_right [expr {-$x_left}]
 set x_jog [expr {[unit_x $columns] + 3.2}]
+# metal4 gate lanes outside each column, the nearest clear of the far gate stacks
 set lane_step 0.6
 set lane_offset 2.3
 set x_ring [expr {$x_right + $lane_offset + 9 * $lane_step + 1.8}]
@@ -140,7 +142,7 @@ proc unit_block {name c r} {
     rect metal2 [expr {$xs - 0.1}] $y_row($r) [expr {$xs + 0.1}] $y_end
 }
 
-# Heights in a unit row, from the row's centre line: source track, gate pad, and the stripes' far end
+# Source track and gate bus of a unit row, from its centre line
 proc row_vdd {r} { global y_row; expr {$y_row($r) + ([faces_up $r] ? -0.12 : 0.12)} }
 proc row_gate {r} { global y_row; expr {$y_row($r) + ([faces_up $r] ? 0.375 : -0.375)} }
 
