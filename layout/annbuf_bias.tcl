@@ -200,7 +200,6 @@ lappend rows [list pmos [list \
 set gap 0.9
 set well_gap 4.5
 set track_pitch 0.6
-set lane_pitch 0.6
 set m4 0.26
 
 proc pitch_of {w l} { expr {$l + ($w < 0.3 ? 0.44 : 0.38)} }
@@ -374,49 +373,97 @@ for {set r 0} {$r < $nrows} {incr r} {
 
 # Channels: channel c lies below row c. Its lower tracks take the row below's nets, its upper tracks
 # the row above's, so that the metal4 drops from the two sides never meet.
-for {set c 0} {$c <= $nrows} {incr c} { set lower($c) {}; set upper($c) {} }
 foreach term $terms {
     lassign $term r net x dy dir
-    if {$dir eq "up"} {
-        set c [expr {$r + 1}]
-        if {[lsearch $lower($c) $net] < 0} { lappend lower($c) $net }
-    } else {
-        if {[lsearch $upper($r) $net] < 0} { lappend upper($r) $net }
+    set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
+    lappend drops($key) $x
+    lappend xs_of($net) $x
+}
+foreach key [array names drops] {
+    lassign [split $key ,] c half net
+    lappend tracks_of($net) $key
+}
+
+# Regions from the bottom: channel c is region 2c, row r region 2r + 1. A drop holds its x in its
+# row and in the channel it runs to.
+foreach term $terms {
+    lassign $term r net x dy dir
+    lappend busy([expr {2 * $r + 1}]) $x
+    lappend busy([expr {$dir eq "up" ? 2 * $r + 2 : 2 * $r}]) $x
+}
+
+# Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
+# drops. The lane must clear every other drop in the rows and channels it crosses.
+set lanes {}
+set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
+foreach net [lsort [array names tracks_of]] {
+    if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
+}
+proc lane_free {x lo hi} {
+    global busy lane_clear
+    for {set g $lo} {$g <= $hi} {incr g} {
+        if {![info exists busy($g)]} { continue }
+        foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
+    }
+    return 1
+}
+set lane_clear 0.6
+foreach net $lanes {
+    set cs {}
+    foreach key $tracks_of($net) { lappend cs [lindex [split $key ,] 0] }
+    set lo [expr {2 * [tcl::mathfunc::min {*}$cs]}]
+    set hi [expr {2 * [tcl::mathfunc::max {*}$cs]}]
+    set xs [lsort -real $xs_of($net)]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
+        if {[lane_free $x $lo $hi]} { break }
+    }
+    set lane_x($net) $x
+    set lane_lo($net) $lo
+    for {set g $lo} {$g <= $hi} {incr g} { lappend busy($g) $x }
+}
+
+# Track spans run from the leftmost to the rightmost drop or lane. Spans that don't overlap share a
+# height, so each half of a channel holds as many tracks as nets overlap at its busiest point.
+foreach key [array names drops] {
+    lassign [split $key ,] c half net
+    set xs $drops($key)
+    if {[info exists lane_x($net)]} { lappend xs $lane_x($net) }
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::min {*}$xs] + 0.4)}]]
+    lappend spans($c,$half) [list $key {*}$span($key)]
+}
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach half {lower upper} {
+        set ends {}
+        set used($c,$half) 0
+        if {![info exists spans($c,$half)]} { continue }
+        foreach item [lsort -real -index 1 $spans($c,$half)] {
+            lassign $item key lo hi
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
+            if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+            set slot($key) $k
+        }
+        set used($c,$half) [llength $ends]
     }
 }
 
 # Row bases and track heights from the bottom up
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
-    set n [expr {[llength $lower($c)] + [llength $upper($c)]}]
-    set k 0
-    foreach net [concat $lower($c) $upper($c)] half [concat [lrepeat [llength $lower($c)] lower] [lrepeat [llength $upper($c)] upper]] {
-        if {$net eq ""} { continue }
-        set track_y($c,$half,$net) [expr {$y + 0.6 + $k * $track_pitch}]
-        incr k
+    foreach key [array names slot "$c,*"] {
+        lassign [split $key ,] c half net
+        set k [expr {$half eq "lower" ? $slot($key) : $used($c,lower) + $slot($key)}]
+        set track_y($key) [expr {$y + 0.6 + $k * $track_pitch}]
     }
-    set y [expr {$y + 1.2 + $n * $track_pitch}]
+    set y [expr {$y + 1.2 + ($used($c,lower) + $used($c,upper)) * $track_pitch}]
     if {$c < $nrows} {
         set base($c) [expr {$y + $depth($c)}]
         set y [expr {$base($c) + $height($c)}]
     }
 }
 set y_top $y
-
-# Nets on more than one track get a metal4 lane at the left
-set lanes {}
-foreach key [array names track_y] {
-    lassign [split $key ,] c half net
-    lappend tracks_of($net) $key
-}
-foreach net [lsort [array names tracks_of]] {
-    if {[llength $tracks_of($net)] > 1 || [lsearch {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} $net] >= 0} {
-        lappend lanes $net
-    }
-}
-set x_lane0 -3.0
-set k 0
-foreach net $lanes { set lane_x($net) [expr {$x_lane0 - $k * $lane_pitch}]; incr k }
 
 # Drawing
 
@@ -605,18 +652,13 @@ foreach term $terms {
     lassign $term r net x dy dir
     set yt [expr {$base($r) + $dy}]
     set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
-    set yk $track_y($key)
-    vwire m4 $x $yt $yk $m4
-    landing $x $yk
-    lappend track_x($key) $x
+    vwire m4 $x $yt $track_y($key) $m4
+    landing $x $track_y($key)
 }
-foreach key [array names track_x] {
+foreach key [array names span] {
     lassign [split $key ,] c half net
-    set xs $track_x($key)
-    if {[info exists lane_x($net)]} { lappend xs $lane_x($net); landing $lane_x($net) $track_y($key) }
-    set lo [tcl::mathfunc::min {*}$xs]
-    set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.4)}]
-    hwire m3 $track_y($key) $lo $hi
+    if {[info exists lane_x($net)]} { landing $lane_x($net) $track_y($key) }
+    hwire m3 $track_y($key) {*}$span($key)
 }
 
 # Lanes
@@ -629,7 +671,7 @@ foreach net $lanes {
 }
 
 # Ports
-foreach net {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} {
+foreach net $ports {
     set key [lindex $tracks_of($net) 0]
     label_port $net metal4 $lane_x($net) $track_y($key)
 }
