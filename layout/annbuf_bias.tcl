@@ -21,8 +21,8 @@ proc mirror_cols {rail drains} {
 
 set rows {}
 
-# Resistors, MIMs and the one-shot's kit cells
-lappend rows [list passive {
+# Resistors side by side, and the one-shot's larger MIMs
+lappend rows {
     {res R1 1 24.5 vdd rsrc}
     {res RC1 1 24.5 rc1 ca}
     {res RC2 1 24.5 rc1 rc2}
@@ -53,34 +53,34 @@ lappend rows [list passive {
     {mim COT 12 timer}
     {mim COV 10 drive}
     {mim COW 10 drive_b}
-    {mim COL 8 hold}
-    {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
-            OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
-            OX sg13g2_xor2_1 {A speed B speed_late X edge}
-            OI1 sg13g2_inv_1 {A timer Y run}
-            OI2 sg13g2_inv_1 {A run Y run_b}
-            OI4 sg13g2_inv_1 {A drive Y released}}}
-}]
+}
 
 # Nets joined pad to pad between neighbouring resistors
 set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_3 rr3_1 rr3_2 rr3_3 rr4_1 rr4_2 rr4_3}
 
-# Constant-gm core, start-up, cascode lines and the folding-node replica
-lappend rows [list nmos [list \
+# Constant-gm mirror, the start-up's long device and the DAC reference's resistor-set cascodes
+lappend rows [list \
     [list mos MN sg13_lv_nmos 2 4 [mirror_cols vss {nmid nbias ntail ntail nbias nmid}] [concat vss [gate 12 nbias] vss] dummies] \
-    {mos MN3 sg13_lv_nmos 8 0.5 {nmid pbias} ncg} \
-    {mos MNC sg13_lv_nmos 8 0.5 {ntail vbp_tail} ncg} \
     {mos MK2 sg13_lv_nmos 0.5 8 {vss ncg} ncg} \
+    [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
+    [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
+]
+
+# Constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's bias and the
+# range switches
+lappend rows [list \
+    [list mos MN3 sg13_lv_nmos 4 0.5 [alt 2 nmid pbias] [gate 2 ncg]] \
+    [list mos MNC sg13_lv_nmos 4 0.5 [alt 2 ntail vbp_tail] [gate 2 ncg]] \
     {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
     {mos MU3 sg13_lv_nmos 0.5 0.5 {vss pbias} start} \
     [list mos MCR sg13_lv_nmos 6.4 0.5 [alt 4 ncas vbn_casc] [gate 4 vbn_casc]] \
-    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
-    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
+    [list mos MBC sg13_lv_nmos 6.4 0.5 [alt 2 nfold vbn_fold] [gate 2 vbn_casc]] \
+    [list mos MBF sg13_lv_nmos 4.4 0.8 [alt 2 vss nfold] [gate 2 vbn_fold]] \
     [list mos MQS sg13_lv_nmos 4 0.8 [alt 4 vss vbp_casc] {vbn_fold fold_sw fold_sw fold_sw}] \
     [list mos MCB sg13_lv_nmos 2 0.13 [alt 3 vss nseg1] [gate 3 speed]] \
     [list mos MRB sg13_lv_nmos 2 0.13 [alt 3 vss rr1] [gate 3 speed]] \
     {mos MRG sg13_lv_nmos 2 2 {vss rcb} rca} \
-    {mos MRD sg13_lv_nmos 10 1 {rca vbp_ctat} rcb} \
+    [list mos MRD sg13_lv_nmos 5 1 [alt 2 rca vbp_ctat] [gate 2 rcb]] \
     {mos MCG sg13_lv_nmos 2 2 {vss cb} ca} \
     {mos MOB2 sg13_lv_nmos 1 2 {vss bias_n} bias_n} \
     {mos MOB3 sg13_lv_nmos 1 2 {vss bias_p} bias_n} \
@@ -89,44 +89,50 @@ lappend rows [list nmos [list \
     {mos MS7 sg13_lv_nmos 4 0.13 {vbp_tail tail_sw} speed} \
     {mos MS3 sg13_lv_nmos 4 0.13 {vbn_fold fold_sw} speed} \
     {mos MS4 sg13_lv_nmos 0.5 0.13 {vss fold_sw} speedb} \
-]]
-
-# DAC reference: its sinks, the resistor-set cascodes and the range switches
-lappend rows [list nmos [list \
-    [list mos MDS sg13_lv_nmos 0.96 13.7 [concat [alt 5 vbp_dac vss] [lrange [alt 11 vss psteer] 1 end]] [gate 16 nbias]] \
     {mos MSP1 sg13_lv_nmos 1 0.13 {psteer vbp_dac} speed} \
-    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
-    [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
-    [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
+    [list mos MSP2 sg13_lv_nmos 4 0.13 [alt 4 psteer dac_copy] [gate 4 speedb]] \
     {mos MSC1 sg13_lv_nmos 1 0.13 {csteer vbp_dac} speed} \
-    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
-    {mos MXLN sg13_lv_nmos 8 0.13 {vbp_dac dac_copy} drive} \
+    [list mos MSC2 sg13_lv_nmos 4 0.13 [alt 4 csteer dac_copy] [gate 4 speedb]] \
+    [list mos MXLN sg13_lv_nmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive]] \
     {mos MXPN sg13_lv_nmos 2 0.13 {vbp_dac dac_copy} speed} \
-]]
+]
 
-# Keepers: 60 um long, so that they hold the copies' gates without loading the lines
-lappend rows [list nmos {
+# DAC reference sinks, folded in two rows as the schematic's MDS0 to MDS3
+lappend rows [list \
+    [list mos MDS0 sg13_lv_nmos 0.96 13.7 [alt 5 vbp_dac vss] [gate 5 nbias]] \
+    [list mos MDS3 sg13_lv_nmos 0.96 13.7 [alt 3 vss psteer] [gate 3 nbias]] \
+]
+lappend rows [list \
+    [list mos MDS1 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
+    [list mos MDS2 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
+]
+
+# Keepers: 60 um long, so that they hold the copies' gates without loading the lines. Two to a row
+# between the lines they hold and the copies.
+lappend rows {
     {mos MSK sg13_lv_nmos 0.15 60 {nbias sink_gate} vdd}
     {mos MFK sg13_lv_nmos 0.15 60 {vbn_fold fold_gate} vdd}
+}
+lappend rows {
     {mos MNK sg13_lv_nmos 0.15 60 {vbn_casc ncasc_gate} vdd}
     {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
-}]
+}
 
 # One-shot drivers and the NMOS side of the line copies
-lappend rows [list nmos [list \
+lappend rows [list \
     {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
     {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
     {mos MWN sg13_lv_nmos 1 0.13 {vss drive_b} run} \
     {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
     {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
     {mos MTN sg13_lv_nmos 1 0.13 {vbp_tail tail_copy} drive} \
-    [list mos MNCD sg13_lv_nmos 8 0.5 [alt 2 tail_cascode tail_copy] [gate 2 cascode_gate]] \
+    [list mos MNCD sg13_lv_nmos 4 0.5 [alt 4 tail_cascode tail_copy] [gate 4 cascode_gate]] \
     {mos MTH sg13_lv_nmos 4 0.13 {tail_sink tail_cascode} hold} \
-    [list mos MNTD sg13_lv_nmos 8 4 [alt 2 vss tail_sink] [gate 2 sink_gate]] \
+    [list mos MNTD sg13_lv_nmos 4 4 [alt 4 vss tail_sink] [gate 4 sink_gate]] \
     {mos MFH sg13_lv_nmos 4 0.13 {fold_copy fold_top} hold} \
     {mos MFN sg13_lv_nmos 2 0.13 {vbn_fold fold_copy} drive} \
-    [list mos MBCD sg13_lv_nmos 12.8 0.5 [alt 2 fold_sink fold_copy] [gate 2 ncasc_gate]] \
-    [list mos MBFD sg13_lv_nmos 8.8 0.8 [alt 2 vss fold_sink] [gate 2 fold_gate]] \
+    [list mos MBCD sg13_lv_nmos 6.4 0.5 [alt 4 fold_sink fold_copy] [gate 4 ncasc_gate]] \
+    [list mos MBFD sg13_lv_nmos 4.4 0.8 [alt 4 vss fold_sink] [gate 4 fold_gate]] \
     {mos MCN sg13_lv_nmos 1 0.13 {vbp_casc casc_copy} drive} \
     {mos MCH0 sg13_lv_nmos 1 0.13 {casc_sink0 casc_copy} hold} \
     [list mos MQSD0 sg13_lv_nmos 4 0.8 [alt 2 vss casc_sink0] [gate 2 fold_gate]] \
@@ -139,16 +145,15 @@ lappend rows [list nmos [list \
     {mos MFG sg13_lv_nmos 1 0.13 {vbn_fold fold_gate} drive} \
     {mos MNG sg13_lv_nmos 1 0.13 {vbn_casc ncasc_gate} drive} \
     {mos MQG sg13_lv_nmos 1 0.13 {vbp_casc casc_gate} drive} \
-]]
+]
 
 # Beta multiplier's PMOS in common centroid: MP1 halved either side of MP2 (1 to 4), which sits in a
-# well of its own on rsrc. Then the line generators.
-lappend rows [list pmos [list \
+# well of its own on rsrc. Then the line generators, the last MIM and the one-shot's kit cells.
+lappend rows [list \
     {mos MP1a sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     [list mos MP2 sg13_lv_pmos 6.4 0.5 [concat rsrc [alt 16 rsrc nbias] rsrc] [concat rsrc [gate 16 pbias] rsrc] dummies well rsrc] \
     {mos MP1b sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     {mos MK1 sg13_lv_pmos 6.4 0.5 {vdd ncg} pbias} \
-    {mos MU1 sg13_lv_pmos 0.3 20 {vdd start} vss} \
     [list mos MBT sg13_lv_pmos 6.4 0.5 [mirror_cols vdd {vbp_tail vbn_fold vbp_tail}] [concat vdd [gate 6 vbp_tail] vdd] dummies] \
     [list mos MCS sg13_lv_pmos 2.4 0.5 [alt 8 vdd vbn_casc] [concat [gate 2 vbp_tail] [gate 6 tail_sw]]] \
     {mos MRI sg13_lv_pmos 1.6 0.5 {vdd rcb} pbias} \
@@ -159,28 +164,29 @@ lappend rows [list pmos [list \
     {mos MOB1 sg13_lv_pmos 1.28 0.5 {vdd bias_n} pbias} \
     {mos MOB4 sg13_lv_pmos 1 1 {vdd bias_p} bias_p} \
     {mos MOC sg13_lv_pmos 1 1 {vdd timer} bias_p} \
-]]
+    {mim COL 8 hold} \
+    {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
+            OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
+            OX sg13g2_xor2_1 {A speed B speed_late X edge}
+            OI1 sg13g2_inv_1 {A timer Y run}
+            OI2 sg13g2_inv_1 {A run Y run_b}
+            OI4 sg13g2_inv_1 {A drive Y released}}} \
+]
 
-# DAC reference diodes and their copy for the range change. MXD keeps the schematic's 35 fingers,
-# each rounded to 0.51 um (17.85 um in all against 17.76 um).
-lappend rows [list pmos [list \
-    [list mos MD sg13_lv_pmos 0.5 4 [alt 16 vdd vbp_dac] [gate 16 vbp_dac]] \
+# PMOS switches of the DAC reference's copy, the PMOS side of the line copies and the one-shot,
+# and the start-up's long device
+lappend rows [list \
     {mos MH sg13_lv_pmos 4.6 1 {vdd vbp_dac} vbp_dac} \
     [list mos MXH sg13_lv_pmos 5.105 1 [alt 2 copy_src dac_copy] [gate 2 dac_copy]] \
-    [list mos MXD sg13_lv_pmos 0.51 4 [alt 35 copy_src dac_copy] [gate 35 dac_copy]] \
-    {mos MXS sg13_lv_pmos 16 0.13 {vdd copy_src} speed} \
-    {mos MXLP sg13_lv_pmos 8 0.13 {vbp_dac dac_copy} drive_b} \
+    [list mos MXS sg13_lv_pmos 4 0.13 [alt 4 vdd copy_src] [gate 4 speed]] \
+    [list mos MXLP sg13_lv_pmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive_b]] \
     {mos MXPP sg13_lv_pmos 2 0.13 {vbp_dac dac_copy} speedb} \
     {mos MI1 sg13_lv_pmos 1 0.13 {vdd speedb} speed} \
-    {mos MS1 sg13_lv_pmos 8 0.13 {vbp_tail tail_sw} speedb} \
+    [list mos MS1 sg13_lv_pmos 4 0.13 [alt 2 vbp_tail tail_sw] [gate 2 speedb]] \
     {mos MS2 sg13_lv_pmos 0.5 0.13 {vdd tail_sw} speed} \
-]]
-
-# PMOS side of the line copies and the one-shot
-lappend rows [list pmos [list \
-    [list mos MBTD sg13_lv_pmos 12.8 0.5 [alt 4 vdd tail_copy] [gate 4 tail_gate]] \
+    [list mos MBTD sg13_lv_pmos 6.4 0.5 [alt 8 vdd tail_copy] [gate 8 tail_gate]] \
     {mos MTP sg13_lv_pmos 4 0.13 {tail_copy vbp_tail} drive_b} \
-    [list mos MPFD sg13_lv_pmos 12.8 0.5 [alt 2 vdd fold_top] [gate 2 tail_gate]] \
+    [list mos MPFD sg13_lv_pmos 6.4 0.5 [alt 4 vdd fold_top] [gate 4 tail_gate]] \
     [list mos MQTD sg13_lv_pmos 1 1 [alt 2 vdd casc_top] [gate 2 casc_gate]] \
     [list mos MQRD sg13_lv_pmos 6.4 0.5 [alt 2 casc_top casc_copy] [gate 2 casc_gate]] \
     {mos MCP sg13_lv_pmos 1 0.13 {casc_copy vbp_casc} drive_b} \
@@ -191,15 +197,32 @@ lappend rows [list pmos [list \
     {mos MWS sg13_lv_pmos 1.5 1 {vdd drive_b_tail} bias_p} \
     {mos MWP sg13_lv_pmos 2 0.13 {drive_b_tail drive_b} run} \
     {mos MLP sg13_lv_pmos 1 0.13 {vdd hold} released} \
-    {mos MGK sg13_lv_pmos 0.15 60 {tail_gate vbp_tail} vss} \
-    {mos MKK sg13_lv_pmos 0.15 60 {cascode_gate ncg} vss} \
-]]
+    {mos MU1 sg13_lv_pmos 0.3 20 {vdd start} vss} \
+]
+
+# DAC reference diodes and their copy for the range change, each halved and crossed over two rows.
+# MXD keeps the schematic's 35 fingers, each rounded to 0.51 um (17.85 um in all against 17.76 um).
+lappend rows [list \
+    [list mos MDa sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
+    [list mos MXDa sg13_lv_pmos 0.51 4 [alt 18 copy_src dac_copy] [gate 18 dac_copy]] \
+]
+lappend rows [list \
+    [list mos MXDb sg13_lv_pmos 0.51 4 [alt 17 copy_src dac_copy] [gate 17 dac_copy]] \
+    [list mos MDb sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
+]
+
+# Keepers of the PMOS copies' gates
+lappend rows {
+    {mos MGK sg13_lv_pmos 0.15 60 {tail_gate vbp_tail} vss}
+    {mos MKK sg13_lv_pmos 0.15 60 {cascode_gate ncg} vss}
+}
 
 # Geometry
 
 set gap 0.9
 set well_gap 4.5
 set track_pitch 0.6
+set half_gap 0.3
 set m4 0.26
 
 proc pitch_of {w l} { expr {$l + ($w < 0.3 ? 0.44 : 0.38)} }
@@ -241,21 +264,31 @@ proc unit_extent {unit} {
 # The record of each unit's pins: items of "net x dy dir" with dy above the row's base
 set terms {}
 
-# Pass 1: x of every unit, and the height of each row
+# The well a unit sits in: vss for NMOS, vdd or its own net for PMOS, none for the passive units
+proc well_of {unit} {
+    lassign $unit kind name model
+    if {$kind ne "mos"} { return none }
+    if {$model eq "sg13_lv_nmos"} { return vss }
+    set options [lrange $unit 8 end]
+    set at [lsearch $options well]
+    return [expr {$at >= 0 ? [lindex $options [expr {$at + 1}]] : "vdd"}]
+}
+
+# Pass 1: x of every unit, and the height of each row. A change of well, or between devices and
+# passive units, leaves a well gap.
 set nrows [llength $rows]
 set row_right 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] kind units
     set x 0.0
     set last_well ""
     set height($r) 0
+    set depth($r) 0.3
     set placed {}
-    foreach unit $units {
+    foreach unit [lindex $rows $r] {
         lassign [unit_extent $unit] left right high
-        set options [lrange $unit 8 end]
-        set well [expr {[lindex $unit 0] eq "mos" && [lsearch $options well] >= 0 ? [lindex $options [expr {[lsearch $options well] + 1}]] : "vdd"}]
-        if {$kind ne "pmos"} { set well vss }
-        if {$kind eq "pmos" && $last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
+        set well [well_of $unit]
+        if {$well ne "none"} { set depth($r) 2.2 }
+        if {$last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
         set last_well $well
         set xc [expr {$x + $left}]
         lappend placed [list $unit $xc $well [expr {$x}] [expr {$xc + $right}]]
@@ -264,7 +297,6 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     set placement($r) $placed
     set row_right [expr {max($row_right, $x)}]
-    set depth($r) [expr {$kind eq "passive" ? 0.3 : 2.2}]
 }
 
 # Terminals of each unit, relative to the row's base (dir up: to the channel above; down: below)
@@ -317,16 +349,19 @@ proc mos_terms {unit xc r} {
 for {set r 0} {$r < $nrows} {incr r} {
     set segments($r) {}
     set drawn($r) {}
+    set last_well ""
     foreach item $placement($r) {
         lassign $item unit xc well xl xr
+        if {[lindex $unit 0] ne "mos"} { set last_well "" }
         switch [lindex $unit 0] {
             mos {
                 lappend drawn($r) [list mos [mos_terms $unit $xc $r] $well $xl $xr]
-                if {[llength $segments($r)] && [lindex $segments($r) end 0] eq $well} {
+                if {$last_well eq $well} {
                     lset segments($r) end 2 $xr
                 } else {
                     lappend segments($r) [list $well $xl $xr]
                 }
+                set last_well $well
             }
             res {
                 lassign $unit kind name w l top bottom
@@ -455,9 +490,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
     foreach key [array names slot "$c,*"] {
         lassign [split $key ,] c half net
         set k [expr {$half eq "lower" ? $slot($key) : $used($c,lower) + $slot($key)}]
-        set track_y($key) [expr {$y + 0.6 + $k * $track_pitch}]
+        set track_y($key) [expr {$y + 0.6 + $k * $track_pitch + ($half eq "lower" ? 0 : $half_gap)}]
     }
-    set y [expr {$y + 1.2 + ($used($c,lower) + $used($c,upper)) * $track_pitch}]
+    set y [expr {$y + 1.2 + $half_gap + ($used($c,lower) + $used($c,upper)) * $track_pitch}]
     if {$c < $nrows} {
         set base($c) [expr {$y + $depth($c)}]
         set y [expr {$base($c) + $height($c)}]
@@ -561,7 +596,6 @@ proc draw_mos {d b} {
 
 for {set r 0} {$r < $nrows} {incr r} {
     set b $base($r)
-    set kind [lindex $rows $r 0]
     foreach item $drawn($r) {
         switch [lindex $item 0] {
             mos { draw_mos [lindex $item 1] $b }
@@ -623,7 +657,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     # ties under each row, in an n-well for the PMOS rows
     foreach segment $segments($r) {
         lassign $segment net xl xr
-        if {$kind eq "pmos"} {
+        if {$net ne "vss"} {
             set high 0
             foreach item $drawn($r) {
                 if {[lindex $item 0] eq "mos" && [lindex $item 3] >= $xl && [lindex $item 4] <= $xr} {
