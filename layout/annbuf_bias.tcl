@@ -21,7 +21,7 @@ proc mirror_cols {rail drains} {
 
 set rows {}
 
-# Resistors side by side, and the one-shot's larger MIMs
+# Resistors side by side, and the one-shot's MIMs
 lappend rows {
     {res R1 1 24.5 vdd rsrc}
     {res RC1 1 24.5 rc1 ca}
@@ -53,6 +53,7 @@ lappend rows {
     {mim COT 12 timer}
     {mim COV 10 drive}
     {mim COW 10 drive_b}
+    {mim COL 8 hold}
 }
 
 # Nets joined pad to pad between neighbouring resistors
@@ -148,7 +149,7 @@ lappend rows [list \
 ]
 
 # Beta multiplier's PMOS in common centroid: MP1 halved either side of MP2 (1 to 4), which sits in a
-# well of its own on rsrc. Then the line generators, the last MIM and the one-shot's kit cells.
+# well of its own on rsrc. Then the line generators and the one-shot's kit cells.
 lappend rows [list \
     {mos MP1a sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     [list mos MP2 sg13_lv_pmos 6.4 0.5 [concat rsrc [alt 16 rsrc nbias] rsrc] [concat rsrc [gate 16 pbias] rsrc] dummies well rsrc] \
@@ -157,14 +158,13 @@ lappend rows [list \
     [list mos MBT sg13_lv_pmos 6.4 0.5 [mirror_cols vdd {vbp_tail vbn_fold vbp_tail}] [concat vdd [gate 6 vbp_tail] vdd] dummies] \
     [list mos MCS sg13_lv_pmos 2.4 0.5 [alt 8 vdd vbn_casc] [concat [gate 2 vbp_tail] [gate 6 tail_sw]]] \
     {mos MRI sg13_lv_pmos 1.6 0.5 {vdd rcb} pbias} \
-    {mos MRC sg13_lv_pmos 8 1 {vbp_ctat vdd vbn_casc vdd} {vbp_ctat vbp_ctat vbp_ctat}} \
+    [list mos MRC sg13_lv_pmos 4 1 {vdd vbp_ctat vdd vbn_casc vdd vbn_casc vdd} [gate 6 vbp_ctat]] \
     {mos MQT sg13_lv_pmos 1 1 {vdd pcas} vbp_casc} \
     {mos MQR sg13_lv_pmos 6.4 0.5 {pcas vbp_casc} vbp_casc} \
     {mos MCI sg13_lv_pmos 1.6 0.5 {vdd cb} pbias} \
     {mos MOB1 sg13_lv_pmos 1.28 0.5 {vdd bias_n} pbias} \
     {mos MOB4 sg13_lv_pmos 1 1 {vdd bias_p} bias_p} \
     {mos MOC sg13_lv_pmos 1 1 {vdd timer} bias_p} \
-    {mim COL 8 hold} \
     {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
             OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
             OX sg13g2_xor2_1 {A speed B speed_late X edge}
@@ -336,12 +336,12 @@ proc mos_terms {unit xc r} {
     }
     set d [dict create name $name model $model w $w l $l nf $nf y $y yt $yt yg $yg yu $yu ygs $ygs yd $yd \
         colx $colx fingx $fingx cols $cols gates $gates rail $rail up $up down $down mid $mid runs $runs dummies $dummies]
-    if {$up ne ""} { lappend terms [list $r $up [expr {[lindex $colx 0] - 0.55}] $yu up] }
-    if {$down ne ""} { lappend terms [list $r $down [expr {[lindex $colx end] + 0.55}] $yd down] }
-    if {$mid ne ""} { lappend terms [list $r $mid [expr {[lindex $colx 0] - 1.25}] [expr {$y - 0.095}] up] }
+    if {$up ne ""} { lappend terms [list $r $up [expr {[lindex $colx 0] - 0.55}] $yu up flex] }
+    if {$down ne ""} { lappend terms [list $r $down [expr {[lindex $colx end] + 0.55}] $yd down flex] }
+    if {$mid ne ""} { lappend terms [list $r $mid [expr {[lindex $colx 0] - 1.25}] [expr {$y - 0.095}] up flex] }
     foreach run $runs {
         lassign $run net i j
-        lappend terms [list $r $net [lindex $fingx [expr {($i + $j) / 2}]] $ygs up]
+        lappend terms [list $r $net [lindex $fingx [expr {($i + $j) / 2}]] $ygs up flex]
     }
     return $d
 }
@@ -405,6 +405,43 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
     }
 }
+
+# A device's terminals may drop to either channel, because metal4 clears everything in the row. Each
+# net goes with its fixed terminals in the row (ties, passive units), or else to the side with fewer
+# nets so far.
+for {set r 0} {$r < $nrows} {incr r} {
+    set flexible {}
+    foreach term $terms {
+        lassign $term row net x dy dir flex
+        if {$row != $r} { continue }
+        if {$flex eq ""} {
+            set fixed($r,$net,$dir) 1
+        } elseif {[lsearch $flexible $net] < 0} {
+            lappend flexible $net
+        }
+    }
+    set count(up) 0
+    set count(down) 0
+    foreach net $flexible {
+        set has_up [info exists fixed($r,$net,up)]
+        set has_down [info exists fixed($r,$net,down)]
+        if {$has_up && !$has_down} {
+            set heading($r,$net) up
+        } elseif {$has_down && !$has_up} {
+            set heading($r,$net) down
+        } else {
+            set heading($r,$net) [expr {$count(up) <= $count(down) ? "up" : "down"}]
+        }
+        incr count($heading($r,$net))
+    }
+}
+set turned {}
+foreach term $terms {
+    lassign $term r net x dy dir flex
+    if {$flex ne ""} { set dir $heading($r,$net) }
+    lappend turned [list $r $net $x $dy $dir]
+}
+set terms $turned
 
 # Channels: channel c lies below row c. Its lower tracks take the row below's nets, its upper tracks
 # the row above's, so that the metal4 drops from the two sides never meet.
