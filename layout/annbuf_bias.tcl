@@ -19,6 +19,13 @@ proc mirror_cols {rail drains} {
     return $cols
 }
 
+# Two rows back to back on one tie strip, the lower one drawn upside down
+proc back_to_back {below above} {
+    global rows flip
+    set flip([llength $rows]) 1
+    lappend rows $below $above
+}
+
 set rows {}
 
 # Resistors side by side, and the one-shot's MIMs
@@ -99,22 +106,20 @@ lappend rows [list \
 ]
 
 # DAC reference sinks, folded in two rows as the schematic's MDS0 to MDS3
-lappend rows [list \
+back_to_back [list \
     [list mos MDS0 sg13_lv_nmos 0.96 13.7 [alt 5 vbp_dac vss] [gate 5 nbias]] \
     [list mos MDS3 sg13_lv_nmos 0.96 13.7 [alt 3 vss psteer] [gate 3 nbias]] \
-]
-lappend rows [list \
+] [list \
     [list mos MDS1 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
     [list mos MDS2 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
 ]
 
 # Keepers: 60 um long, so that they hold the copies' gates without loading the lines. Two to a row
 # between the lines they hold and the copies.
-lappend rows {
+back_to_back {
     {mos MSK sg13_lv_nmos 0.15 60 {nbias sink_gate} vdd}
     {mos MFK sg13_lv_nmos 0.15 60 {vbn_fold fold_gate} vdd}
-}
-lappend rows {
+} {
     {mos MNK sg13_lv_nmos 0.15 60 {vbn_casc ncasc_gate} vdd}
     {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
 }
@@ -202,11 +207,10 @@ lappend rows [list \
 
 # DAC reference diodes and their copy for the range change, each halved and crossed over two rows.
 # MXD keeps the schematic's 35 fingers, each rounded to 0.51 um (17.85 um in all against 17.76 um).
-lappend rows [list \
+back_to_back [list \
     [list mos MDa sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
     [list mos MXDa sg13_lv_pmos 0.51 4 [alt 18 copy_src dac_copy] [gate 18 dac_copy]] \
-]
-lappend rows [list \
+] [list \
     [list mos MXDb sg13_lv_pmos 0.51 4 [alt 17 copy_src dac_copy] [gate 17 dac_copy]] \
     [list mos MDb sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
 ]
@@ -435,10 +439,19 @@ for {set r 0} {$r < $nrows} {incr r} {
         incr count($heading($r,$net))
     }
 }
+# A pair of rows back to back sends every terminal away from the shared strip: the row drawn upside
+# down to the channel below, its partner to the channel above.
 set turned {}
 foreach term $terms {
     lassign $term r net x dy dir flex
-    if {$flex ne ""} { set dir $heading($r,$net) }
+    if {[info exists flip($r)]} {
+        set dy [expr {-$dy}]
+        set dir down
+    } elseif {[info exists flip([expr {$r - 1}])]} {
+        set dir up
+    } elseif {$flex ne ""} {
+        set dir $heading($r,$net)
+    }
     lappend turned [list $r $net $x $dy $dir]
 }
 set terms $turned
@@ -529,8 +542,16 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set k [expr {$half eq "lower" ? $slot($key) : $used($c,lower) + $slot($key)}]
         set track_y($key) [expr {$y + 0.6 + $k * $track_pitch + ($half eq "lower" ? 0 : $half_gap)}]
     }
+    if {[info exists flip([expr {$c - 1}])]} {
+        set base($c) [expr {$base([expr {$c - 1}]) + 2.8}]
+        set y [expr {$base($c) + $height($c)}]
+        continue
+    }
     set y [expr {$y + 1.2 + $half_gap + ($used($c,lower) + $used($c,upper)) * $track_pitch}]
-    if {$c < $nrows} {
+    if {[info exists flip($c)]} {
+        set base($c) [expr {$y + $height($c)}]
+        set y [expr {$base($c) + $depth($c)}]
+    } elseif {$c < $nrows} {
         set base($c) [expr {$y + $depth($c)}]
         set y [expr {$base($c) + $height($c)}]
     }
@@ -544,7 +565,7 @@ gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load annbuf_bias
 
-proc generate {name model params x y} {
+proc generate {name model params x y {orient {}}} {
     global top
     box 0 0 0 0
     magic::gencell sg13g2::$model gen {*}$params
@@ -553,7 +574,7 @@ proc generate {name model params x y} {
     delete
     cellname rename $def ${top}_$name
     box 0 0 0 0
-    getcell ${top}_$name child 0 0 parent [um $x] [um $y]
+    getcell ${top}_$name {*}$orient child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -563,27 +584,27 @@ proc landing {x y} {
     rect metal4 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
 }
 
-proc draw_mos {d b} {
+proc draw_mos {d b s} {
     foreach key {name model w l nf y yt yg yu ygs yd colx fingx cols gates rail up down mid runs dummies} { set $key [dict get $d $key] }
-    set y [expr {$b + $y}]
-    foreach key {yt yg yu ygs yd} { set $key [expr {$b + [set $key]}] }
+    set y [expr {$b + $s * $y}]
+    foreach key {yt yg yu ygs yd} { set $key [expr {$b + $s * [set $key]}] }
     set xc [expr {([lindex $colx 0] + [lindex $colx end]) / 2.0}]
     # On a finger under 0.3 um the gate contact runs the full length and comes within 0.15 um of the
     # column contacts (M1.b), so it is shortened to 90% of the gate.
     set cover [expr {$w < 0.3 ? 90 : 100}]
-    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0 polycov $cover] $xc $y
-    set ym [expr {$y - 0.095}]
-    set tie_top [expr {$b - 0.9}]
+    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0 polycov $cover] $xc $y [expr {$s < 0 ? "v" : ""}]
+    set ym [expr {$y - $s * 0.095}]
+    set tie_top [expr {$b - $s * 0.9}]
 
     # sources and drains: up on metal2 above the gate, down on metal2 below, the rail on metal1 to the tie
     set ups {}
     set downs {}
     foreach net $cols x $colx {
         # the column's own metal is below the minimum area on narrow fingers
-        rect metal2 [expr {$x - 0.1}] [expr {$ym - 0.2}] [expr {$x + 0.1}] [expr {$ym + 0.55}]
-        if {$w < 0.6} { rect metal1 [expr {$x - 0.15}] [expr {$ym - 0.3}] [expr {$x + 0.15}] [expr {$ym + 0.1}] }
+        rect metal2 [expr {$x - 0.1}] [expr {$ym - $s * 0.2}] [expr {$x + 0.1}] [expr {$ym + $s * 0.55}]
+        if {$w < 0.6} { rect metal1 [expr {$x - 0.15}] [expr {$ym - $s * 0.3}] [expr {$x + 0.15}] [expr {$ym + $s * 0.1}] }
         if {$net eq $rail} {
-            rect metal1 [expr {$x - 0.15}] [expr {$tie_top - 0.2}] [expr {$x + 0.15}] $ym
+            rect metal1 [expr {$x - 0.15}] [expr {$tie_top - $s * 0.2}] [expr {$x + 0.15}] $ym
         } elseif {$net eq $up} {
             rect metal2 [expr {$x - 0.1}] $ym [expr {$x + 0.1}] $yu
             lappend ups $x
@@ -625,7 +646,7 @@ proc draw_mos {d b} {
         foreach i [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
             set xf [lindex $fingx $i]
             set xo [lindex $colx $j]
-            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + 0.08}]
+            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + $s * 0.08}]
             rect metal1 [expr {min($xo, $xf)}] [expr {$yg - 0.08}] [expr {max($xo, $xf)}] [expr {$yg + 0.08}]
         }
     }
@@ -633,9 +654,10 @@ proc draw_mos {d b} {
 
 for {set r 0} {$r < $nrows} {incr r} {
     set b $base($r)
+    set s [expr {[info exists flip($r)] ? -1 : 1}]
     foreach item $drawn($r) {
         switch [lindex $item 0] {
-            mos { draw_mos [lindex $item 1] $b }
+            mos { draw_mos [lindex $item 1] $b $s }
             res {
                 lassign $item kind name w l top bottom xc
                 set yc [expr {$b + 0.3 + 0.24 + $l / 2.0}]
@@ -691,7 +713,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
     }
 
-    # ties under each row, in an n-well for the PMOS rows
+    # ties beside each row on the side away from its gates, in an n-well for PMOS
     foreach segment $segments($r) {
         lassign $segment net xl xr
         if {$net ne "vss"} {
@@ -701,12 +723,11 @@ for {set r 0} {$r < $nrows} {incr r} {
                     set high [expr {max($high, [dict get [lindex $item 1] w])}]
                 }
             }
-            rect nwell [expr {$xl - 1.7}] [expr {$b - 2.2}] [expr {$xr + 0.6}] [expr {$b + $high + 0.5}]
-            tie n [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
-        } else {
-            tie p [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
+            rect nwell [expr {$xl - 1.7}] [expr {$b - $s * 2.2}] [expr {$xr + 0.6}] [expr {$b + $s * ($high + 0.5)}]
         }
-        stack [expr {$xl - 0.8}] [expr {$b - 1.4}] 1 4
+        set y1 [expr {min($b - $s * 1.9, $b - $s * 0.9)}]
+        tie [expr {$net eq "vss" ? "p" : "n"}] [expr {$xl - 1.4}] $y1 [expr {$xr + 0.3}] [expr {$y1 + 1.0}]
+        stack [expr {$xl - 0.8}] [expr {$b - $s * 1.4}] 1 4
     }
 }
 
