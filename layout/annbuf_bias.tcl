@@ -66,17 +66,15 @@ lappend rows {
 # Nets joined pad to pad between neighbouring resistors
 set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_3 rr3_1 rr3_2 rr3_3 rr4_1 rr4_2 rr4_3}
 
-# Constant-gm mirror, the start-up's long device and the DAC reference's resistor-set cascodes
-lappend rows [list \
+# Constant-gm mirror, the start-up's long device and the DAC reference's resistor-set cascodes, back
+# to back with the constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's
+# bias and the range switches
+back_to_back [list \
     [list mos MN sg13_lv_nmos 2 4 [mirror_cols vss {nmid nbias ntail ntail nbias nmid}] [concat vss [gate 12 nbias] vss] dummies] \
     {mos MK2 sg13_lv_nmos 0.5 8 {vss ncg} ncg} \
     [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
     [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
-]
-
-# Constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's bias and the
-# range switches
-lappend rows [list \
+] [list \
     [list mos MN3 sg13_lv_nmos 4 0.5 [alt 2 nmid pbias] [gate 2 ncg]] \
     [list mos MNC sg13_lv_nmos 4 0.5 [alt 2 ntail vbp_tail] [gate 2 ncg]] \
     {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
