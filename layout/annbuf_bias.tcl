@@ -224,8 +224,12 @@ lappend rows {
 set gap 0.9
 set well_gap 4.5
 set track_pitch 0.6
-set half_gap 0.3
+set lane_clear 0.6
 set m4 0.26
+
+# The two halves of a channel sit a little further apart than the tracks, because the landings of drops
+# from both sides may meet at one x (M4.b).
+set half_gap 0.3
 
 proc pitch_of {w l} { expr {$l + ($w < 0.3 ? 0.44 : 0.38)} }
 
@@ -263,7 +267,8 @@ proc unit_extent {unit} {
     }
 }
 
-# The record of each unit's pins: items of "net x dy dir" with dy above the row's base
+# The record of each unit's pins: items of "row net x dy dir ?flex?" with dy above the row's base, and
+# flex on a device's terminals, which may drop either way
 set terms {}
 
 # The well a unit sits in: vss for NMOS, vdd or its own net for PMOS, none for the passive units
@@ -437,6 +442,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         incr count($heading($r,$net))
     }
 }
+
 # A pair of rows back to back sends every terminal away from the shared strip: the row drawn upside
 # down to the channel below, its partner to the channel above.
 set turned {}
@@ -490,7 +496,6 @@ proc lane_free {x lo hi} {
     }
     return 1
 }
-set lane_clear 0.6
 foreach net $lanes {
     set cs {}
     foreach key $tracks_of($net) { lappend cs [lindex [split $key ,] 0] }
@@ -503,7 +508,6 @@ foreach net $lanes {
         if {[lane_free $x $lo $hi]} { break }
     }
     set lane_x($net) $x
-    set lane_lo($net) $lo
     for {set g $lo} {$g <= $hi} {incr g} { lappend busy($g) $x }
 }
 
