@@ -19,10 +19,17 @@ proc mirror_cols {rail drains} {
     return $cols
 }
 
+# Two rows back to back on one tie strip, the lower one drawn upside down
+proc back_to_back {below above} {
+    global rows flip
+    set flip([llength $rows]) 1
+    lappend rows $below $above
+}
+
 set rows {}
 
-# Resistors, MIMs and the one-shot's kit cells
-lappend rows [list passive {
+# Resistors side by side, and the one-shot's MIMs
+lappend rows {
     {res R1 1 24.5 vdd rsrc}
     {res RC1 1 24.5 rc1 ca}
     {res RC2 1 24.5 rc1 rc2}
@@ -54,33 +61,32 @@ lappend rows [list passive {
     {mim COV 10 drive}
     {mim COW 10 drive_b}
     {mim COL 8 hold}
-    {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
-            OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
-            OX sg13g2_xor2_1 {A speed B speed_late X edge}
-            OI1 sg13g2_inv_1 {A timer Y run}
-            OI2 sg13g2_inv_1 {A run Y run_b}
-            OI4 sg13g2_inv_1 {A drive Y released}}}
-}]
+}
 
 # Nets joined pad to pad between neighbouring resistors
 set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_3 rr3_1 rr3_2 rr3_3 rr4_1 rr4_2 rr4_3}
 
-# Constant-gm core, start-up, cascode lines and the folding-node replica
-lappend rows [list nmos [list \
+# Constant-gm mirror, the start-up's long device and the DAC reference's resistor-set cascodes, back
+# to back with the constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's
+# bias and the range switches
+back_to_back [list \
     [list mos MN sg13_lv_nmos 2 4 [mirror_cols vss {nmid nbias ntail ntail nbias nmid}] [concat vss [gate 12 nbias] vss] dummies] \
-    {mos MN3 sg13_lv_nmos 8 0.5 {nmid pbias} ncg} \
-    {mos MNC sg13_lv_nmos 8 0.5 {ntail vbp_tail} ncg} \
     {mos MK2 sg13_lv_nmos 0.5 8 {vss ncg} ncg} \
+    [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
+    [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
+] [list \
+    [list mos MN3 sg13_lv_nmos 4 0.5 [alt 2 nmid pbias] [gate 2 ncg]] \
+    [list mos MNC sg13_lv_nmos 4 0.5 [alt 2 ntail vbp_tail] [gate 2 ncg]] \
     {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
     {mos MU3 sg13_lv_nmos 0.5 0.5 {vss pbias} start} \
     [list mos MCR sg13_lv_nmos 6.4 0.5 [alt 4 ncas vbn_casc] [gate 4 vbn_casc]] \
-    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
-    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
+    [list mos MBC sg13_lv_nmos 6.4 0.5 [alt 2 nfold vbn_fold] [gate 2 vbn_casc]] \
+    [list mos MBF sg13_lv_nmos 4.4 0.8 [alt 2 vss nfold] [gate 2 vbn_fold]] \
     [list mos MQS sg13_lv_nmos 4 0.8 [alt 4 vss vbp_casc] {vbn_fold fold_sw fold_sw fold_sw}] \
     [list mos MCB sg13_lv_nmos 2 0.13 [alt 3 vss nseg1] [gate 3 speed]] \
     [list mos MRB sg13_lv_nmos 2 0.13 [alt 3 vss rr1] [gate 3 speed]] \
     {mos MRG sg13_lv_nmos 2 2 {vss rcb} rca} \
-    {mos MRD sg13_lv_nmos 10 1 {rca vbp_ctat} rcb} \
+    [list mos MRD sg13_lv_nmos 5 1 [alt 2 rca vbp_ctat] [gate 2 rcb]] \
     {mos MCG sg13_lv_nmos 2 2 {vss cb} ca} \
     {mos MOB2 sg13_lv_nmos 1 2 {vss bias_n} bias_n} \
     {mos MOB3 sg13_lv_nmos 1 2 {vss bias_p} bias_n} \
@@ -89,44 +95,48 @@ lappend rows [list nmos [list \
     {mos MS7 sg13_lv_nmos 4 0.13 {vbp_tail tail_sw} speed} \
     {mos MS3 sg13_lv_nmos 4 0.13 {vbn_fold fold_sw} speed} \
     {mos MS4 sg13_lv_nmos 0.5 0.13 {vss fold_sw} speedb} \
-]]
-
-# DAC reference: its sinks, the resistor-set cascodes and the range switches
-lappend rows [list nmos [list \
-    [list mos MDS sg13_lv_nmos 0.96 13.7 [concat [alt 5 vbp_dac vss] [lrange [alt 11 vss psteer] 1 end]] [gate 16 nbias]] \
     {mos MSP1 sg13_lv_nmos 1 0.13 {psteer vbp_dac} speed} \
-    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
-    [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
-    [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
+    [list mos MSP2 sg13_lv_nmos 4 0.13 [alt 4 psteer dac_copy] [gate 4 speedb]] \
     {mos MSC1 sg13_lv_nmos 1 0.13 {csteer vbp_dac} speed} \
-    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
-    {mos MXLN sg13_lv_nmos 8 0.13 {vbp_dac dac_copy} drive} \
+    [list mos MSC2 sg13_lv_nmos 4 0.13 [alt 4 csteer dac_copy] [gate 4 speedb]] \
+    [list mos MXLN sg13_lv_nmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive]] \
     {mos MXPN sg13_lv_nmos 2 0.13 {vbp_dac dac_copy} speed} \
-]]
+]
 
-# Keepers: 60 um long, so that they hold the copies' gates without loading the lines
-lappend rows [list nmos {
+# DAC reference sinks, folded in two rows as the schematic's MDS0 to MDS3
+back_to_back [list \
+    [list mos MDS0 sg13_lv_nmos 0.96 13.7 [alt 5 vbp_dac vss] [gate 5 nbias]] \
+    [list mos MDS3 sg13_lv_nmos 0.96 13.7 [alt 3 vss psteer] [gate 3 nbias]] \
+] [list \
+    [list mos MDS1 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
+    [list mos MDS2 sg13_lv_nmos 0.96 13.7 [alt 4 vss psteer] [gate 4 nbias]] \
+]
+
+# Keepers: 60 um long, so that they hold the copies' gates without loading the lines. Two to a row
+# between the lines they hold and the copies.
+back_to_back {
     {mos MSK sg13_lv_nmos 0.15 60 {nbias sink_gate} vdd}
     {mos MFK sg13_lv_nmos 0.15 60 {vbn_fold fold_gate} vdd}
+} {
     {mos MNK sg13_lv_nmos 0.15 60 {vbn_casc ncasc_gate} vdd}
     {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
-}]
+}
 
 # One-shot drivers and the NMOS side of the line copies
-lappend rows [list nmos [list \
+lappend rows [list \
     {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
     {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
     {mos MWN sg13_lv_nmos 1 0.13 {vss drive_b} run} \
     {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
     {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
     {mos MTN sg13_lv_nmos 1 0.13 {vbp_tail tail_copy} drive} \
-    [list mos MNCD sg13_lv_nmos 8 0.5 [alt 2 tail_cascode tail_copy] [gate 2 cascode_gate]] \
+    [list mos MNCD sg13_lv_nmos 4 0.5 [alt 4 tail_cascode tail_copy] [gate 4 cascode_gate]] \
     {mos MTH sg13_lv_nmos 4 0.13 {tail_sink tail_cascode} hold} \
-    [list mos MNTD sg13_lv_nmos 8 4 [alt 2 vss tail_sink] [gate 2 sink_gate]] \
+    [list mos MNTD sg13_lv_nmos 4 4 [alt 4 vss tail_sink] [gate 4 sink_gate]] \
     {mos MFH sg13_lv_nmos 4 0.13 {fold_copy fold_top} hold} \
     {mos MFN sg13_lv_nmos 2 0.13 {vbn_fold fold_copy} drive} \
-    [list mos MBCD sg13_lv_nmos 12.8 0.5 [alt 2 fold_sink fold_copy] [gate 2 ncasc_gate]] \
-    [list mos MBFD sg13_lv_nmos 8.8 0.8 [alt 2 vss fold_sink] [gate 2 fold_gate]] \
+    [list mos MBCD sg13_lv_nmos 6.4 0.5 [alt 4 fold_sink fold_copy] [gate 4 ncasc_gate]] \
+    [list mos MBFD sg13_lv_nmos 4.4 0.8 [alt 4 vss fold_sink] [gate 4 fold_gate]] \
     {mos MCN sg13_lv_nmos 1 0.13 {vbp_casc casc_copy} drive} \
     {mos MCH0 sg13_lv_nmos 1 0.13 {casc_sink0 casc_copy} hold} \
     [list mos MQSD0 sg13_lv_nmos 4 0.8 [alt 2 vss casc_sink0] [gate 2 fold_gate]] \
@@ -139,48 +149,47 @@ lappend rows [list nmos [list \
     {mos MFG sg13_lv_nmos 1 0.13 {vbn_fold fold_gate} drive} \
     {mos MNG sg13_lv_nmos 1 0.13 {vbn_casc ncasc_gate} drive} \
     {mos MQG sg13_lv_nmos 1 0.13 {vbp_casc casc_gate} drive} \
-]]
+]
 
 # Beta multiplier's PMOS in common centroid: MP1 halved either side of MP2 (1 to 4), which sits in a
-# well of its own on rsrc. Then the line generators.
-lappend rows [list pmos [list \
+# well of its own on rsrc. Then the line generators and the one-shot's kit cells.
+lappend rows [list \
     {mos MP1a sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     [list mos MP2 sg13_lv_pmos 6.4 0.5 [concat rsrc [alt 16 rsrc nbias] rsrc] [concat rsrc [gate 16 pbias] rsrc] dummies well rsrc] \
     {mos MP1b sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     {mos MK1 sg13_lv_pmos 6.4 0.5 {vdd ncg} pbias} \
-    {mos MU1 sg13_lv_pmos 0.3 20 {vdd start} vss} \
     [list mos MBT sg13_lv_pmos 6.4 0.5 [mirror_cols vdd {vbp_tail vbn_fold vbp_tail}] [concat vdd [gate 6 vbp_tail] vdd] dummies] \
     [list mos MCS sg13_lv_pmos 2.4 0.5 [alt 8 vdd vbn_casc] [concat [gate 2 vbp_tail] [gate 6 tail_sw]]] \
     {mos MRI sg13_lv_pmos 1.6 0.5 {vdd rcb} pbias} \
-    {mos MRC sg13_lv_pmos 8 1 {vbp_ctat vdd vbn_casc vdd} {vbp_ctat vbp_ctat vbp_ctat}} \
+    [list mos MRC sg13_lv_pmos 4 1 {vdd vbp_ctat vdd vbn_casc vdd vbn_casc vdd} [gate 6 vbp_ctat]] \
     {mos MQT sg13_lv_pmos 1 1 {vdd pcas} vbp_casc} \
     {mos MQR sg13_lv_pmos 6.4 0.5 {pcas vbp_casc} vbp_casc} \
     {mos MCI sg13_lv_pmos 1.6 0.5 {vdd cb} pbias} \
     {mos MOB1 sg13_lv_pmos 1.28 0.5 {vdd bias_n} pbias} \
     {mos MOB4 sg13_lv_pmos 1 1 {vdd bias_p} bias_p} \
     {mos MOC sg13_lv_pmos 1 1 {vdd timer} bias_p} \
-]]
+    {cells {OD1 sg13g2_dlygate4sd3_1 {A speed X speed_delayed}
+            OD2 sg13g2_dlygate4sd3_1 {A speed_delayed X speed_late}
+            OX sg13g2_xor2_1 {A speed B speed_late X edge}
+            OI1 sg13g2_inv_1 {A timer Y run}
+            OI2 sg13g2_inv_1 {A run Y run_b}
+            OI4 sg13g2_inv_1 {A drive Y released}}} \
+]
 
-# DAC reference diodes and their copy for the range change. MXD keeps the schematic's 35 fingers,
-# each rounded to 0.51 um (17.85 um in all against 17.76 um).
-lappend rows [list pmos [list \
-    [list mos MD sg13_lv_pmos 0.5 4 [alt 16 vdd vbp_dac] [gate 16 vbp_dac]] \
+# PMOS switches of the DAC reference's copy, the PMOS side of the line copies and the one-shot,
+# and the start-up's long device
+lappend rows [list \
     {mos MH sg13_lv_pmos 4.6 1 {vdd vbp_dac} vbp_dac} \
     [list mos MXH sg13_lv_pmos 5.105 1 [alt 2 copy_src dac_copy] [gate 2 dac_copy]] \
-    [list mos MXD sg13_lv_pmos 0.51 4 [alt 35 copy_src dac_copy] [gate 35 dac_copy]] \
-    {mos MXS sg13_lv_pmos 16 0.13 {vdd copy_src} speed} \
-    {mos MXLP sg13_lv_pmos 8 0.13 {vbp_dac dac_copy} drive_b} \
+    [list mos MXS sg13_lv_pmos 4 0.13 [alt 4 vdd copy_src] [gate 4 speed]] \
+    [list mos MXLP sg13_lv_pmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive_b]] \
     {mos MXPP sg13_lv_pmos 2 0.13 {vbp_dac dac_copy} speedb} \
     {mos MI1 sg13_lv_pmos 1 0.13 {vdd speedb} speed} \
-    {mos MS1 sg13_lv_pmos 8 0.13 {vbp_tail tail_sw} speedb} \
+    [list mos MS1 sg13_lv_pmos 4 0.13 [alt 2 vbp_tail tail_sw] [gate 2 speedb]] \
     {mos MS2 sg13_lv_pmos 0.5 0.13 {vdd tail_sw} speed} \
-]]
-
-# PMOS side of the line copies and the one-shot
-lappend rows [list pmos [list \
-    [list mos MBTD sg13_lv_pmos 12.8 0.5 [alt 4 vdd tail_copy] [gate 4 tail_gate]] \
+    [list mos MBTD sg13_lv_pmos 6.4 0.5 [alt 8 vdd tail_copy] [gate 8 tail_gate]] \
     {mos MTP sg13_lv_pmos 4 0.13 {tail_copy vbp_tail} drive_b} \
-    [list mos MPFD sg13_lv_pmos 12.8 0.5 [alt 2 vdd fold_top] [gate 2 tail_gate]] \
+    [list mos MPFD sg13_lv_pmos 6.4 0.5 [alt 4 vdd fold_top] [gate 4 tail_gate]] \
     [list mos MQTD sg13_lv_pmos 1 1 [alt 2 vdd casc_top] [gate 2 casc_gate]] \
     [list mos MQRD sg13_lv_pmos 6.4 0.5 [alt 2 casc_top casc_copy] [gate 2 casc_gate]] \
     {mos MCP sg13_lv_pmos 1 0.13 {casc_copy vbp_casc} drive_b} \
@@ -191,17 +200,36 @@ lappend rows [list pmos [list \
     {mos MWS sg13_lv_pmos 1.5 1 {vdd drive_b_tail} bias_p} \
     {mos MWP sg13_lv_pmos 2 0.13 {drive_b_tail drive_b} run} \
     {mos MLP sg13_lv_pmos 1 0.13 {vdd hold} released} \
-    {mos MGK sg13_lv_pmos 0.15 60 {tail_gate vbp_tail} vss} \
-    {mos MKK sg13_lv_pmos 0.15 60 {cascode_gate ncg} vss} \
-]]
+    {mos MU1 sg13_lv_pmos 0.3 20 {vdd start} vss} \
+]
+
+# DAC reference diodes and their copy for the range change, each halved and crossed over two rows.
+# MXD keeps the schematic's 35 fingers, each rounded to 0.51 um (17.85 um in all against 17.76 um).
+back_to_back [list \
+    [list mos MDa sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
+    [list mos MXDa sg13_lv_pmos 0.51 4 [alt 18 copy_src dac_copy] [gate 18 dac_copy]] \
+] [list \
+    [list mos MXDb sg13_lv_pmos 0.51 4 [alt 17 copy_src dac_copy] [gate 17 dac_copy]] \
+    [list mos MDb sg13_lv_pmos 0.5 4 [alt 8 vdd vbp_dac] [gate 8 vbp_dac]] \
+]
+
+# Keepers of the PMOS copies' gates
+lappend rows {
+    {mos MGK sg13_lv_pmos 0.15 60 {tail_gate vbp_tail} vss}
+    {mos MKK sg13_lv_pmos 0.15 60 {cascode_gate ncg} vss}
+}
 
 # Geometry
 
 set gap 0.9
 set well_gap 4.5
 set track_pitch 0.6
-set lane_pitch 0.6
+set lane_clear 0.6
 set m4 0.26
+
+# The two halves of a channel sit a little further apart than the tracks, because the landings of drops
+# from both sides may meet at one x (M4.b).
+set half_gap 0.3
 
 proc pitch_of {w l} { expr {$l + ($w < 0.3 ? 0.44 : 0.38)} }
 
@@ -239,24 +267,35 @@ proc unit_extent {unit} {
     }
 }
 
-# The record of each unit's pins: items of "net x dy dir" with dy above the row's base
+# The record of each unit's pins: items of "row net x dy dir ?flex?" with dy above the row's base, and
+# flex on a device's terminals, which may drop either way
 set terms {}
 
-# Pass 1: x of every unit, and the height of each row
+# The well a unit sits in: vss for NMOS, vdd or its own net for PMOS, none for the passive units
+proc well_of {unit} {
+    lassign $unit kind name model
+    if {$kind ne "mos"} { return none }
+    if {$model eq "sg13_lv_nmos"} { return vss }
+    set options [lrange $unit 8 end]
+    set at [lsearch $options well]
+    return [expr {$at >= 0 ? [lindex $options [expr {$at + 1}]] : "vdd"}]
+}
+
+# Pass 1: x of every unit, and the height of each row. A change of well, or between devices and
+# passive units, leaves a well gap.
 set nrows [llength $rows]
 set row_right 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] kind units
     set x 0.0
     set last_well ""
     set height($r) 0
+    set depth($r) 0.3
     set placed {}
-    foreach unit $units {
+    foreach unit [lindex $rows $r] {
         lassign [unit_extent $unit] left right high
-        set options [lrange $unit 8 end]
-        set well [expr {[lindex $unit 0] eq "mos" && [lsearch $options well] >= 0 ? [lindex $options [expr {[lsearch $options well] + 1}]] : "vdd"}]
-        if {$kind ne "pmos"} { set well vss }
-        if {$kind eq "pmos" && $last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
+        set well [well_of $unit]
+        if {$well ne "none"} { set depth($r) 2.2 }
+        if {$last_well ne "" && $well ne $last_well} { set x [expr {$x + $well_gap}] }
         set last_well $well
         set xc [expr {$x + $left}]
         lappend placed [list $unit $xc $well [expr {$x}] [expr {$xc + $right}]]
@@ -265,7 +304,6 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     set placement($r) $placed
     set row_right [expr {max($row_right, $x)}]
-    set depth($r) [expr {$kind eq "passive" ? 0.3 : 2.2}]
 }
 
 # Terminals of each unit, relative to the row's base (dir up: to the channel above; down: below)
@@ -305,12 +343,12 @@ proc mos_terms {unit xc r} {
     }
     set d [dict create name $name model $model w $w l $l nf $nf y $y yt $yt yg $yg yu $yu ygs $ygs yd $yd \
         colx $colx fingx $fingx cols $cols gates $gates rail $rail up $up down $down mid $mid runs $runs dummies $dummies]
-    if {$up ne ""} { lappend terms [list $r $up [expr {[lindex $colx 0] - 0.55}] $yu up] }
-    if {$down ne ""} { lappend terms [list $r $down [expr {[lindex $colx end] + 0.55}] $yd down] }
-    if {$mid ne ""} { lappend terms [list $r $mid [expr {[lindex $colx 0] - 1.25}] [expr {$y - 0.095}] up] }
+    if {$up ne ""} { lappend terms [list $r $up [expr {[lindex $colx 0] - 0.55}] $yu up flex] }
+    if {$down ne ""} { lappend terms [list $r $down [expr {[lindex $colx end] + 0.55}] $yd down flex] }
+    if {$mid ne ""} { lappend terms [list $r $mid [expr {[lindex $colx 0] - 1.25}] [expr {$y - 0.095}] up flex] }
     foreach run $runs {
         lassign $run net i j
-        lappend terms [list $r $net [lindex $fingx [expr {($i + $j) / 2}]] $ygs up]
+        lappend terms [list $r $net [lindex $fingx [expr {($i + $j) / 2}]] $ygs up flex]
     }
     return $d
 }
@@ -318,16 +356,19 @@ proc mos_terms {unit xc r} {
 for {set r 0} {$r < $nrows} {incr r} {
     set segments($r) {}
     set drawn($r) {}
+    set last_well ""
     foreach item $placement($r) {
         lassign $item unit xc well xl xr
+        if {[lindex $unit 0] ne "mos"} { set last_well "" }
         switch [lindex $unit 0] {
             mos {
                 lappend drawn($r) [list mos [mos_terms $unit $xc $r] $well $xl $xr]
-                if {[llength $segments($r)] && [lindex $segments($r) end 0] eq $well} {
+                if {$last_well eq $well} {
                     lset segments($r) end 2 $xr
                 } else {
                     lappend segments($r) [list $well $xl $xr]
                 }
+                set last_well $well
             }
             res {
                 lassign $unit kind name w l top bottom
@@ -372,51 +413,152 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
+# A device's terminals may drop to either channel, because metal4 clears everything in the row. Each
+# net goes with its fixed terminals in the row (ties, passive units), or else to the side with fewer
+# nets so far.
+for {set r 0} {$r < $nrows} {incr r} {
+    set flexible {}
+    foreach term $terms {
+        lassign $term row net x dy dir flex
+        if {$row != $r} { continue }
+        if {$flex eq ""} {
+            set fixed($r,$net,$dir) 1
+        } elseif {[lsearch $flexible $net] < 0} {
+            lappend flexible $net
+        }
+    }
+    set count(up) 0
+    set count(down) 0
+    foreach net $flexible {
+        set has_up [info exists fixed($r,$net,up)]
+        set has_down [info exists fixed($r,$net,down)]
+        if {$has_up && !$has_down} {
+            set heading($r,$net) up
+        } elseif {$has_down && !$has_up} {
+            set heading($r,$net) down
+        } else {
+            set heading($r,$net) [expr {$count(up) <= $count(down) ? "up" : "down"}]
+        }
+        incr count($heading($r,$net))
+    }
+}
+
+# A pair of rows back to back sends every terminal away from the shared strip: the row drawn upside
+# down to the channel below, its partner to the channel above.
+set turned {}
+foreach term $terms {
+    lassign $term r net x dy dir flex
+    if {[info exists flip($r)]} {
+        set dy [expr {-$dy}]
+        set dir down
+    } elseif {[info exists flip([expr {$r - 1}])]} {
+        set dir up
+    } elseif {$flex ne ""} {
+        set dir $heading($r,$net)
+    }
+    lappend turned [list $r $net $x $dy $dir]
+}
+set terms $turned
+
 # Channels: channel c lies below row c. Its lower tracks take the row below's nets, its upper tracks
 # the row above's, so that the metal4 drops from the two sides never meet.
-for {set c 0} {$c <= $nrows} {incr c} { set lower($c) {}; set upper($c) {} }
 foreach term $terms {
     lassign $term r net x dy dir
-    if {$dir eq "up"} {
-        set c [expr {$r + 1}]
-        if {[lsearch $lower($c) $net] < 0} { lappend lower($c) $net }
-    } else {
-        if {[lsearch $upper($r) $net] < 0} { lappend upper($r) $net }
+    set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
+    lappend drops($key) $x
+    lappend xs_of($net) $x
+}
+foreach key [array names drops] {
+    lassign [split $key ,] c half net
+    lappend tracks_of($net) $key
+}
+
+# Regions from the bottom: channel c is region 2c, row r region 2r + 1. A drop holds its x in its
+# row and in the channel it runs to.
+foreach term $terms {
+    lassign $term r net x dy dir
+    lappend busy([expr {2 * $r + 1}]) $x
+    lappend busy([expr {$dir eq "up" ? 2 * $r + 2 : 2 * $r}]) $x
+}
+
+# Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
+# drops. The lane must clear every other drop in the rows and channels it crosses.
+set lanes {}
+set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
+foreach net [lsort [array names tracks_of]] {
+    if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
+}
+proc lane_free {x lo hi} {
+    global busy lane_clear
+    for {set g $lo} {$g <= $hi} {incr g} {
+        if {![info exists busy($g)]} { continue }
+        foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
+    }
+    return 1
+}
+foreach net $lanes {
+    set cs {}
+    foreach key $tracks_of($net) { lappend cs [lindex [split $key ,] 0] }
+    set lo [expr {2 * [tcl::mathfunc::min {*}$cs]}]
+    set hi [expr {2 * [tcl::mathfunc::max {*}$cs]}]
+    set xs [lsort -real $xs_of($net)]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
+        if {[lane_free $x $lo $hi]} { break }
+    }
+    set lane_x($net) $x
+    for {set g $lo} {$g <= $hi} {incr g} { lappend busy($g) $x }
+}
+
+# Track spans run from the leftmost to the rightmost drop or lane. Spans that don't overlap share a
+# height, so each half of a channel holds as many tracks as nets overlap at its busiest point.
+foreach key [array names drops] {
+    lassign [split $key ,] c half net
+    set xs $drops($key)
+    if {[info exists lane_x($net)]} { lappend xs $lane_x($net) }
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::min {*}$xs] + 0.4)}]]
+    lappend spans($c,$half) [list $key {*}$span($key)]
+}
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach half {lower upper} {
+        set ends {}
+        set used($c,$half) 0
+        if {![info exists spans($c,$half)]} { continue }
+        foreach item [lsort -real -index 1 $spans($c,$half)] {
+            lassign $item key lo hi
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
+            if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+            set slot($key) $k
+        }
+        set used($c,$half) [llength $ends]
     }
 }
 
 # Row bases and track heights from the bottom up
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
-    set n [expr {[llength $lower($c)] + [llength $upper($c)]}]
-    set k 0
-    foreach net [concat $lower($c) $upper($c)] half [concat [lrepeat [llength $lower($c)] lower] [lrepeat [llength $upper($c)] upper]] {
-        if {$net eq ""} { continue }
-        set track_y($c,$half,$net) [expr {$y + 0.6 + $k * $track_pitch}]
-        incr k
+    foreach key [array names slot "$c,*"] {
+        lassign [split $key ,] c half net
+        set k [expr {$half eq "lower" ? $slot($key) : $used($c,lower) + $slot($key)}]
+        set track_y($key) [expr {$y + 0.6 + $k * $track_pitch + ($half eq "lower" ? 0 : $half_gap)}]
     }
-    set y [expr {$y + 1.2 + $n * $track_pitch}]
-    if {$c < $nrows} {
+    if {[info exists flip([expr {$c - 1}])]} {
+        set base($c) [expr {$base([expr {$c - 1}]) + 2.8}]
+        set y [expr {$base($c) + $height($c)}]
+        continue
+    }
+    set y [expr {$y + 1.2 + $half_gap + ($used($c,lower) + $used($c,upper)) * $track_pitch}]
+    if {[info exists flip($c)]} {
+        set base($c) [expr {$y + $height($c)}]
+        set y [expr {$base($c) + $depth($c)}]
+    } elseif {$c < $nrows} {
         set base($c) [expr {$y + $depth($c)}]
         set y [expr {$base($c) + $height($c)}]
     }
 }
 set y_top $y
-
-# Nets on more than one track get a metal4 lane at the left
-set lanes {}
-foreach key [array names track_y] {
-    lassign [split $key ,] c half net
-    lappend tracks_of($net) $key
-}
-foreach net [lsort [array names tracks_of]] {
-    if {[llength $tracks_of($net)] > 1 || [lsearch {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} $net] >= 0} {
-        lappend lanes $net
-    }
-}
-set x_lane0 -3.0
-set k 0
-foreach net $lanes { set lane_x($net) [expr {$x_lane0 - $k * $lane_pitch}]; incr k }
 
 # Drawing
 
@@ -425,7 +567,7 @@ gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load annbuf_bias
 
-proc generate {name model params x y} {
+proc generate {name model params x y {orient {}}} {
     global top
     box 0 0 0 0
     magic::gencell sg13g2::$model gen {*}$params
@@ -434,7 +576,7 @@ proc generate {name model params x y} {
     delete
     cellname rename $def ${top}_$name
     box 0 0 0 0
-    getcell ${top}_$name child 0 0 parent [um $x] [um $y]
+    getcell ${top}_$name {*}$orient child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -444,27 +586,27 @@ proc landing {x y} {
     rect metal4 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
 }
 
-proc draw_mos {d b} {
+proc draw_mos {d b s} {
     foreach key {name model w l nf y yt yg yu ygs yd colx fingx cols gates rail up down mid runs dummies} { set $key [dict get $d $key] }
-    set y [expr {$b + $y}]
-    foreach key {yt yg yu ygs yd} { set $key [expr {$b + [set $key]}] }
+    set y [expr {$b + $s * $y}]
+    foreach key {yt yg yu ygs yd} { set $key [expr {$b + $s * [set $key]}] }
     set xc [expr {([lindex $colx 0] + [lindex $colx end]) / 2.0}]
     # On a finger under 0.3 um the gate contact runs the full length and comes within 0.15 um of the
     # column contacts (M1.b), so it is shortened to 90% of the gate.
     set cover [expr {$w < 0.3 ? 90 : 100}]
-    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0 polycov $cover] $xc $y
-    set ym [expr {$y - 0.095}]
-    set tie_top [expr {$b - 0.9}]
+    generate $name $model [list w $w l $l nf $nf guard 0 doports 0 topc 1 botc 0 viagate 0 polycov $cover] $xc $y [expr {$s < 0 ? "v" : ""}]
+    set ym [expr {$y - $s * 0.095}]
+    set tie_top [expr {$b - $s * 0.9}]
 
     # sources and drains: up on metal2 above the gate, down on metal2 below, the rail on metal1 to the tie
     set ups {}
     set downs {}
     foreach net $cols x $colx {
         # the column's own metal is below the minimum area on narrow fingers
-        rect metal2 [expr {$x - 0.1}] [expr {$ym - 0.2}] [expr {$x + 0.1}] [expr {$ym + 0.55}]
-        if {$w < 0.6} { rect metal1 [expr {$x - 0.15}] [expr {$ym - 0.3}] [expr {$x + 0.15}] [expr {$ym + 0.1}] }
+        rect metal2 [expr {$x - 0.1}] [expr {$ym - $s * 0.2}] [expr {$x + 0.1}] [expr {$ym + $s * 0.55}]
+        if {$w < 0.6} { rect metal1 [expr {$x - 0.15}] [expr {$ym - $s * 0.3}] [expr {$x + 0.15}] [expr {$ym + $s * 0.1}] }
         if {$net eq $rail} {
-            rect metal1 [expr {$x - 0.15}] [expr {$tie_top - 0.2}] [expr {$x + 0.15}] $ym
+            rect metal1 [expr {$x - 0.15}] [expr {$tie_top - $s * 0.2}] [expr {$x + 0.15}] $ym
         } elseif {$net eq $up} {
             rect metal2 [expr {$x - 0.1}] $ym [expr {$x + 0.1}] $yu
             lappend ups $x
@@ -506,7 +648,7 @@ proc draw_mos {d b} {
         foreach i [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
             set xf [lindex $fingx $i]
             set xo [lindex $colx $j]
-            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + 0.08}]
+            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + $s * 0.08}]
             rect metal1 [expr {min($xo, $xf)}] [expr {$yg - 0.08}] [expr {max($xo, $xf)}] [expr {$yg + 0.08}]
         }
     }
@@ -514,10 +656,10 @@ proc draw_mos {d b} {
 
 for {set r 0} {$r < $nrows} {incr r} {
     set b $base($r)
-    set kind [lindex $rows $r 0]
+    set s [expr {[info exists flip($r)] ? -1 : 1}]
     foreach item $drawn($r) {
         switch [lindex $item 0] {
-            mos { draw_mos [lindex $item 1] $b }
+            mos { draw_mos [lindex $item 1] $b $s }
             res {
                 lassign $item kind name w l top bottom xc
                 set yc [expr {$b + 0.3 + 0.24 + $l / 2.0}]
@@ -573,22 +715,21 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
     }
 
-    # ties under each row, in an n-well for the PMOS rows
+    # ties beside each row on the side away from its gates, in an n-well for PMOS
     foreach segment $segments($r) {
         lassign $segment net xl xr
-        if {$kind eq "pmos"} {
+        if {$net ne "vss"} {
             set high 0
             foreach item $drawn($r) {
                 if {[lindex $item 0] eq "mos" && [lindex $item 3] >= $xl && [lindex $item 4] <= $xr} {
                     set high [expr {max($high, [dict get [lindex $item 1] w])}]
                 }
             }
-            rect nwell [expr {$xl - 1.7}] [expr {$b - 2.2}] [expr {$xr + 0.6}] [expr {$b + $high + 0.5}]
-            tie n [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
-        } else {
-            tie p [expr {$xl - 1.4}] [expr {$b - 1.9}] [expr {$xr + 0.3}] [expr {$b - 0.9}]
+            rect nwell [expr {$xl - 1.7}] [expr {$b - $s * 2.2}] [expr {$xr + 0.6}] [expr {$b + $s * ($high + 0.5)}]
         }
-        stack [expr {$xl - 0.8}] [expr {$b - 1.4}] 1 4
+        set y1 [expr {min($b - $s * 1.9, $b - $s * 0.9)}]
+        tie [expr {$net eq "vss" ? "p" : "n"}] [expr {$xl - 1.4}] $y1 [expr {$xr + 0.3}] [expr {$y1 + 1.0}]
+        stack [expr {$xl - 0.8}] [expr {$b - $s * 1.4}] 1 4
     }
 }
 
@@ -605,18 +746,13 @@ foreach term $terms {
     lassign $term r net x dy dir
     set yt [expr {$base($r) + $dy}]
     set key [expr {$dir eq "up" ? "[expr {$r + 1}],lower,$net" : "$r,upper,$net"}]
-    set yk $track_y($key)
-    vwire m4 $x $yt $yk $m4
-    landing $x $yk
-    lappend track_x($key) $x
+    vwire m4 $x $yt $track_y($key) $m4
+    landing $x $track_y($key)
 }
-foreach key [array names track_x] {
+foreach key [array names span] {
     lassign [split $key ,] c half net
-    set xs $track_x($key)
-    if {[info exists lane_x($net)]} { lappend xs $lane_x($net); landing $lane_x($net) $track_y($key) }
-    set lo [tcl::mathfunc::min {*}$xs]
-    set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.4)}]
-    hwire m3 $track_y($key) $lo $hi
+    if {[info exists lane_x($net)]} { landing $lane_x($net) $track_y($key) }
+    hwire m3 $track_y($key) {*}$span($key)
 }
 
 # Lanes
@@ -629,7 +765,7 @@ foreach net $lanes {
 }
 
 # Ports
-foreach net {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac} {
+foreach net $ports {
     set key [lindex $tracks_of($net) 0]
     label_port $net metal4 $lane_x($net) $track_y($key)
 }
