@@ -21,7 +21,7 @@ code while the amplifier runs open loop against an inverter slicer.
    +-------------------+        +---------------+        |
         | vbp_tail, vbn_fold, vbn_casc, vbp_casc          v
         v                                   +-------------v------------+
-  in ---+---------------------------------->| annbuf_ota (drawn)       |--+--> out
+  in ---+---------------------------------->| annbuf_ota               |--+--> out
         |                      +----------->| folded cascode, speed    |  |
         |                      | inm        | legs, booster on the     |  |
         |                      |            | output cascode, own MIM  |  |
@@ -48,10 +48,13 @@ their settled levels need. A retriggerable one-shot on the bias block's own rang
 each line's diode and feed for 175 to 480 ns after the last edge, so a range change while buffering recovers
 within 100 ns without paying for the drive the rest of the time. The DAC's vbp_dac is joined during the drive
 to a copy diode that the slow range's steered reference current feeds anyway, and vbn_casc runs at twice its
-settled current. The drawn core is
-described in [layout/README.md](layout/README.md), and the design notes in [doc/notes.md](doc/notes.md).
+settled current. Every leaf is drawn in Magic from a script of its own, described in
+[layout/README.md](layout/README.md), and every bench simulates the extracted leaves. The design notes are in
+[doc/notes.md](doc/notes.md).
 
-![annbuf_ota layout](doc/annbuf_ota_layout.png)
+![drawn leaves](doc/annbuf_layout.png)
+
+The drawn leaves, from the left: annbuf_ota, annbuf_bias, annbuf_dac, annbuf_fbsw and annbuf_slicer.
 
 ## Results
 
@@ -126,7 +129,7 @@ python3 -m pip install pytest numpy klayout matplotlib && make signoff datasheet
 make test
 ```
 
-CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule check on the drawn core, prints
+CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule checks on the drawn leaves, prints
 `signoff/pending` and fails unless the verdict of each configuration is SIGNOFF PASS or SIGNOFF OPEN.
 
 | Target | What it does |
@@ -135,17 +138,18 @@ CI runs `.ci/run`, which does the same from a fresh clone, runs our own rule che
 | make sim CORNER=slow SPEED=fast | runs the step and loop-gain benches at one corner in one range and prints settling time, phase margin and gain |
 | make trim CORNER=typ SEED=4 | runs the whole buffer with the trim search in ngspice through d_cosim and Verilator, and prints the chosen code and the residual offset (SEED=0 is the nominal run) |
 | make hold CORNER=typ SEED=4 | runs the search at 27 C, holds the code it found and prints the offset at -20, 27 and 105 C (SEED=0 is the nominal run) |
-| make layout | draws annbuf_ota with layout/annbuf_ota.tcl in Magic into build/layout, and renders doc/annbuf_ota_layout.png |
-| make extract CORNER=typ | extracts the drawn core, then prints the ota bench's gain and the step and loop-gain figures of the whole buffer on the extracted amplifier |
-| make rules | our own check of LU.b and the wide-line spacing rules on build/layout/annbuf_ota.gds (after make layout) |
+| make layout | draws every leaf with its script layout/CELL.tcl in Magic into build/layout, and renders doc/annbuf_layout.png |
+| make extract CORNER=typ | extracts every leaf, then prints the ota bench's gain and the step and loop-gain figures of the whole buffer on the extracted leaves |
+| make rules | our own check of LU.b and the wide-line spacing rules on every leaf's GDS, and of every leaf's finger widths against its schematic |
 | make test | the unit tests of the measurement code and the rule check (pytest) |
-| make signoff | builds everything and runs the whole sign-off of both configurations |
+| make signoff | builds everything and runs the whole sign-off of all six configurations |
 | make model-check CORNER=typ | fits the Verilog-A model to block runs of the buffer at that corner (extracted amplifier), then prints the fitted parameters and the fast-range settling of the model and of the transistors |
 | make model-sweep CORNER=typ | the same fit, then sweeps the step size and the source resistance through the model (table in build/model/typ/sweep.md) |
 | make logic | runs the trim search in Verilator against the model for 40 offsets, at both ends of the slicer's threshold range, and prints the failed checks |
 | make reset-test | runs the reset test of annbuf_trim in Icarus and prints the outputs left unknown |
 | make flow | takes annbuf_trim through the kit's OpenROAD flow (build/flow) and prints its violations and worst slacks |
-| make datasheet | writes [doc/datasheet.md](doc/datasheet.md) and its plots from the last make signoff |
+| make schematic-figures | runs every binding row with each leaf on its schematic, nominal runs at the three corners (about 30 minutes on 6 cores, outside CI), into doc/schematic_figures.csv for the datasheet |
+| make datasheet | writes [doc/datasheet.md](doc/datasheet.md) and its plots from the last make signoff and doc/schematic_figures.csv |
 
 CORNER is one of the corners of `signoff/annbuf.limits.toml` (typ, slow, fast). Any other name stops with a
 message before anything runs.
@@ -153,9 +157,9 @@ message before anything runs.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip machines. Only a last line of SIGNOFF
-PASS is signed off. There are two configurations. `signoff run signoff/annbuf.toml` simulates every bench of
-the whole buffer at the corners and mismatch samples of the specification, with the amplifier taken from its
-extracted layout and the other blocks from their schematics, and holds each figure to its row.
-`signoff run signoff/annbuf_ota.toml` checks the drawn amplifier alone: the kit's DRC, LVS against the schematic,
-extraction, and its gain row. SIGNOFF OPEN means that everything that failed is on the list of open items,
-`signoff/pending`.
+PASS is signed off. There are six configurations. `signoff run signoff/annbuf.toml` simulates every bench of
+the whole buffer at the corners and mismatch samples of the specification, with every leaf and the kit cells
+taken from their extracted layouts, and holds each figure to its row. Each drawn leaf has its own configuration
+(`signoff/annbuf_ota.toml`, `annbuf_bias.toml`, `annbuf_dac.toml`, `annbuf_fbsw.toml`, `annbuf_slicer.toml`):
+the kit's DRC, LVS against the schematic, extraction, and the leaf's own row on a bench whose cells are all
+drawn. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
