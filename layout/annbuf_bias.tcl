@@ -5,19 +5,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # Units, row by row from the bottom. A MOS unit is one generator device on shared diffusion:
 #   mos NAME MODEL FINGER_WIDTH L COLUMNS GATES ?OPTIONS?
 # with a net per source or drain column and per finger. Options: well NET (PMOS), dummies (the end
-# fingers are dummies tied to their outer column). Resistors are `res NAME W L TOP BOTTOM`, MIMs
+# fingers are dummies tied to their outer column), dummy_first or dummy_last (only that end's finger). Resistors are `res NAME W L TOP BOTTOM`, MIMs
 # `mim NAME SIDE NET`, and the kit cells `cells {INSTANCE CELL PIN NET ...}`.
 
 proc alt {nf source drain} { alternate $nf $source $drain }
 proc gate {nf net} { repeat $nf $net }
-
-# Mirror columns with a shared rail, each drain column serving two fingers, and a dummy at each end
-proc mirror_cols {rail drains} {
-    set cols [list $rail $rail]
-    foreach drain $drains { lappend cols $drain $rail }
-    lappend cols $rail
-    return $cols
-}
 
 # Two rows back to back on one tie strip, the lower one drawn upside down
 proc back_to_back {below above} {
@@ -70,23 +62,25 @@ set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_
 # to back with the constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's
 # bias and the range switches
 back_to_back [list \
-    [list mos MN sg13_lv_nmos 2 4 [mirror_cols vss {nmid nbias ntail ntail nbias nmid}] [concat vss [gate 12 nbias] vss] dummies] \
+    {mos MN1 sg13_lv_nmos 8 4 {vss vss nmid} {vss nbias} dummy_first} \
+    {mos MN2 sg13_lv_nmos 8 4 {vss nbias} nbias} \
+    {mos MNT sg13_lv_nmos 8 4 {ntail vss vss} {nbias vss} dummy_last} \
     {mos MK2 sg13_lv_nmos 0.5 8 {vss ncg} ncg} \
     [list mos MCD0 sg13_lv_nmos 1.15 2 [alt 5 ca vbp_dac] [gate 5 cb]] \
     [list mos MCD sg13_lv_nmos 1.15 2 [alt 11 ca csteer] [gate 11 cb]] \
 ] [list \
-    [list mos MN3 sg13_lv_nmos 4 0.5 [alt 2 nmid pbias] [gate 2 ncg]] \
-    [list mos MNC sg13_lv_nmos 4 0.5 [alt 2 ntail vbp_tail] [gate 2 ncg]] \
+    {mos MN3 sg13_lv_nmos 8 0.5 {nmid pbias} ncg} \
+    {mos MNC sg13_lv_nmos 8 0.5 {ntail vbp_tail} ncg} \
     {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
     {mos MU3 sg13_lv_nmos 0.5 0.5 {vss pbias} start} \
     [list mos MCR sg13_lv_nmos 6.4 0.5 [alt 4 ncas vbn_casc] [gate 4 vbn_casc]] \
-    [list mos MBC sg13_lv_nmos 6.4 0.5 [alt 2 nfold vbn_fold] [gate 2 vbn_casc]] \
-    [list mos MBF sg13_lv_nmos 4.4 0.8 [alt 2 vss nfold] [gate 2 vbn_fold]] \
+    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
+    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
     [list mos MQS sg13_lv_nmos 4 0.8 [alt 4 vss vbp_casc] {vbn_fold fold_sw fold_sw fold_sw}] \
     [list mos MCB sg13_lv_nmos 2 0.13 [alt 3 vss nseg1] [gate 3 speed]] \
     [list mos MRB sg13_lv_nmos 2 0.13 [alt 3 vss rr1] [gate 3 speed]] \
     {mos MRG sg13_lv_nmos 2 2 {vss rcb} rca} \
-    [list mos MRD sg13_lv_nmos 5 1 [alt 2 rca vbp_ctat] [gate 2 rcb]] \
+    {mos MRD sg13_lv_nmos 10 1 {rca vbp_ctat} rcb} \
     {mos MCG sg13_lv_nmos 2 2 {vss cb} ca} \
     {mos MOB2 sg13_lv_nmos 1 2 {vss bias_n} bias_n} \
     {mos MOB3 sg13_lv_nmos 1 2 {vss bias_p} bias_n} \
@@ -96,10 +90,10 @@ back_to_back [list \
     {mos MS3 sg13_lv_nmos 4 0.13 {vbn_fold fold_sw} speed} \
     {mos MS4 sg13_lv_nmos 0.5 0.13 {vss fold_sw} speedb} \
     {mos MSP1 sg13_lv_nmos 1 0.13 {psteer vbp_dac} speed} \
-    [list mos MSP2 sg13_lv_nmos 4 0.13 [alt 4 psteer dac_copy] [gate 4 speedb]] \
+    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
     {mos MSC1 sg13_lv_nmos 1 0.13 {csteer vbp_dac} speed} \
-    [list mos MSC2 sg13_lv_nmos 4 0.13 [alt 4 csteer dac_copy] [gate 4 speedb]] \
-    [list mos MXLN sg13_lv_nmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive]] \
+    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
+    {mos MXLN sg13_lv_nmos 8 0.13 {vbp_dac dac_copy} drive} \
     {mos MXPN sg13_lv_nmos 2 0.13 {vbp_dac dac_copy} speed} \
 ]
 
@@ -130,13 +124,13 @@ lappend rows [list \
     {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
     {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
     {mos MTN sg13_lv_nmos 1 0.13 {vbp_tail tail_copy} drive} \
-    [list mos MNCD sg13_lv_nmos 4 0.5 [alt 4 tail_cascode tail_copy] [gate 4 cascode_gate]] \
+    [list mos MNCD sg13_lv_nmos 8 0.5 [alt 2 tail_cascode tail_copy] [gate 2 cascode_gate]] \
     {mos MTH sg13_lv_nmos 4 0.13 {tail_sink tail_cascode} hold} \
-    [list mos MNTD sg13_lv_nmos 4 4 [alt 4 vss tail_sink] [gate 4 sink_gate]] \
+    [list mos MNTD sg13_lv_nmos 8 4 [alt 2 vss tail_sink] [gate 2 sink_gate]] \
     {mos MFH sg13_lv_nmos 4 0.13 {fold_copy fold_top} hold} \
     {mos MFN sg13_lv_nmos 2 0.13 {vbn_fold fold_copy} drive} \
-    [list mos MBCD sg13_lv_nmos 6.4 0.5 [alt 4 fold_sink fold_copy] [gate 4 ncasc_gate]] \
-    [list mos MBFD sg13_lv_nmos 4.4 0.8 [alt 4 vss fold_sink] [gate 4 fold_gate]] \
+    [list mos MBCD sg13_lv_nmos 12.8 0.5 [alt 2 fold_sink fold_copy] [gate 2 ncasc_gate]] \
+    [list mos MBFD sg13_lv_nmos 8.8 0.8 [alt 2 vss fold_sink] [gate 2 fold_gate]] \
     {mos MCN sg13_lv_nmos 1 0.13 {vbp_casc casc_copy} drive} \
     {mos MCH0 sg13_lv_nmos 1 0.13 {casc_sink0 casc_copy} hold} \
     [list mos MQSD0 sg13_lv_nmos 4 0.8 [alt 2 vss casc_sink0] [gate 2 fold_gate]] \
@@ -158,10 +152,10 @@ lappend rows [list \
     [list mos MP2 sg13_lv_pmos 6.4 0.5 [concat rsrc [alt 16 rsrc nbias] rsrc] [concat rsrc [gate 16 pbias] rsrc] dummies well rsrc] \
     {mos MP1b sg13_lv_pmos 6.4 0.5 {vdd vdd pbias vdd vdd} {vdd pbias pbias vdd} dummies} \
     {mos MK1 sg13_lv_pmos 6.4 0.5 {vdd ncg} pbias} \
-    [list mos MBT sg13_lv_pmos 6.4 0.5 [mirror_cols vdd {vbp_tail vbn_fold vbp_tail}] [concat vdd [gate 6 vbp_tail] vdd] dummies] \
+    {mos MBT sg13_lv_pmos 12.8 0.5 {vdd vdd vbp_tail vdd vbn_fold} {vdd vbp_tail vbp_tail vbp_tail} dummy_first} \
     [list mos MCS sg13_lv_pmos 2.4 0.5 [alt 8 vdd vbn_casc] [concat [gate 2 vbp_tail] [gate 6 tail_sw]]] \
     {mos MRI sg13_lv_pmos 1.6 0.5 {vdd rcb} pbias} \
-    [list mos MRC sg13_lv_pmos 4 1 {vdd vbp_ctat vdd vbn_casc vdd vbn_casc vdd} [gate 6 vbp_ctat]] \
+    {mos MRC sg13_lv_pmos 8 1 {vbp_ctat vdd vbn_casc vdd} {vbp_ctat vbp_ctat vbp_ctat}} \
     {mos MQT sg13_lv_pmos 1 1 {vdd pcas} vbp_casc} \
     {mos MQR sg13_lv_pmos 6.4 0.5 {pcas vbp_casc} vbp_casc} \
     {mos MCI sg13_lv_pmos 1.6 0.5 {vdd cb} pbias} \
@@ -181,15 +175,15 @@ lappend rows [list \
 lappend rows [list \
     {mos MH sg13_lv_pmos 4.6 1 {vdd vbp_dac} vbp_dac} \
     [list mos MXH sg13_lv_pmos 5.105 1 [alt 2 copy_src dac_copy] [gate 2 dac_copy]] \
-    [list mos MXS sg13_lv_pmos 4 0.13 [alt 4 vdd copy_src] [gate 4 speed]] \
-    [list mos MXLP sg13_lv_pmos 4 0.13 [alt 2 vbp_dac dac_copy] [gate 2 drive_b]] \
+    {mos MXS sg13_lv_pmos 16 0.13 {vdd copy_src} speed} \
+    {mos MXLP sg13_lv_pmos 8 0.13 {vbp_dac dac_copy} drive_b} \
     {mos MXPP sg13_lv_pmos 2 0.13 {vbp_dac dac_copy} speedb} \
     {mos MI1 sg13_lv_pmos 1 0.13 {vdd speedb} speed} \
-    [list mos MS1 sg13_lv_pmos 4 0.13 [alt 2 vbp_tail tail_sw] [gate 2 speedb]] \
+    {mos MS1 sg13_lv_pmos 8 0.13 {vbp_tail tail_sw} speedb} \
     {mos MS2 sg13_lv_pmos 0.5 0.13 {vdd tail_sw} speed} \
-    [list mos MBTD sg13_lv_pmos 6.4 0.5 [alt 8 vdd tail_copy] [gate 8 tail_gate]] \
+    [list mos MBTD sg13_lv_pmos 12.8 0.5 [alt 4 vdd tail_copy] [gate 4 tail_gate]] \
     {mos MTP sg13_lv_pmos 4 0.13 {tail_copy vbp_tail} drive_b} \
-    [list mos MPFD sg13_lv_pmos 6.4 0.5 [alt 4 vdd fold_top] [gate 4 tail_gate]] \
+    [list mos MPFD sg13_lv_pmos 12.8 0.5 [alt 2 vdd fold_top] [gate 2 tail_gate]] \
     [list mos MQTD sg13_lv_pmos 1 1 [alt 2 vdd casc_top] [gate 2 casc_gate]] \
     [list mos MQRD sg13_lv_pmos 6.4 0.5 [alt 2 casc_top casc_copy] [gate 2 casc_gate]] \
     {mos MCP sg13_lv_pmos 1 0.13 {casc_copy vbp_casc} drive_b} \
@@ -329,10 +323,12 @@ proc mos_terms {unit xc r} {
     if {[lsearch $cols $rail] < 0} { set rail "" }
     lassign $nets up down mid
     if {[llength $nets] > 3} { error "$name has more than three source and drain nets" }
-    set dummies [expr {[lsearch $options dummies] >= 0}]
+    set dummies {}
+    if {[lsearch $options dummies] >= 0 || [lsearch $options dummy_first] >= 0} { lappend dummies 0 }
+    if {[lsearch $options dummies] >= 0 || [lsearch $options dummy_last] >= 0} { lappend dummies [expr {$nf - 1}] }
     set runs {}
-    set first [expr {$dummies ? 1 : 0}]
-    set end [expr {$dummies ? $nf - 1 : $nf}]
+    set first [expr {[lsearch $dummies 0] >= 0 ? 1 : 0}]
+    set end [expr {[lsearch $dummies [expr {$nf - 1}]] >= 0 ? $nf - 1 : $nf}]
     for {set i $first} {$i < $end} {incr i} {
         set net [lindex $gates $i]
         if {[llength $runs] && [lindex $runs end 0] eq $net && [lindex $runs end 2] == $i - 1} {
@@ -644,13 +640,12 @@ proc draw_mos {d b s} {
     }
 
     # dummy gates to their outer column
-    if {$dummies} {
-        foreach i [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
-            set xf [lindex $fingx $i]
-            set xo [lindex $colx $j]
-            rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + $s * 0.08}]
-            rect metal1 [expr {min($xo, $xf)}] [expr {$yg - 0.08}] [expr {max($xo, $xf)}] [expr {$yg + 0.08}]
-        }
+    foreach i $dummies {
+        set j [expr {$i == 0 ? 0 : $nf}]
+        set xf [lindex $fingx $i]
+        set xo [lindex $colx $j]
+        rect metal1 [expr {$xo - 0.15}] $ym [expr {$xo + 0.15}] [expr {$yg + $s * 0.08}]
+        rect metal1 [expr {min($xo, $xf)}] [expr {$yg - 0.08}] [expr {max($xo, $xf)}] [expr {$yg + 0.08}]
     }
 }
 
