@@ -5,8 +5,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # Units, row by row from the bottom. A MOS unit is one generator device on shared diffusion:
 #   mos NAME MODEL FINGER_WIDTH L COLUMNS GATES ?OPTIONS?
 # with a net per source or drain column and per finger. Options: well NET (PMOS), dummies (the end
-# fingers are dummies tied to their outer column), dummy_first or dummy_last (only that end's finger). Resistors are `res NAME W L TOP BOTTOM`, MIMs
-# `mim NAME SIDE NET`, and the kit cells `cells {INSTANCE CELL PIN NET ...}`.
+# fingers are dummies tied to their outer column), dummy_first or dummy_last (that end only). Resistors
+# are `res NAME W L TOP BOTTOM`, MIMs `mim NAME SIDE NET`, and the kit cells `cells {INSTANCE CELL PIN NET ...}`.
+#
+# Every device keeps the schematic's finger width and count, because LVS compares only total widths and a
+# narrower finger moves the threshold (check_fingers.py compares them).
 
 proc alt {nf source drain} { alternate $nf $source $drain }
 proc gate {nf net} { repeat $nf $net }
@@ -60,7 +63,8 @@ set strapped {rc1 rc2 rc3 rc4 rc5 nseg2 nseg3 rr1_1 rr1_2 rr1_3 rr2_1 rr2_2 rr2_
 
 # Constant-gm mirror, the start-up's long device and the DAC reference's resistor-set cascodes, back
 # to back with the constant-gm core, start-up, cascode lines, the folding-node replica, the one-shot's
-# bias and the range switches
+# bias and the range switches. MN1, MN2 and MNT are single fingers, so they sit side by side with a
+# dummy at each end instead of interdigitated.
 back_to_back [list \
     {mos MN1 sg13_lv_nmos 8 4 {vss vss nmid} {vss nbias} dummy_first} \
     {mos MN2 sg13_lv_nmos 8 4 {vss nbias} nbias} \
@@ -74,8 +78,6 @@ back_to_back [list \
     {mos MU2 sg13_lv_nmos 4 0.5 {vss start} nbias} \
     {mos MU3 sg13_lv_nmos 0.5 0.5 {vss pbias} start} \
     [list mos MCR sg13_lv_nmos 6.4 0.5 [alt 4 ncas vbn_casc] [gate 4 vbn_casc]] \
-    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
-    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
     [list mos MQS sg13_lv_nmos 4 0.8 [alt 4 vss vbp_casc] {vbn_fold fold_sw fold_sw fold_sw}] \
     [list mos MCB sg13_lv_nmos 2 0.13 [alt 3 vss nseg1] [gate 3 speed]] \
     [list mos MRB sg13_lv_nmos 2 0.13 [alt 3 vss rr1] [gate 3 speed]] \
@@ -90,9 +92,7 @@ back_to_back [list \
     {mos MS3 sg13_lv_nmos 4 0.13 {vbn_fold fold_sw} speed} \
     {mos MS4 sg13_lv_nmos 0.5 0.13 {vss fold_sw} speedb} \
     {mos MSP1 sg13_lv_nmos 1 0.13 {psteer vbp_dac} speed} \
-    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
     {mos MSC1 sg13_lv_nmos 1 0.13 {csteer vbp_dac} speed} \
-    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
     {mos MXLN sg13_lv_nmos 8 0.13 {vbp_dac dac_copy} drive} \
     {mos MXPN sg13_lv_nmos 2 0.13 {vbp_dac dac_copy} speed} \
 ]
@@ -116,7 +116,8 @@ back_to_back {
     {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
 }
 
-# One-shot drivers and the NMOS side of the line copies
+# One-shot drivers and the NMOS side of the line copies, with the fold line's MBC and MBF beside their
+# copies
 lappend rows [list \
     {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
     {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
@@ -129,8 +130,10 @@ lappend rows [list \
     [list mos MNTD sg13_lv_nmos 8 4 [alt 2 vss tail_sink] [gate 2 sink_gate]] \
     {mos MFH sg13_lv_nmos 4 0.13 {fold_copy fold_top} hold} \
     {mos MFN sg13_lv_nmos 2 0.13 {vbn_fold fold_copy} drive} \
+    {mos MBC sg13_lv_nmos 12.8 0.5 {nfold vbn_fold} vbn_casc} \
     [list mos MBCD sg13_lv_nmos 12.8 0.5 [alt 2 fold_sink fold_copy] [gate 2 ncasc_gate]] \
     [list mos MBFD sg13_lv_nmos 8.8 0.8 [alt 2 vss fold_sink] [gate 2 fold_gate]] \
+    {mos MBF sg13_lv_nmos 8.8 0.8 {vss nfold} vbn_fold} \
     {mos MCN sg13_lv_nmos 1 0.13 {vbp_casc casc_copy} drive} \
     {mos MCH0 sg13_lv_nmos 1 0.13 {casc_sink0 casc_copy} hold} \
     [list mos MQSD0 sg13_lv_nmos 4 0.8 [alt 2 vss casc_sink0] [gate 2 fold_gate]] \
@@ -170,9 +173,11 @@ lappend rows [list \
             OI4 sg13g2_inv_1 {A drive Y released}}} \
 ]
 
-# PMOS switches of the DAC reference's copy, the PMOS side of the line copies and the one-shot,
-# and the start-up's long device
+# Switches of the DAC reference's copy (the two 16 um NMOS first, beside the PMOS one of the same
+# height), the PMOS side of the line copies and the one-shot, and the start-up's long device
 lappend rows [list \
+    {mos MSP2 sg13_lv_nmos 16 0.13 {psteer dac_copy} speedb} \
+    {mos MSC2 sg13_lv_nmos 16 0.13 {csteer dac_copy} speedb} \
     {mos MH sg13_lv_pmos 4.6 1 {vdd vbp_dac} vbp_dac} \
     [list mos MXH sg13_lv_pmos 5.105 1 [alt 2 copy_src dac_copy] [gate 2 dac_copy]] \
     {mos MXS sg13_lv_pmos 16 0.13 {vdd copy_src} speed} \
