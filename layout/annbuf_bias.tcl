@@ -482,18 +482,33 @@ foreach term $terms {
     lappend busy([expr {$dir eq "up" ? 2 * $r + 2 : 2 * $r}]) $x
 }
 
+# The one-shot's logic nets switch while the lines are settling after a range change, and a few fF from
+# them onto a line or a held gate shows at the output (0.5 mV at 250 ns). Their tracks and lanes are
+# therefore kept apart from the other nets'.
+set noisy {timer run run_b edge speed_delayed speed_late drive drive_b released hold}
+set lane_apart 2.0
+
 # Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
-# drops. The lane must clear every other drop in the rows and channels it crosses.
+# drops. The lane must clear every other drop in the rows and channels it crosses, and a lane of the
+# other group by lane_apart. The loud lanes are placed last, so that they are the ones moved.
 set lanes {}
 set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
-foreach net [lsort [array names tracks_of]] {
-    if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
+foreach loud {0 1} {
+    foreach net [lsort [array names tracks_of]] {
+        if {([lsearch $noisy $net] >= 0) != $loud} { continue }
+        if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
+    }
 }
-proc lane_free {x lo hi} {
-    global busy lane_clear
+proc lane_free {x lo hi loud} {
+    global busy lane_clear lane_at lane_apart
+    set other [expr {!$loud}]
     for {set g $lo} {$g <= $hi} {incr g} {
-        if {![info exists busy($g)]} { continue }
-        foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
+        if {[info exists busy($g)]} {
+            foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
+        }
+        if {[info exists lane_at($other,$g)]} {
+            foreach xo $lane_at($other,$g) { if {abs($x - $xo) < $lane_apart} { return 0 } }
+        }
     }
     return 1
 }
@@ -504,12 +519,16 @@ foreach net $lanes {
     set hi [expr {2 * [tcl::mathfunc::max {*}$cs]}]
     set xs [lsort -real $xs_of($net)]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
+    set loud [expr {[lsearch $noisy $net] >= 0}]
     for {set k 0} {1} {incr k} {
         set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
-        if {[lane_free $x $lo $hi]} { break }
+        if {[lane_free $x $lo $hi $loud]} { break }
     }
     set lane_x($net) $x
-    for {set g $lo} {$g <= $hi} {incr g} { lappend busy($g) $x }
+    for {set g $lo} {$g <= $hi} {incr g} {
+        lappend busy($g) $x
+        lappend lane_at($loud,$g) $x
+    }
 }
 
 # Track spans run from the leftmost to the rightmost drop or lane. Spans that don't overlap share a
@@ -521,19 +540,36 @@ foreach key [array names drops] {
     set span($key) [list [tcl::mathfunc::min {*}$xs] [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::min {*}$xs] + 0.4)}]]
     lappend spans($c,$half) [list $key {*}$span($key)]
 }
+
+# Loud tracks take the outer side of each channel half, one empty track away from the others
 for {set c 0} {$c <= $nrows} {incr c} {
     foreach half {lower upper} {
-        set ends {}
         set used($c,$half) 0
         if {![info exists spans($c,$half)]} { continue }
-        foreach item [lsort -real -index 1 $spans($c,$half)] {
-            lassign $item key lo hi
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
-            if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
-            set slot($key) $k
+        foreach group {quiet loud} {
+            set ends {}
+            foreach item [lsort -real -index 1 $spans($c,$half)] {
+                lassign $item key lo hi
+                set net [lindex [split $key ,] 2]
+                if {([lsearch $noisy $net] >= 0) != ($group eq "loud")} { continue }
+                set k 0
+                while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
+                if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+                set slot($key) $k
+            }
+            set count($group) [llength $ends]
         }
-        set used($c,$half) [llength $ends]
+        set guard [expr {$count(quiet) && $count(loud) ? 1 : 0}]
+        foreach item $spans($c,$half) {
+            set key [lindex $item 0]
+            set loud [expr {[lsearch $noisy [lindex [split $key ,] 2]] >= 0}]
+            if {$half eq "lower"} {
+                if {!$loud} { set slot($key) [expr {$count(loud) + $guard + $slot($key)}] }
+            } elseif {$loud} {
+                set slot($key) [expr {$count(quiet) + $guard + $slot($key)}]
+            }
+        }
+        set used($c,$half) [expr {$count(quiet) + $guard + $count(loud)}]
     }
 }
 
