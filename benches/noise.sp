@@ -27,9 +27,6 @@ Xdut vdd 0 in out speed trim open code4 code3 code2 code1 code0 cmp annbuf
 Xadc out cs low_in dvdd 0 bench_adc
 
 * input-referred to the ideal source, so the 1 kOhm source resistor is included
-* KLU, which the sign-off selects, is known to break .noise, so this deck keeps the default solver
-.options sparse
-
 .noise v(cs) Vsrc dec 20 10k 100meg
 
 .control
