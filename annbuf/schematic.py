@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .runs import CONFIGS, DatasheetError, read_rows, read_values, worst
+from .runs import CONFIGS, CORNERS, DatasheetError, figure, read_figures, read_rows, read_values, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "schematic_figures.csv"
@@ -28,9 +28,9 @@ def benches(rows):
     return sorted({row["figure"].split(".")[0] for row in binding(rows)} - SKIPPED)
 
 
-def run(out, jobs):
+def run(out, jobs, names=CONFIGS):
     """signoff sim --schematic for each configuration's benches at the three corners, nominal runs only."""
-    for name in CONFIGS:
+    for name in names:
         command = ["signoff", "sim", f"signoff/{name}.toml", *benches(config_rows(name)), "--schematic",
                    "--samples", "0", "-j", str(jobs), "--out", str(Path(out) / name)]
         print(" ".join(command), flush=True)
@@ -38,19 +38,38 @@ def run(out, jobs):
         log.parent.mkdir(parents=True, exist_ok=True)
         with open(log, "w") as stream:
             status = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
-        if status:
+        # signoff sim also exits non-zero for a missed row, which is a figure like any other
+        lines = log.read_text(errors="replace").strip().splitlines()
+        if status and not (lines and lines[-1].startswith("Not a sign-off.")):
             raise DatasheetError(f"signoff sim of {name} failed, see {log}")
 
 
+def nominal(out, name, row):
+    """A sampled row's figure from the nominal run of its command bench at each of its corners."""
+    bench, name_in_log = row["figure"].split(".")
+    entries = []
+    for corner in row.get("corners", CORNERS):
+        log = Path(out) / name / "spec" / bench / corner / "command.log"
+        if log.is_file():
+            entries.append((f"{corner} nominal", figure(read_figures(log), name_in_log, log), row.get("unit", "")))
+    return entries
+
+
 def collect(out, configs):
-    """The worst schematic figure of every binding row, as (config, row, value, unit, where)."""
+    """The worst schematic figure of every binding row, as (config, row, value, unit, where). A row with mismatch
+    samples takes its nominal runs, and one that also sets bench parameters has none and is left out."""
     lines = []
     for name, rows in configs:
         values = read_values(Path(out) / name / "spec" / "values.csv")
         for row in binding(rows):
             if row["figure"].split(".")[0] in SKIPPED:
                 continue
-            entries = [entry for entry in values.get(row["name"], [])]
+            if "samples" in row:
+                if row.get("at"):
+                    continue
+                entries = nominal(out, name, row)
+            else:
+                entries = values.get(row["name"], [])
             if not entries:
                 raise DatasheetError(f"the schematic runs of {name} give no figure for {row['name']}")
             where, value, unit = worst(row, entries)
@@ -108,10 +127,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "schematic"))
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--collect-only", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--configs", default=",".join(CONFIGS), help="configurations to run, with commas between")
     args = parser.parse_args(argv)
     try:
         if not args.collect_only:
-            run(args.out, args.jobs)
+            run(args.out, args.jobs, [name for name in args.configs.split(",") if name])
         for name in CONFIGS:
             netlists(args.out, name)
         lines = collect(args.out, [(name, config_rows(name)) for name in CONFIGS])

@@ -60,3 +60,18 @@ def test_a_bad_figures_file_fails(tmp_path, text):
         schematic.read(path)
     with pytest.raises(runs.DatasheetError):
         schematic.read(tmp_path / "missing.csv")
+
+
+def test_a_sampled_row_takes_the_nominal_runs(tmp_path):
+    residual = {"name": "offset_after_trim", "figure": "trim.residual_mv", "max": 1.0, "unit": "mV", "samples": 10}
+    held = {"name": "held_slow", "figure": "trim.residual_mv", "max": 1.0, "samples": 3, "at": {"speed": 0}}
+    values_file(tmp_path, [("settle_fast", "typ falling=0 speed=1", 27.8, "ns")])
+    for corner, value in (("typ", 0.11), ("slow", 0.31), ("fast", 0.07)):
+        log = tmp_path / "annbuf" / "spec" / "trim" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"code = 16\nresidual_mv = {value}\n")
+    found = schematic.collect(tmp_path, [("annbuf", [residual, held])])
+    assert found == [("annbuf", "offset_after_trim", 0.31, "mV", "slow nominal")]
+    (tmp_path / "annbuf" / "spec" / "trim" / "slow" / "command.log").write_text("code = 16\n")
+    with pytest.raises(runs.DatasheetError):
+        schematic.collect(tmp_path, [("annbuf", [residual])])
