@@ -116,14 +116,9 @@ back_to_back {
     {mos MQK sg13_lv_nmos 0.15 60 {vbp_casc casc_gate} vdd}
 }
 
-# One-shot drivers and the NMOS side of the line copies, with the fold line's MBC and MBF beside their
-# copies
+# The NMOS side of the line copies, with the fold line's MBC and MBF beside their copies, and the
+# one-shot's drivers at the far end from the lines' lanes
 lappend rows [list \
-    {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
-    {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
-    {mos MWN sg13_lv_nmos 1 0.13 {vss drive_b} run} \
-    {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
-    {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
     {mos MTN sg13_lv_nmos 1 0.13 {vbp_tail tail_copy} drive} \
     [list mos MNCD sg13_lv_nmos 8 0.5 [alt 2 tail_cascode tail_copy] [gate 2 cascode_gate]] \
     {mos MTH sg13_lv_nmos 4 0.13 {tail_sink tail_cascode} hold} \
@@ -146,6 +141,11 @@ lappend rows [list \
     {mos MFG sg13_lv_nmos 1 0.13 {vbn_fold fold_gate} drive} \
     {mos MNG sg13_lv_nmos 1 0.13 {vbn_casc ncasc_gate} drive} \
     {mos MQG sg13_lv_nmos 1 0.13 {vbp_casc casc_gate} drive} \
+    {mos MVN sg13_lv_nmos 1 0.13 {drive_tail drive} run_b} \
+    {mos MVS sg13_lv_nmos 1.5 2 {vss drive_tail} bias_n} \
+    {mos MWN sg13_lv_nmos 1 0.13 {vss drive_b} run} \
+    {mos MLN sg13_lv_nmos 1 0.13 {hold_tail hold} released} \
+    {mos MLS sg13_lv_nmos 1 2 {vss hold_tail} bias_n} \
 ]
 
 # Beta multiplier's PMOS in common centroid: MP1 halved either side of MP2 (1 to 4), which sits in a
@@ -414,9 +414,25 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
+# The one-shot's logic nets switch while the lines are settling after a range change, and a few fF from
+# them onto a line, or onto a copy while it is joined to its line, shows at the output (0.1 mV at
+# 250 ns). Their tracks and lanes are therefore kept apart from the other nets', and furthest from the
+# lines and copies.
+set noisy {timer run run_b edge speed_delayed speed_late drive drive_b drive_tail drive_b_tail released hold hold_tail}
+set lines {vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac tail_copy fold_copy casc_copy dac_copy}
+
+# group of a net: 0 plain, 1 loud, 2 line or copy
+proc group_of {net} {
+    global noisy lines
+    if {[lsearch $noisy $net] >= 0} { return 1 }
+    if {[lsearch $lines $net] >= 0} { return 2 }
+    return 0
+}
+
 # A device's terminals may drop to either channel, because metal4 clears everything in the row. Each
 # net goes with its fixed terminals in the row (ties, passive units), or else to the side with fewer
-# nets so far.
+# nets so far. In a row that holds both, the one-shot's nets go up and the lines down, so that a
+# switch's gate drop (above the device) never runs beside its line drop.
 for {set r 0} {$r < $nrows} {incr r} {
     set flexible {}
     foreach term $terms {
@@ -428,6 +444,9 @@ for {set r 0} {$r < $nrows} {incr r} {
             lappend flexible $net
         }
     }
+    set groups {}
+    foreach net $flexible { lappend groups [group_of $net] }
+    set mixed [expr {[lsearch $groups 1] >= 0 && [lsearch $groups 2] >= 0}]
     set count(up) 0
     set count(down) 0
     foreach net $flexible {
@@ -436,6 +455,10 @@ for {set r 0} {$r < $nrows} {incr r} {
         if {$has_up && !$has_down} {
             set heading($r,$net) up
         } elseif {$has_down && !$has_up} {
+            set heading($r,$net) down
+        } elseif {$mixed && [group_of $net] == 1} {
+            set heading($r,$net) up
+        } elseif {$mixed && [group_of $net] == 2} {
             set heading($r,$net) down
         } else {
             set heading($r,$net) [expr {$count(up) <= $count(down) ? "up" : "down"}]
@@ -478,36 +501,42 @@ foreach key [array names drops] {
 # row and in the channel it runs to.
 foreach term $terms {
     lassign $term r net x dy dir
-    lappend busy([expr {2 * $r + 1}]) $x
-    lappend busy([expr {$dir eq "up" ? 2 * $r + 2 : 2 * $r}]) $x
+    foreach g [list [expr {2 * $r + 1}] [expr {$dir eq "up" ? 2 * $r + 2 : 2 * $r}]] {
+        lappend busy($g) $x
+        lappend drop_at([group_of $net],$g) $x
+    }
 }
 
-# The one-shot's logic nets switch while the lines are settling after a range change, and a few fF from
-# them onto a line or a held gate shows at the output (0.5 mV at 250 ns). Their tracks and lanes are
-# therefore kept apart from the other nets'.
-set noisy {timer run run_b edge speed_delayed speed_late drive drive_b released hold}
-set lane_apart 2.0
+# Least distance from a lane of one group to a lane (apart) or drop (drop_apart) of another. A loud
+# lane beside a line's lane over 90 um still gave 2.6 fF at 2 um.
+array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0}
+array set drop_apart {1,2 1.0 2,1 1.0}
 
 # Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
-# drops. The lane must clear every other drop in the rows and channels it crosses, and a lane of the
-# other group by lane_apart. The loud lanes are placed last, so that they are the ones moved.
+# drops. The lane must clear every other drop in the rows and channels it crosses by lane_clear, and
+# the lanes and drops of the other groups as above. The loud lanes are placed last, so that they are
+# the ones moved.
 set lanes {}
 set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
 foreach loud {0 1} {
     foreach net [lsort [array names tracks_of]] {
-        if {([lsearch $noisy $net] >= 0) != $loud} { continue }
+        if {([group_of $net] == 1) != $loud} { continue }
         if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
     }
 }
-proc lane_free {x lo hi loud} {
-    global busy lane_clear lane_at lane_apart
-    set other [expr {!$loud}]
+proc lane_free {x lo hi group} {
+    global busy lane_clear lane_at drop_at apart drop_apart
     for {set g $lo} {$g <= $hi} {incr g} {
         if {[info exists busy($g)]} {
             foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
         }
-        if {[info exists lane_at($other,$g)]} {
-            foreach xo $lane_at($other,$g) { if {abs($x - $xo) < $lane_apart} { return 0 } }
+        foreach other {0 1 2} {
+            if {[info exists apart($group,$other)] && [info exists lane_at($other,$g)]} {
+                foreach xo $lane_at($other,$g) { if {abs($x - $xo) < $apart($group,$other)} { return 0 } }
+            }
+            if {[info exists drop_apart($group,$other)] && [info exists drop_at($other,$g)]} {
+                foreach xo $drop_at($other,$g) { if {abs($x - $xo) < $drop_apart($group,$other)} { return 0 } }
+            }
         }
     }
     return 1
@@ -519,15 +548,15 @@ foreach net $lanes {
     set hi [expr {2 * [tcl::mathfunc::max {*}$cs]}]
     set xs [lsort -real $xs_of($net)]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
-    set loud [expr {[lsearch $noisy $net] >= 0}]
+    set group [group_of $net]
     for {set k 0} {1} {incr k} {
         set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
-        if {[lane_free $x $lo $hi $loud]} { break }
+        if {[lane_free $x $lo $hi $group]} { break }
     }
     set lane_x($net) $x
     for {set g $lo} {$g <= $hi} {incr g} {
         lappend busy($g) $x
-        lappend lane_at($loud,$g) $x
+        lappend lane_at($group,$g) $x
     }
 }
 
@@ -551,7 +580,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
             foreach item [lsort -real -index 1 $spans($c,$half)] {
                 lassign $item key lo hi
                 set net [lindex [split $key ,] 2]
-                if {([lsearch $noisy $net] >= 0) != ($group eq "loud")} { continue }
+                if {([group_of $net] == 1) != ($group eq "loud")} { continue }
                 set k 0
                 while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
                 if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
@@ -562,7 +591,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set guard [expr {$count(quiet) && $count(loud) ? 1 : 0}]
         foreach item $spans($c,$half) {
             set key [lindex $item 0]
-            set loud [expr {[lsearch $noisy [lindex [split $key ,] 2]] >= 0}]
+            set loud [expr {[group_of [lindex [split $key ,] 2]] == 1}]
             if {$half eq "lower"} {
                 if {!$loud} { set slot($key) [expr {$count(loud) + $guard + $slot($key)}] }
             } elseif {$loud} {
