@@ -232,8 +232,8 @@ range-change fixes before they were built.
      - serious
      - A circuit fault in a drawn block patches its schematic and its drawing script alike and is built with
        both.
-     - the faults check of signoff/annbuf.toml, once annbuf_fbsw is drawn (open in signoff/pending with the
-       leaf itself)
+     - the faults check of signoff/annbuf.toml: tests/faults/feedback_gate_narrow.patch narrows MFBN in
+       xschem/annbuf_fbsw.sch and layout/annbuf_fbsw.tcl, and its build draws the leaf again
    * - DR24
      - The hold over temperature claimed for any offset within the DAC's range: with the step flat only within
        10%, an 8 mV offset moves by 0.8 mV, and with half an LSB (0.39 mV) the error reaches 1.19 mV.
@@ -332,3 +332,51 @@ mismatch sample.
      - minor
      - The span is centred near 8.5 mV (8 mV plus 4.5 sigma), and every mismatch run takes codes 0 and 31.
      - dac_span on every sample; offset_after_trim_stretch
+
+Fifth review: the drawn leaves
+------------------------------
+
+Once every leaf was drawn, its extraction was compared with its schematic in short runs of the range, dac and
+step benches, and the extracted netlists were read for finger widths and for the couplings between the bias
+block's nets. Probe netlists with chosen couplings moved to ground located each fault before the drawing was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR35
+     - LVS compares only the total width of parallel fingers. MN1, MN2 and MNT drawn as 2 um fingers instead
+       of one 8 um finger raised nbias by 23 mV, the DAC's span from 8.6 to 9.9 mV, and the range change to
+       320 ns on the schematic with those finger counts.
+     - serious
+     - Every leaf is drawn with its schematic's finger widths and counts, and an own check compares them.
+     - layout/check_fingers.py in make rules, on every leaf
+   * - DR36
+     - The one-shot's drive nets coupled 5.0 fF onto vbp_tail and 7 fF more onto the other lines, so the
+       output stepped by 0.12 mV when the drive ended, 257 ns after a range change at typ.
+     - serious
+     - The one-shot's nets and the lines drop to opposite channels of their rows, their lanes stay 6 um apart,
+       and the one-shot's drivers sit at the far end of their row (0.6 fF or less onto each line).
+     - range_change at typ
+   * - DR37
+     - At the fast corner the copies' inner nodes couple to the reference nodes, and the wiring stretches the
+       one-shot by about 40%, so the output dips 0.12 mV when hold releases the copies, 400 to 480 ns after the
+       edge.
+     - serious
+     - Not fixed yet. The inner nodes need a group of their own in the drawing, and the one-shot's MIMs can
+       give back the wiring's capacitance.
+     - range_change and range_change_low_supply at fast, open in signoff/pending
+   * - DR38
+     - The DAC's foldl and foldr carry 20.5 and 21.0 fF of wiring against the 4 fF that the schematic
+       estimated, which loads the folding nodes of both loops.
+     - moderate
+     - foldl's line runs below the unit array and foldr's above it, which took 6 fF off each and most of the
+       coupling between them. Both margins were taken again with every leaf drawn.
+     - phase_margin and booster_margin at every corner
+
