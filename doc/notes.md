@@ -225,6 +225,59 @@ the two agree within 0.01 mV. The ten samples of the trim bench happen to hold t
 and 30 seeds give 1.8 mV sigma in either deck. Neither bench was wrong, and the datasheet says how many samples
 the figure rests on ("Shift between ranges in the trim bench and in a DC deck").
 
+### Finger widths that LVS does not compare
+
+The first drawing of annbuf_bias split MN1, MN2 and MNT (one 8 um finger each at L = 4 um) into 2 um fingers,
+MBT and MPF into 6.4 um fingers, and later many switches and line copies into narrower fingers. LVS passed,
+because it merges parallel fingers and compares total widths. The narrow fingers raised nbias by 23 mV for the
+same current, so the DAC's span grew from 8.6 to 9.9 mV (typ), and the range change took 150 to 310 ns. The
+schematic with the drawn finger counts gives 320 ns where the original gives 47.7 ns (typ, code 16, speed
+rising), so the copies and their lines must keep the schematic's fingers. Every leaf is now drawn with the
+schematic's finger widths, and `layout/check_fingers.py` compares them in `make rules` ("Drawing the leaves").
+
+### Bias block drawn over 87,000 um2
+
+The first drawing of annbuf_bias gave every net one metal3 track per channel from lanes at the left edge, so
+the tracks crossed the whole block and its rows were long and mostly empty: 87,111 um2, 13 times the amplifier,
+with 210 to 340 fF on each bias line. Tracks now span only their own drops and share heights where they don't
+overlap, lanes sit near their drops, long rows are folded and short ones share a band ("Drawing the leaves").
+
+### foldl and foldr side by side in the DAC
+
+The first drawing of annbuf_dac ran the foldl and foldr lines side by side under the unit array, with 11.1 fF
+between them and 27.6 fF on each. foldr's line now runs above the array, which gives 2.5 fF between them and
+20.5 and 21.0 fF on each.
+
+### Generator traps at narrow fingers
+
+The kit's Magic generators break several rules at fingers under 1 um, all found by the kit's DRC: the gate
+contact runs the full length of a short finger within 0.15 um of the column contacts (M1.b, fixed with polycov),
+column metal below the minimum area (M1.d, M2.d, lengthened stripes), a via at the end of a metal3 or metal4
+wire without an end cap (M3.c1, M4.c1), gate pads 0.08 um apart on adjacent 0.13 um fingers (M1.b, joined on
+metal1), and extra tie strips beside the kit cells' own ties (Act.b, pSD.b). With gate contacts on one side
+only, the generator moves the channel 0.095 to 0.135 um off the cell's centre, and a 0.15 um finger has a pitch
+of 0.57 um, so those devices are placed from the generated cell.
+
+### Feedback-gate fault hidden by the extraction
+
+Once annbuf_fbsw was drawn, the planted fault that narrows MFBN in its schematic would no longer have been seen,
+because the buffer's configuration simulates the extraction and runs no LVS (DR23). The patch now narrows MFBN
+in the schematic and in the drawing script alike, and the fault's build draws the leaf again.
+
+### Range change with the drawn bias block (open)
+
+With every leaf drawn the range change misses at the fast corner, 400 to 480 ns in half the cases, while typ
+is met at 52.6 ns. The output dips about 0.12 mV when hold releases the line copies, whose inner nodes couple to
+the reference nodes, and the wiring stretches the one-shot by about 40%. Three drawings were tried, and the
+rows range_change and range_change_low_supply are open in signoff/pending ("Drawing the leaves").
+
+### Operating points lost with KLU
+
+KLU ran the benches 10 to 20% faster with the same figures, but it lost the slow corner's operating point in 7
+of 12 loop-gain runs, 6 of 12 booster-loop runs and all 3 gain runs (`signoff sim signoff/annbuf.toml loopgain
+boostloop --corner slow`, extracted leaves). The configurations keep the Sparse solver.
+
+
 ## Records
 
 Each record below keeps the characterisation, attempts and figures of one change.
@@ -2119,3 +2172,70 @@ range_change with its second edge, 12 for the low-supply crossing) against 18, e
 trim run takes about 86 CPU seconds against about 50, because the bias block's one-shot and copies add nodes and
 fire at every change of range in the run. The model bench (about 340 CPU seconds a corner) sets the faults' time.
 
+### Drawing the leaves
+
+Every leaf is now drawn by a Magic script of its own, with the drawing procedures that annbuf_ota.tcl had
+moved into layout/draw.tcl (the amplifier's GDS came out unchanged, layer by layer). Each leaf has a
+configuration of kind analog with its locked row on a bench whose cells are all drawn, and the buffer's
+configuration takes every leaf and the four kit cells of the top level and the benches from their extractions.
+
+First runs of the leaf configurations (`signoff run signoff/LEAF.toml -j 6`, all five leaves drawn, the bias
+block in its first drawing):
+
+| Configuration | Verdict | Row | Worst |
+|---|---|---|---|
+| annbuf_ota | PASS | ota_dc_gain | 57.0 dB (fast, 0.25 V) |
+| annbuf_bias | PASS | bias_startup | 0.469 us (slow, 1 us ramp) |
+| annbuf_dac | PASS | dac_span_drawn | 9.58 mV (fast) |
+| annbuf_fbsw | PASS | fbsw_phase_margin | 64.7 deg (fast, fast range, switch open, 0.25 V) |
+| annbuf_slicer | PASS | slicer_offset_after_trim | 0.0805 mV (typ) |
+
+The DAC's span of 9.58 to 10.86 mV against 8.6 mV on the schematic gave away the first fault. An operating
+point of the dac bench with the extracted and the schematic bias block side by side (scratch decks, typ) showed
+nbias 23 mV higher on the extraction (0.3763 against 0.3529 V) and every other line within 3 mV. MN1, MN2 and
+MNT, one 8 um finger each at L = 4 um in the schematic, had been drawn as four 2 um fingers to put them in
+common centroid, and at that length a 2 um finger needs 23 mV more gate drive for the same current. LVS
+compares only the total width of parallel fingers, so it passed. The schematic with the drawn finger counts
+gave the extraction's span exactly (9.896, 10.859 and 9.577 mV), and its range change took 320.3 ns where the
+original finger counts give 47.7 ns (`signoff sim signoff/annbuf.toml range --corner typ --schematic --at
+code=16 --at rising=1 --at double=0`, both). The schematic stays as it was, and the drawing follows it:
+layout/check_fingers.py now compares, for every leaf, the fingers of each model and length in the schematic
+netlist and in Magic's extraction, and make rules runs it.
+
+The bias block went through four drawings. Area and the range bench at typ (code 16, speed rising, single
+edge, extracted leaves; schematic 47.7 ns):
+
+| Drawing | Area | Total wiring on vbp_tail | Range change, typ |
+|---|---|---|---|
+| First, one track per net across the block | 87,111 um2 | 337.5 fF | 162 ns (`signoff run signoff/annbuf.toml -j 6` with that drawing) |
+| Compacted: tracks span their drops and share heights, rows folded and packed | 24,711 um2 | 115.1 fF | not run |
+| Schematic finger widths everywhere | 30,489 um2 | 130.5 fF | 257.4 ns |
+| One-shot nets kept apart from the lines | 30,867 um2 | | 52.6 ns |
+
+With the finger widths right, the line levels of the extraction agreed with the schematic within 0.6 mV, and the
+range change still missed. Probe netlists with chosen coupling capacitors moved to ground (scratch copies of one
+range run, typ) traced the output's step at about 257 ns to the drive nets' coupling onto the amplifier's four
+lines: 5.0 fF onto vbp_tail, 3.0 onto vbp_casc, 1.8 onto vbn_fold and 1.7 onto vbn_casc, with 53.5 ns when only
+those were grounded. Dropping the one-shot's nets to the channel above their row and the lines to the one below,
+keeping their lanes 6 um apart and moving the one-shot's drivers to the far end of their row brought these to
+0.58, 0.51, 0.14 and 0.25 fF, and the typ case to 52.6 ns (55.1 ns at 1.08 V).
+
+At the fast corner the drawn block still misses. With the one-shot's nets apart, every speed-falling single
+edge and every rising double edge takes 400 to 480 ns (`signoff sim signoff/annbuf.toml range --corner fast`,
+in three runs over the 24 cases):
+
+| Code, speed | single, 1.32 V | double, 1.32 V | single, 1.08 V | double, 1.08 V |
+|---|---|---|---|---|
+| 0, falling | 465.9 | 162.1 | 401.2 | 72.1 |
+| 0, rising | 147.7 | 478.1 | 65.0 | 411.9 |
+| 16, falling | 467.8 | 35.8 | 405.5 | 37.8 |
+| 16, rising | 29.7 | 480.0 | 34.8 | 415.8 |
+| 31, falling | 469.5 | 158.4 | 407.8 | 144.5 |
+| 31, rising | 143.9 | 481.6 | 64.6 | 418.0 |
+
+The output is within 0.2 mV 80 ns after the edge and then dips about 0.12 mV near 460 ns, when hold releases
+the copies and their inner nodes (fold_top, casc_sink0, tail_sink) swing to the rails. Those nodes couple to the
+reference nodes (fold_top to rcb 3.6 fF, casc_sink0 to rcb 1.9 fF, tail_sink to rsrc 1.8 fF), and grounding
+their couplings in a probe gave 187.7 ns. The wiring also slows the one-shot: timer, drive, drive_b and hold
+carry 46, 97, 71 and 71 fF of wiring beside MIMs of 216, 150, 150 and 96 fF, so drive ends near 413 ns instead
+of 297 ns (typ). MIMs reduced by the wiring in a probe netlist took the worst fast case from 469.5 to 350.1 ns.
