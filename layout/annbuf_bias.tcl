@@ -421,18 +421,25 @@ for {set r 0} {$r < $nrows} {incr r} {
 set noisy {timer run run_b edge speed_delayed speed_late drive drive_b drive_tail drive_b_tail released hold hold_tail}
 set lines {vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac tail_copy fold_copy casc_copy dac_copy}
 
-# group of a net: 0 plain, 1 loud, 2 line or copy
+# The copies' inner nodes swing to the rails when hold releases the copies, late in the settling, and
+# a few fF from them onto rcb or rsrc still shows at the output at the fast corner. While the one-shot
+# runs they are joined to the lines, so the one-shot's nets must stay off them as well. They get a
+# group of their own, apart from every other.
+set inner {tail_sink tail_cascode fold_top fold_sink casc_sink0 casc_fast casc_sink casc_top}
+
+# group of a net: 0 plain, 1 loud, 2 line or copy, 3 inner node of a copy
 proc group_of {net} {
-    global noisy lines
+    global noisy lines inner
     if {[lsearch $noisy $net] >= 0} { return 1 }
     if {[lsearch $lines $net] >= 0} { return 2 }
+    if {[lsearch $inner $net] >= 0} { return 3 }
     return 0
 }
 
 # A device's terminals may drop to either channel, because metal4 clears everything in the row. Each
 # net goes with its fixed terminals in the row (ties, passive units), or else to the side with fewer
-# nets so far. In a row that holds both, the one-shot's nets go up and the lines down, so that a
-# switch's gate drop (above the device) never runs beside its line drop.
+# nets so far. In a row that holds both, the one-shot's nets go up and the lines and inner nodes down,
+# so that a switch's gate drop (above the device) never runs beside its line drop.
 for {set r 0} {$r < $nrows} {incr r} {
     set flexible {}
     foreach term $terms {
@@ -458,7 +465,7 @@ for {set r 0} {$r < $nrows} {incr r} {
             set heading($r,$net) down
         } elseif {$mixed && [group_of $net] == 1} {
             set heading($r,$net) up
-        } elseif {$mixed && [group_of $net] == 2} {
+        } elseif {$mixed && [group_of $net] >= 2} {
             set heading($r,$net) down
         } else {
             set heading($r,$net) [expr {$count(up) <= $count(down) ? "up" : "down"}]
@@ -509,18 +516,18 @@ foreach term $terms {
 
 # Least distance from a lane of one group to a lane (apart) or drop (drop_apart) of another. A loud
 # lane beside a line's lane over 90 um still gave 2.6 fF at 2 um.
-array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0}
-array set drop_apart {1,2 1.0 2,1 1.0}
+array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0 3,0 2.0 0,3 2.0 3,1 6.0 1,3 6.0 3,2 2.0 2,3 2.0}
+array set drop_apart {1,2 1.0 2,1 1.0 3,0 1.0 0,3 1.0 3,1 2.0 1,3 2.0 3,2 1.0 2,3 1.0}
 
 # Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
 # drops. The lane must clear every other drop in the rows and channels it crosses by lane_clear, and
-# the lanes and drops of the other groups as above. The loud lanes are placed last, so that they are
-# the ones moved.
+# the lanes and drops of the other groups as above. The inner lanes are placed after the others and
+# the loud ones last, so that they are the ones moved.
 set lanes {}
 set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
-foreach loud {0 1} {
+foreach pass {{0 2} 3 1} {
     foreach net [lsort [array names tracks_of]] {
-        if {([group_of $net] == 1) != $loud} { continue }
+        if {[lsearch $pass [group_of $net]] < 0} { continue }
         if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
     }
 }
@@ -530,7 +537,7 @@ proc lane_free {x lo hi group} {
         if {[info exists busy($g)]} {
             foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
         }
-        foreach other {0 1 2} {
+        foreach other {0 1 2 3} {
             if {[info exists apart($group,$other)] && [info exists lane_at($other,$g)]} {
                 foreach xo $lane_at($other,$g) { if {abs($x - $xo) < $apart($group,$other)} { return 0 } }
             }
@@ -570,35 +577,44 @@ foreach key [array names drops] {
     lappend spans($c,$half) [list $key {*}$span($key)]
 }
 
-# Loud tracks take the outer side of each channel half, one empty track away from the others
+# Bands of tracks in each channel half, from the middle out: plain nets and lines, inner nodes, loud
+# nets. The loud tracks thus take the outer side, and an empty track separates each band from the next.
+proc band_of {net} {
+    switch [group_of $net] {
+        1 { return loud }
+        3 { return inner }
+        default { return quiet }
+    }
+}
 for {set c 0} {$c <= $nrows} {incr c} {
     foreach half {lower upper} {
         set used($c,$half) 0
         if {![info exists spans($c,$half)]} { continue }
-        foreach group {quiet loud} {
+        foreach band {quiet inner loud} {
             set ends {}
             foreach item [lsort -real -index 1 $spans($c,$half)] {
                 lassign $item key lo hi
-                set net [lindex [split $key ,] 2]
-                if {([group_of $net] == 1) != ($group eq "loud")} { continue }
+                if {[band_of [lindex [split $key ,] 2]] ne $band} { continue }
                 set k 0
                 while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $lo} { incr k }
                 if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
                 set slot($key) $k
             }
-            set count($group) [llength $ends]
+            set count($band) [llength $ends]
         }
-        set guard [expr {$count(quiet) && $count(loud) ? 1 : 0}]
+        set order [expr {$half eq "lower" ? {loud inner quiet} : {quiet inner loud}}]
+        set next 0
+        foreach band $order {
+            if {!$count($band)} { continue }
+            if {$next} { incr next }
+            set start($band) $next
+            incr next $count($band)
+        }
         foreach item $spans($c,$half) {
             set key [lindex $item 0]
-            set loud [expr {[group_of [lindex [split $key ,] 2]] == 1}]
-            if {$half eq "lower"} {
-                if {!$loud} { set slot($key) [expr {$count(loud) + $guard + $slot($key)}] }
-            } elseif {$loud} {
-                set slot($key) [expr {$count(quiet) + $guard + $slot($key)}]
-            }
+            set slot($key) [expr {$start([band_of [lindex [split $key ,] 2]]) + $slot($key)}]
         }
-        set used($c,$half) [expr {$count(quiet) + $guard + $count(loud)}]
+        set used($c,$half) $next
     }
 }
 
