@@ -516,16 +516,16 @@ foreach term $terms {
 
 # Least distance from a lane of one group to a lane (apart) or drop (drop_apart) of another. A loud
 # lane beside a line's lane over 90 um still gave 2.6 fF at 2 um.
-array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0 3,0 2.0 0,3 2.0 3,1 6.0 1,3 6.0 3,2 2.0 2,3 2.0}
-array set drop_apart {1,2 1.0 2,1 1.0 3,0 1.0 0,3 1.0 3,1 2.0 1,3 2.0 3,2 1.0 2,3 1.0}
+array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0 3,0 4.0 0,3 4.0 3,1 6.0 1,3 6.0 3,2 2.0 2,3 2.0}
+array set drop_apart {1,2 2.0 2,1 2.0 3,0 2.0 0,3 2.0 3,1 2.0 1,3 2.0 3,2 1.0 2,3 1.0}
 
 # Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
 # drops. The lane must clear every other drop in the rows and channels it crosses by lane_clear, and
-# the lanes and drops of the other groups as above. The inner lanes are placed after the others and
-# the loud ones last, so that they are the ones moved.
+# the lanes and drops of the other groups as above. The lines' lanes are placed first, then the plain
+# and inner ones, and the loud ones last, so that they are the ones moved.
 set lanes {}
 set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
-foreach pass {{0 2} 3 1} {
+foreach pass {2 0 3 1} {
     foreach net [lsort [array names tracks_of]] {
         if {[lsearch $pass [group_of $net]] < 0} { continue }
         if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
@@ -578,7 +578,8 @@ foreach key [array names drops] {
 }
 
 # Bands of tracks in each channel half, from the middle out: plain nets and lines, inner nodes, loud
-# nets. The loud tracks thus take the outer side, and an empty track separates each band from the next.
+# nets. The loud tracks thus take the outer side. An empty track separates each band from the next,
+# and two separate the inner band, because one still left 2 fF from fold_top to csteer.
 proc band_of {net} {
     switch [group_of $net] {
         1 { return loud }
@@ -604,9 +605,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
         }
         set order [expr {$half eq "lower" ? {loud inner quiet} : {quiet inner loud}}]
         set next 0
+        set previous {}
         foreach band $order {
             if {!$count($band)} { continue }
-            if {$next} { incr next }
+            if {$previous ne ""} { incr next [expr {"inner" in [list $band $previous] ? 2 : 1}] }
+            set previous $band
             set start($band) $next
             incr next $count($band)
         }
