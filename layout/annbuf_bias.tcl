@@ -427,12 +427,18 @@ set lines {vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac tail_copy fold_copy casc_
 # group of their own, apart from every other.
 set inner {tail_sink tail_cascode fold_top fold_sink casc_sink0 casc_fast casc_sink casc_top}
 
-# group of a net: 0 plain, 1 loud, 2 line or copy, 3 inner node of a copy
+# The generators' own nodes feed every line, and at the fast corner a one-shot lane beside vbp_ctat still
+# held the output out of its band until the copies were released. Their lanes keep the lines' distance
+# from the one-shot's.
+set references {vbp_ctat cb ncg nbias pbias rcb rsrc rca ncas pcas start}
+
+# group of a net: 0 plain, 1 loud, 2 line or copy, 3 inner node of a copy, 4 reference
 proc group_of {net} {
-    global noisy lines inner
+    global noisy lines inner references
     if {[lsearch $noisy $net] >= 0} { return 1 }
     if {[lsearch $lines $net] >= 0} { return 2 }
     if {[lsearch $inner $net] >= 0} { return 3 }
+    if {[lsearch $references $net] >= 0} { return 4 }
     return 0
 }
 
@@ -465,7 +471,7 @@ for {set r 0} {$r < $nrows} {incr r} {
             set heading($r,$net) down
         } elseif {$mixed && [group_of $net] == 1} {
             set heading($r,$net) up
-        } elseif {$mixed && [group_of $net] >= 2} {
+        } elseif {$mixed && [group_of $net] in {2 3}} {
             set heading($r,$net) down
         } else {
             set heading($r,$net) [expr {$count(up) <= $count(down) ? "up" : "down"}]
@@ -516,16 +522,17 @@ foreach term $terms {
 
 # Least distance from a lane of one group to a lane (apart) or drop (drop_apart) of another. A loud
 # lane beside a line's lane over 90 um still gave 2.6 fF at 2 um.
-array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0 3,0 4.0 0,3 4.0 3,1 6.0 1,3 6.0 3,2 2.0 2,3 2.0}
-array set drop_apart {1,2 2.0 2,1 2.0 3,0 2.0 0,3 2.0 3,1 2.0 1,3 2.0 3,2 1.0 2,3 1.0}
+array set apart {0,1 2.0 1,0 2.0 1,2 6.0 2,1 6.0 3,0 4.0 0,3 4.0 3,1 6.0 1,3 6.0 3,2 2.0 2,3 2.0
+    4,1 6.0 1,4 6.0 4,3 4.0 3,4 4.0}
+array set drop_apart {1,2 2.0 2,1 2.0 3,0 2.0 0,3 2.0 3,1 2.0 1,3 2.0 3,2 1.0 2,3 1.0 4,1 2.0 1,4 2.0 4,3 2.0 3,4 2.0}
 
 # Lanes: a metal4 lane for every net on more than one track, at the free x nearest the middle of its
 # drops. The lane must clear every other drop in the rows and channels it crosses by lane_clear, and
-# the lanes and drops of the other groups as above. The lines' lanes are placed first, then the plain
-# and inner ones, and the loud ones last, so that they are the ones moved.
+# the lanes and drops of the other groups as above. The lines' and references' lanes are placed first,
+# then the plain and inner ones, and the loud ones last, so that they are the ones moved.
 set lanes {}
 set ports {vdd vss speed vbp_tail vbn_fold vbn_casc vbp_casc vbp_dac}
-foreach pass {2 0 3 1} {
+foreach pass {{2 4} 0 3 1} {
     foreach net [lsort [array names tracks_of]] {
         if {[lsearch $pass [group_of $net]] < 0} { continue }
         if {[llength $tracks_of($net)] > 1 || [lsearch $ports $net] >= 0} { lappend lanes $net }
@@ -537,7 +544,7 @@ proc lane_free {x lo hi group} {
         if {[info exists busy($g)]} {
             foreach xo $busy($g) { if {abs($x - $xo) < $lane_clear} { return 0 } }
         }
-        foreach other {0 1 2 3} {
+        foreach other {0 1 2 3 4} {
             if {[info exists apart($group,$other)] && [info exists lane_at($other,$g)]} {
                 foreach xo $lane_at($other,$g) { if {abs($x - $xo) < $apart($group,$other)} { return 0 } }
             }
