@@ -77,6 +77,14 @@ row. Tracks span only their own drops, nets whose spans don't overlap share a tr
 in more than one channel gets a metal4 lane near the middle of its drops. The script computes these from the
 table; there is no general router.
 
+The nets fall into groups that are kept apart, because a few fF between them shows on the output after a range
+change. The one-shot's nets (timer, run, drive, hold and their kin) swing rail to rail, the amplifier's lines
+(vbp_tail, vbn_fold, vbn_casc, vbp_casc, vbp_dac) and the copies' gates must stay quiet, and so must the
+generators' reference nodes (nbias, pbias, rcb, rsrc and the rest). The copies' inner nodes swing when hold
+releases them. In a row that holds both kinds, the one-shot's nets drop to the channel above and the lines to
+the channel below. Each group has its own band of tracks in a channel, with empty tracks between bands, the
+lines' lanes are placed first, and the one-shot's lanes keep 6 um from the lines' and the reference nodes'.
+
 The beta multiplier's PMOS are in common centroid with dummies: MP1 is halved on either side of MP2 (1 to 4),
 which sits in an n-well of its own on rsrc. Its NMOS MN1 and MN2, and the tail line's MNT, are single 8 um
 fingers as in the schematic, side by side with a dummy at each end. The resistor segments of R1 to R5, RR1 to
