@@ -2211,6 +2211,7 @@ edge, extracted leaves; schematic 47.7 ns):
 | Compacted: tracks span their drops and share heights, rows folded and packed | 24,711 um2 | 115.1 fF | not run |
 | Schematic finger widths everywhere | 30,489 um2 | 130.5 fF | 257.4 ns |
 | One-shot nets kept apart from the lines | 30,867 um2 | | 52.6 ns |
+| Copies' inner nodes and the reference nodes apart as well | 33,090 um2 | | 53.3 ns |
 
 With the finger widths right, the line levels of the extraction agreed with the schematic within 0.6 mV, and the
 range change still missed. Probe netlists with chosen coupling capacitors moved to ground (scratch copies of one
@@ -2239,3 +2240,27 @@ reference nodes (fold_top to rcb 3.6 fF, casc_sink0 to rcb 1.9 fF, tail_sink to 
 their couplings in a probe gave 187.7 ns. The wiring also slows the one-shot: timer, drive, drive_b and hold
 carry 46, 97, 71 and 71 fF of wiring beside MIMs of 216, 150, 150 and 96 fF, so drive ends near 413 ns instead
 of 297 ns (typ). MIMs reduced by the wiring in a probe netlist took the worst fast case from 469.5 to 350.1 ns.
+
+The third attempt gave the copies' inner nodes (tail_sink, tail_cascode, fold_top, fold_sink, casc_sink0,
+casc_fast, casc_sink, casc_top) a band of tracks of their own, with empty tracks on either side and lanes kept
+apart from every other group. That removed the dip at hold's release (fold_top to rcb 3.61 to 0.05 fF, the inner
+nodes to the reference nodes 8.2 to 1.1 fF), but code 16 with speed falling still took 278.5 ns, now set by the
+end of the drive pulse. Probes moving chosen couplings to ground pointed at the one-shot's nets against the
+reference nodes (85.2 ns with those grounded): the one-shot's lanes ran 90 um beside the vbp_ctat lane, 2 to
+3 um away. The reference nodes became a group too, with lanes kept 6 um from the one-shot's, which took
+vbp_ctat's coupling from 5.05 to 1.92 fF and cb's from 1.68 to 0.13 fF. The range bench at fast on that
+drawing (`signoff sim signoff/annbuf.toml range --corner fast --at code=31` and the code 16 case, extracted
+leaves):
+
+| Case, fast corner | Recovery, 1.32 V | Recovery, 1.08 V |
+|---|---|---|
+| code 16, speed falling, single edge | 83.3 ns | 79.8 ns |
+| code 31, speed falling, single edge | 106.1 ns | 124.0 ns |
+| code 31, speed rising, single edge | 56.9 ns | 60.8 ns |
+| code 31, speed falling, and back 100 ns later | 66.2 ns | 68.0 ns |
+| code 31, speed rising, and back 100 ns later | 79.9 ns | 88.6 ns |
+
+The worst case is now within 6% of the row, and the schematic takes 128.6 ns in the same case at 1.08 V. What
+couples into it was not probed yet. The largest couplings left are inside the rows: drive_b onto cascode_gate
+(2.6 fF) and tail_gate (2.5 fF), the one-shot's bias nodes (bias_n 3.5 fF, bias_p 2.8 fF), and fold_sink onto
+vbn_casc (1.27 fF). Giving the one-shot's MIMs back the wiring's capacitance is the other lever.
