@@ -266,10 +266,12 @@ in the schematic and in the drawing script alike, and the fault's build draws th
 
 ### Range change with the drawn bias block (open)
 
-With every leaf drawn the range change misses at the fast corner, 400 to 480 ns in half the cases, while typ
-is met at 52.6 ns. The output dips about 0.12 mV when hold releases the line copies, whose inner nodes couple to
-the reference nodes, and the wiring stretches the one-shot by about 40%. Three drawings were tried, and the
-rows range_change and range_change_low_supply are open in signoff/pending ("Drawing the leaves").
+With every leaf drawn, the range change first took 400 to 480 ns at the fast corner in half its cases. A few fF
+from the one-shot's nets onto the lines and the reference nodes, and from the copies' inner nodes onto the
+reference nodes, stepped the output by about 0.12 mV as the drive ended and as hold let the copies go. Three
+drawings, each keeping another group of nets apart, brought the worst fast case to 106.1 ns (124.0 ns at
+1.08 V), and typ is met at 53.3 ns. range_change and range_change_low_supply are open in signoff/pending
+("Drawing the leaves").
 
 ### Operating points lost with KLU
 
