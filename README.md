@@ -59,63 +59,72 @@ The drawn leaves, from the left: annbuf_ota, annbuf_bias, annbuf_dac, annbuf_fbs
 ## Results
 
 The full table of rows, the reported figures and the main curves are in the datasheet,
-[doc/datasheet.md](doc/datasheet.md), which `make datasheet` writes from the last sign-off run. The figures below
-come from the sign-off run inside the `.ci/run` of commit ab5e648 in a fresh clone (2026-12-26 06:41 UTC, 23
-minutes for the buffer's rows and 10 minutes for its planted faults on 8 cores), the same run that the datasheet
-was written from. `signoff/annbuf.toml` ended with SIGNOFF OPEN, because the own row range_change_low_supply is
-open (see below). In every bench of the buffer the amplifier is its extracted layout (Magic, capacitance only)
-and the other blocks are their schematics, which signoff labels "on the schematic" because not every cell is
-drawn. Each figure is the worst over the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, 105 C) corners, and over 10 mismatch samples a corner where the row has samples.
+[doc/datasheet.md](doc/datasheet.md), written by `make datasheet` from the sign-off run inside the `.ci/run` of
+commit d78aefe in a fresh clone (2026-12-26 12:26 UTC, 55 minutes in all on 8 cores, of which 45 for the
+buffer's rows and 9 for its planted faults). Every figure below comes from that run, and every leaf
+and kit cell in every bench was its extracted layout (Magic, capacitance only). Each figure is the worst over
+the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10
+mismatch samples a corner where the row has samples. `signoff/annbuf.toml` ended with SIGNOFF OPEN, because
+the own rows range_change and range_change_low_supply miss with the drawn bias block and are open (see below).
+The five leaf configurations ended with SIGNOFF PASS.
 
 | Figure | Specification | annbuf | Where the worst is | Status |
 |---|---|---|---|---|
-| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 44.3 ns | slow, rising | met |
+| Settling to 0.1%, 100 mV step, fast range | at most 50 ns | 44.2 ns | slow, rising | met |
 | Settling to 0.1%, 100 mV step, slow range | at most 400 ns | 139 ns | slow, rising | met |
-| Phase margin, both ranges, switch closed and open | at least 60 deg | 64.5 deg | fast, fast range, switch open, 0.25 V | met |
-| Phase margin of the booster's own loop, same cases | at least 45 deg | 55.2 deg | slow, fast range, switch open, 0.25 V | met |
+| Phase margin, both ranges, switch closed and open | at least 60 deg | 64.1 deg | fast, fast range, switch open, 0.25 V | met |
+| Phase margin of the booster's own loop, same cases | at least 45 deg | 54.7 deg | slow, fast range, switch open, 0.25 V | met |
 | DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 57.0 dB | fast, 0.25 V | met |
-| Offset after trim, fast range | at most 1.0 mV | 0.277 mV | typ, sample 7 | met |
-| Trim DAC span at the input, every mismatch sample | at least 8 mV | 8.37 mV | typ, sample 6 | met |
+| Offset after trim, fast range | at most 1.0 mV | 0.451 mV | slow, sample 5 | met |
+| Trim DAC span at the input, every mismatch sample | at least 8 mV | 8.50 mV | typ, sample 8 | met |
 | Supply current, fast range | at most 400 uA | 314 uA | typical only | met |
-| Verilog-A model against the transistors, fast-range settling | within 15% | 4.9% | typical only | met |
-| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.17 mV | fast | met |
-| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.54 us | slow, 1 us ramp | met |
+| Verilog-A model against the transistors, fast-range settling | within 15% | 4.6% | typical only | met |
+| Tracking error at the sampling instant, whole buffer | at most 2.0 mV | 0.16 mV | fast | met |
+| Start-up from a 1 us or 100 us supply ramp | at most 5 us | 0.75 us | slow, 1 us ramp | met |
 | Trim search around the model: failed checks, offsets tried | 0, at least 32 | 0 failures in 40 offsets | both ends of the slicer's threshold range | met |
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 | 13 scenarios | met |
 | Trim logic through the OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.72 ns, 0.129 ns | the flow's slow and fast corners, 5% derate | met |
 | Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.5 nV/rtHz | fast | met |
-| Offset after trim (stretch) | at most 0.5 mV | 0.277 mV | typ, sample 7 | met |
+| Offset after trim (stretch) | at most 0.5 mV | 0.451 mV | slow, sample 5 | met |
 | Supply current, fast range, idle (own row) | at most 320 uA | 314 uA | typical only | met |
 | Supply current, slow range, idle (own row) | at most 135 uA | 121 uA | typical only | met |
-| Recovery to 0.1 mV after speed rises or falls, and back 100 ns later, codes 0, 16 and 31 | at most 100 ns (own row) | 96.6 ns | fast, code 31, speed falling | met |
-| The same at ff, 1.08 V, 105 C (own row) | at most 100 ns | 130.4 ns | code 31, speed falling | open |
-| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.18 mV | typical, 3 samples | met |
-| Code found at 27 C, offset held at -20 and 105 C | at most 1.0 mV (own row) | 0.35 mV | typical, 10 samples | met |
+| Recovery to 0.1 mV after speed rises or falls, and back 100 ns later, codes 0, 16 and 31 | at most 100 ns (own row) | 1010 ns | slow, code 0, speed rising and back | open |
+| The same at ff, 1.08 V, 105 C (own row) | at most 100 ns | 160 ns | code 0, speed rising and back | open |
+| Search started with speed = 0, offset after trim | at most 1.0 mV (own row) | 0.36 mV | typical, 3 samples | met |
+| Code found at 27 C, offset held at -20 and 105 C | at most 1.0 mV (own row) | 0.46 mV | typical, 10 samples | met |
 | Model's own fast-range settling, fitted at each corner | at most 50 ns (own row) | 42.2 ns | slow | met |
-| Slow range's DAC span, every mismatch sample (stretch) | at least 8 mV | 8.06 mV | typ, sample 6 | met |
-| Slow range's DAC step against the fast range's (stretch) | within 5% | 4.1% | typ, sample 10 | met |
-| Offset before trim, code 16 | reported | 0.91 to 0.95 mV sigma, 10 samples a corner | over typ, slow and fast | |
-| Offset shift from the fast to the slow range | reported | -4.2 to 5.2 mV (mean and 3 sigma, 10 samples a corner) | slow | |
-| Static gain error, 0.25 to 0.45 V | reported | -0.04 to -0.08% | over typ, slow and fast | |
-| Excursion on the 2 pF after a range change | reported | 3.9 to 19.9 mV | over the corners, edges and codes | |
-| Supply current, idle, both ranges | reported | 84 to 481 uA | slow range at slow, fast range at fast | |
-| Supply rejection at 1 kHz, 1 MHz and its worst frequency | reported | -61.6, -59.7 and -22.7 dB at worst | fast | |
+| Slow range's DAC span, every mismatch sample (stretch) | at least 8 mV | 8.21 mV | typ, sample 5 | met |
+| Slow range's DAC step against the fast range's (stretch) | within 5% | 3.5% | typ, sample 5 | met |
+| Offset before trim, code 16 | reported | 0.86 to 0.95 mV sigma, 10 samples a corner | over typ, slow and fast | |
+| Offset shift from the fast to the slow range | reported | -3.8 to 3.8 mV (mean and 3 sigma, 10 samples a corner) | slow and fast | |
+| Static gain error, 0.25 to 0.45 V | reported | -0.03 to -0.08% | over typ, slow and fast | |
+| Supply rejection at 1 kHz, 1 MHz and its worst frequency | reported | -61.6, -59.4 and -22.4 dB at worst | fast | |
 
-The drawn amplifier has no DRC error and matches its schematic in LVS (`signoff run signoff/annbuf_ota.toml`,
-same run, 6831 um2). Its own gain row, ota_dc_gain, reads 57.1 dB at worst (fast, 0.25 V) but stays open, so
-that configuration ends with SIGNOFF OPEN, because its bench biases the amplifier from the schematics of the
-bias block and the DAC, and signoff holds a row of a drawn block only once every cell of its bench is drawn.
-Every planted fault is caught. A feedback-gate NMOS entered at a tenth of its width fails phase_margin, C1
-drawn 56 um square instead of 40 um fails the model's own settling row at the slow corner, a search that never
-applies its last decision fails the logic bench, and a via stack left out of the input pair's well tie fails
-LVS.
+Each drawn leaf passes DRC, LVS and extraction in its own configuration, and its own row holds on a bench whose
+cells are all drawn:
+
+| Leaf | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| annbuf_ota | DC gain of the amplifier alone, fed by the drawn bias block and DAC | at least 55 dB | 57.1 dB (fast, 0.25 V) | 6,831 um2 |
+| annbuf_bias | Start-up from a 1 us or 100 us supply ramp, loaded by the drawn amplifier and DAC | at most 5 us | 0.38 us (slow, 100 us ramp) | 33,090 um2 |
+| annbuf_dac | DAC span with the amplifier in unity feedback | at least 8 mV | 8.59 mV (fast) | 5,390 um2 |
+| annbuf_fbsw | Phase margin through the drawn feedback gate | at least 60 deg | 64.1 deg (fast, switch open, 0.25 V) | 147 um2 |
+| annbuf_slicer | Offset after trim, nominal run, on the drawn slicer | at most 1.0 mV | 0.119 mV (slow) | 159 um2 |
+
+Every planted fault is caught. A feedback-gate NMOS entered at an eighth of its width in the schematic and the
+drawing fails phase_margin, C1 drawn 56 um square instead of 40 um fails the model's own settling row at the
+slow corner, a search that never applies its last decision fails the logic bench, and a via stack left out of
+the input pair's well tie fails LVS. Our own rule check finds no LU.b or wide-line spacing violation and no
+finger width that differs from the schematic, on every leaf.
+
+The range change is the one row that drawing the leaves lost. On the schematics it recovers within 93.3 ns at
+every corner, and the drawn bias block adds a few fF between the one-shot that drives the lines during a range
+change and the quiet nets, which steps the output by about 0.1 mV long after the edge. Three drawings of the bias
+block have kept more of its nets apart, and the work goes on ([doc/notes.md](doc/notes.md), "Drawing the
+leaves"). The datasheet gives every binding row beside the same row on the schematics.
 
 The design notes ([doc/notes.md](doc/notes.md)) open with a short note on every design failure met so far, and
-keep the figures behind each change below them: the operating points, the crossings of the corners (run once
-outside CI), the model's fit and its sweep, the logic bench's decision offset, the flow's figures, the booster's
-loop, the range change and its line drive, the temperature hold, the folding replica on one resistor kind, the
-DAC reference and the shift between ranges.
+keep the figures behind each change below them.
 
 ## Setting up and running
 

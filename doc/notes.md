@@ -2266,3 +2266,47 @@ The worst case is now within 6% of the row, and the schematic takes 128.6 ns in 
 couples into it was not probed yet. The largest couplings left are inside the rows: drive_b onto cascode_gate
 (2.6 fF) and tail_gate (2.5 fF), the one-shot's bias nodes (bias_n 3.5 fF, bias_p 2.8 fF), and fold_sink onto
 vbn_casc (1.27 fF). Giving the one-shot's MIMs back the wiring's capacitance is the other lever.
+
+The sign-off run in the `.ci/run` of d78aefe, with that drawing and every leaf and kit cell extracted, ended
+OPEN on the two range rows and PASS on the five leaves. Its range bench shows that code 0 was never looked at
+during the three attempts, which ran code 16 at typ and codes 16 and 31 at fast:
+
+| Range case | Worst recovery | Cases over 100 ns |
+|---|---|---|
+| typ | 655 ns (code 0, speed rising and back) | 5 of 12: the four of code 0, and code 31 falling and back |
+| slow | 1010 ns (code 0, speed rising and back) | 8 of 12: the four of code 0 and four of code 31 |
+| fast, 1.32 V | 171.3 ns (code 0, speed rising and back) | 5 of 12: the four of code 0, and code 31 falling |
+| fast, 1.08 V | 159.8 ns (code 0, speed rising and back) | 3 of 12: two of code 0, and code 31 falling |
+
+In all, 18 of the 36 cases of range_change and 3 of the 12 of range_change_low_supply exceed 100 ns. Code 16 holds
+100 ns everywhere. The
+drawing before the third attempt gives 613 ns in the typ case of code 0 with speed falling, single edge, as well
+(`signoff sim signoff/annbuf.toml range --corner typ --at code=0 --at double=0 --at rising=0` on e6b965e), and
+the first drawing of the block gave 103 ns there, so code 0 was lost by the compaction or by the finger widths
+and not by the last attempt. With all units of the DAC steered one way, vbp_dac and the steered reference legs
+are the likely path, and they have not been probed.
+
+Every other row of the buffer holds with all leaves extracted. Against the schematics (doc/schematic_figures.csv,
+nominal runs) the extraction gives:
+
+| Row | Schematics | Extracted, CI | Change |
+|---|---|---|---|
+| settle_fast | 44.1 ns | 44.2 ns | +0.1 ns |
+| settle_slow | 137.8 ns | 138.7 ns | +0.9 ns |
+| phase_margin | 65.1 deg | 64.1 deg | -1.0 deg |
+| booster_margin | 54.8 deg | 54.7 deg | -0.1 deg |
+| dc_gain | 57.0 dB | 57.0 dB | 0 |
+| startup | 0.54 us | 0.75 us | +0.21 us |
+| dac_span_drawn | 8.59 mV | 8.59 mV | 0 |
+
+phase_margin and booster_margin were taken again with the DAC drawn: its 20.5 and 21.0 fF at foldl and foldr
+(against 4 fF estimated) cost the main loop 1.0 degree at its worst case (fast, fast range, switch open, 0.25 V)
+and the booster 0.1 degree, both from the same corners as on the schematic. The start-up is slower because the
+one-shot, which fires at power-up, is stretched by its wiring.
+
+The spec check of signoff/annbuf.toml took 2684 s in that run, with the five leaf configurations beside it on
+two cores. The range bench alone is 48 runs of about 95 s, the trim bench 36 runs of about 130 s, and the hold
+bench 10 of about 170 s. KLU would save 10 to 20% of each run but loses operating points at the slow corner,
+and the range bench's 4 us before the edge is needed, because v(cs) still moves 0.05 mV at 2.5 us at the slow
+corner (scratch run with the output saved from 0 s). CI therefore takes well over the 30 minutes aimed at.
+
