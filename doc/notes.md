@@ -2282,8 +2282,8 @@ In all, 18 of the 36 cases of range_change and 3 of the 12 of range_change_low_s
 100 ns everywhere. The
 drawing before the third attempt gives 613 ns in the typ case of code 0 with speed falling, single edge, as well
 (`signoff sim signoff/annbuf.toml range --corner typ --at code=0 --at double=0 --at rising=0` on e6b965e), and
-the first drawing of the block gave 103 ns there, so code 0 was lost by the compaction or by the finger widths
-and not by the last attempt. With all units of the DAC steered one way, vbp_dac and the steered reference legs
+the first drawing of the block gave 103 to 174 ns for code 0 at typ, so code 0 grew worse with the compaction or
+the finger widths and not with the last attempt. With all units of the DAC steered one way, vbp_dac and the steered reference legs
 are the likely path, and they have not been probed.
 
 Every other row of the buffer holds with all leaves extracted. Against the schematics (doc/schematic_figures.csv,
