@@ -285,19 +285,8 @@ stack $x_dump $y_ring_top 1 2
 
 # Minimum devices: the largest load is 16 switch gates. The gate leaves on metal1 beside the drain landing.
 proc inverter_device {name model w x y flip} {
-    block $name $model $w 0.13 {d s} {g} $x $y {viagate 0}
+    lassign [single_finger $name $model $w 0.13 $x $y $flip] xd yd xs ys
     set up [expr {$flip ? -1 : 1}]
-    set xd [colx $name 0]
-    set xs [colx $name 1]
-    set reach [expr {$w / 2.0 + 0.6}]
-    set yd [expr {$y + $up * $reach}]
-    set ys [expr {$y - $up * $reach}]
-    vwire m2 $xd $y [expr {$yd + $up * 0.1}] 0.2
-    vwire m2 $xs $y [expr {$ys - $up * 0.1}] 0.2
-    via 2 $xd $yd
-    via 2 $xs $ys
-    rect metal3 [expr {$xd - 0.15}] [expr {$yd - 0.25}] [expr {$xd + 0.15}] [expr {$yd + 0.25}]
-    rect metal3 [expr {$xs - 0.15}] [expr {$ys - 0.25}] [expr {$xs + 0.15}] [expr {$ys + 0.25}]
     set yp [expr {$y + $up * ($w / 2.0 + 0.22)}]
     set xg [expr {$x - 0.9}]
     rect metal1 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$yd + $up * 0.1}]

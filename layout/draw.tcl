@@ -149,11 +149,9 @@ proc sdbus {b net k args} { netbus $b [track $b $k] cols colx $net $args }
 # Metal3 bus along the top or bottom gate pads, on the fingers of net
 proc gatebus {b net side args} { netbus $b [pady $b $side] gates fingx $net $args }
 
-# Single-finger switch of 0.13 um. Its gate pad is too close to the source and drain stripes for
-# a via, so the gate leaves on metal1 to a via 0.9 um to the left. The drain stripe runs on past
-# the top pad and the source stripe past the bottom one (flipped: the other way round).
-# Returns the metal3 landings of drain, source and gate.
-proc narrow_switch {name model w l x y flip} {
+# Single-finger device whose drain stripe runs on past the top pad and source stripe past the bottom
+# one (flipped: the other way round), each to a metal3 landing. Returns the landings of drain and source.
+proc single_finger {name model w l x y flip} {
     block $name $model $w $l {d s} {g} $x $y {viagate 0}
     set up [expr {$flip ? -1 : 1}]
     set xd [colx $name 0]
@@ -167,6 +165,15 @@ proc narrow_switch {name model w l x y flip} {
     via 2 $xs $ys
     rect metal3 [expr {$xd - 0.15}] [expr {$yd - 0.25}] [expr {$xd + 0.15}] [expr {$yd + 0.25}]
     rect metal3 [expr {$xs - 0.15}] [expr {$ys - 0.25}] [expr {$xs + 0.15}] [expr {$ys + 0.25}]
+    return [list $xd $yd $xs $ys]
+}
+
+# Single-finger switch of 0.13 um. Its gate pad is too close to the source and drain stripes for
+# a via, so the gate leaves on metal1 to a via 0.9 um to the left.
+# Returns the metal3 landings of drain, source and gate.
+proc narrow_switch {name model w l x y flip} {
+    lassign [single_finger $name $model $w $l $x $y $flip] xd yd xs ys
+    set up [expr {$flip ? -1 : 1}]
     set yg [expr {$y + $up * ($w / 2.0 + 0.22)}]
     set xg [expr {$x - 0.9}]
     rect metal1 $xg [expr {$yg - 0.1}] $x [expr {$yg + 0.1}]
