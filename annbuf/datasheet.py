@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, plots, schematic, waves
+from . import measure, plots, schematic, trim, waves
 from .runs import (CONFIGS, CORNERS, DatasheetError, figure, hold_samples, read_figures, read_pending, read_rows,
                    read_values, run_folders, worst)
 
@@ -37,6 +37,13 @@ SOURCES = {
 }
 # Benches with no corner of the limits file, which signoff files under the typical corner
 NO_CORNER = {"logic": "no corner", "reset": "no corner", "flow": "the flow's slow and fast corners"}
+# The conditions of a figure that its where does not name. The trim bench holds its input at trim.VCM and opens
+# the ADC's switch from before start until after done, and the residual depends on both (see usage_section).
+CONDITIONS = {"trim.residual_mv": f"{trim.VCM:g} V in, switch open during the search"}
+# Rows met at the bench's conditions and missed at others that the sign-off does not run. Runs of the trim bench
+# with its input moved to 0.25 V, outside the sign-off, left more than 0.5 mV on some mismatch samples at the slow
+# corner, through the search's decision bias (doc/notes.md, "Logic bench decisions near a code boundary").
+MISSED_ELSEWHERE = {"offset_after_trim_stretch": (f"met at {trim.VCM:g} V in", "missed at 0.25 V in (slow)")}
 
 
 def describe(where):
@@ -153,13 +160,18 @@ def _row_lines(config, rows, values, pending, spec, sheet):
         else:
             figure, where, origin = f"{number(entry[1])} {unit}".strip(), describe(entry[0]), source(spec, bench)
             where = NO_CORNER.get(bench, where)
+            if row["figure"] in CONDITIONS:
+                where = f"{where}, {CONDITIONS[row['figure']]}"
         if key in pending:
             status = "open, see below"
         elif entry is None:
             status = "not measured"
         else:
             met = entry[1] <= row["max"] if "max" in row else entry[1] >= row["min"]
-            status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+            status = "met" if met else "missed"
+            if met and name in MISSED_ELSEWHERE:
+                status = ", ".join(MISSED_ELSEWHERE[name])
+            status += " (stretch)" if row.get("stretch") else ""
         drafted = sheet.get((config, name))
         beside = f"{number(drafted[0])} {drafted[1]} ({describe(drafted[2])})".strip() if drafted else "not run"
         lines.append((row["about"], f"{limit} {unit}".strip(), figure, where, origin, status, beside))
@@ -259,8 +271,9 @@ def hold_section(spec):
     text = table(("Run, typ", "Code found at 27 C", "Offset at -20 C", "Offset at 27 C", "Offset at 105 C",
                   "Worst magnitude, -20 and 105 C"), lines)
     return text + (
-        "\n\nThe search runs at 27 C on the whole buffer, then its code is held and out - in is taken at -20 and 105 C"
-        " with the same mismatch draw (hold bench, fast range, switch closed).")
+        "\n\nThe search runs at 27 C on the whole buffer with the ADC's switch open, then its code is held and out - in"
+        " is taken at -20 and 105 C with the same mismatch draw and the switch closed (hold bench, fast range,"
+        f" {trim.VCM:g} V in).")
 
 
 def usage_section(values, spec):
@@ -289,8 +302,9 @@ def usage_section(values, spec):
         "Hold rst_n low until clk runs, then release it on a clock edge, because annbuf_trim has no reset"
         " synchroniser of its own. Raise start for at least two clocks. The search raises trim within three clocks, so"
         " the buffer runs in its fast range with the slicer powered whatever speed says, and it raises done 14.9 us later on"
-        " the 10 MHz clock. The code is then held until the next start. The ADC must not sample between start and"
-        " done, because the loop is opened for every bit.",
+        " the 10 MHz clock. The code is then held until the next start. Hold the ADC's sampling switch open from start"
+        " to done. The loop is opened for every bit, and with the switch closed the 2 pF slows the open-loop output,"
+        " so at 0.25 V in and the slow corner the search can end one code low and leave more than 1.0 mV.",
         hold, slow, wait])
 
 
@@ -298,7 +312,8 @@ def plots_section(ident, layout_png):
     captions = {
         "step": "Step response on the sampling capacitor, fast range, 0.30 to 0.40 V through 1 kOhm, at the three corners.",
         "loopgain": "Loop gain at the typical corner, fast range, 0.35 V in, with the ADC's switch closed on 2 pF and open.",
-        "offset": "Offset before trim (code 16) and after trim, fast range, for each mismatch sample at each corner.",
+        "offset": (f"Offset before trim (code 16) and after trim, fast range, {trim.VCM:g} V in, switch open during the"
+                   " search, for each mismatch sample at each corner."),
         "hold": "Offset with the code found at 27 C held, at -20, 27 and 105 C, for each mismatch sample at the typical corner.",
     }
     text = []

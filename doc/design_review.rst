@@ -380,3 +380,9 @@ changed.
        coupling between them. Both margins were taken again with every leaf drawn.
      - phase_margin and booster_margin at every corner
 
+   * - DR39
+     - The ADC's switch closed on 2 pF during the search slows the open-loop output: at 0.25 V in (slow)
+       over 1.0 mV remains.
+     - serious
+     - Datasheet: switch open from start to done.
+     - no bench; offset_after_trim runs it open

@@ -52,6 +52,7 @@ def test_hold_section_and_plot(tmp_path):
     assert [sample for sample, _ in runs.hold_samples(spec)] == [0, 2]
     text = datasheet.hold_section(spec)
     assert "| sample 2 | 13 | 0.6 mV | 0.2 mV | -0.74 mV | 0.74 mV |" in text
+    assert "switch closed (hold bench, fast range, 0.35 V in)" in text
     plots.hold(spec, tmp_path / "hold.png", "test run")
     assert (tmp_path / "hold.png").stat().st_size > 1000
 
@@ -76,6 +77,7 @@ def test_usage_names_the_worst_recovery_and_hold(tmp_path):
     text = datasheet.usage_section(VALUES, spec)
     assert "88 ns after speed changes at worst (slow, code 31, speed rising)" in text
     assert "within 0.74 mV from -20 to 105 C over the 10 mismatch samples" in text
+    assert "Hold the ADC's sampling switch open from start to done." in text
     assert "not measured" in datasheet.usage_section({}, spec)
 
 

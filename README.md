@@ -75,7 +75,7 @@ The five leaf configurations ended with SIGNOFF PASS.
 | Phase margin, both ranges, switch closed and open | at least 60 deg | 64.1 deg | fast, fast range, switch open, 0.25 V | met |
 | Phase margin of the booster's own loop, same cases | at least 45 deg | 54.7 deg | slow, fast range, switch open, 0.25 V | met |
 | DC open-loop gain, fast range, 0.25 to 0.45 V | at least 55 dB | 57.0 dB | fast, 0.25 V | met |
-| Offset after trim, fast range | at most 1.0 mV | 0.451 mV | slow, sample 5 | met |
+| Offset after trim, fast range | at most 1.0 mV | 0.451 mV | slow, sample 5, 0.35 V in, switch open during the search | met |
 | Trim DAC span at the input, every mismatch sample | at least 8 mV | 8.50 mV | typ, sample 8 | met |
 | Supply current, fast range | at most 400 uA | 314 uA | typical only | met |
 | Verilog-A model against the transistors, fast-range settling | within 15% | 4.6% | typical only | met |
@@ -85,7 +85,7 @@ The five leaf configurations ended with SIGNOFF PASS.
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 | 13 scenarios | met |
 | Trim logic through the OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.72 ns, 0.129 ns | the flow's slow and fast corners, 5% derate | met |
 | Input noise at 1 MHz (stretch, estimated from .noise) | at most 20 nV/rtHz | 15.5 nV/rtHz | fast | met |
-| Offset after trim (stretch) | at most 0.5 mV | 0.451 mV | slow, sample 5 | met |
+| Offset after trim (stretch) | at most 0.5 mV | 0.451 mV | slow, sample 5, 0.35 V in, switch open during the search | met at 0.35 V in, missed at 0.25 V in (slow) |
 | Supply current, fast range, idle (own row) | at most 320 uA | 314 uA | typical only | met |
 | Supply current, slow range, idle (own row) | at most 135 uA | 121 uA | typical only | met |
 | Recovery to 0.1 mV after speed rises or falls, and back 100 ns later, codes 0, 16 and 31 | at most 100 ns (own row) | 1010 ns | slow, code 0, speed rising and back | open |
@@ -109,7 +109,7 @@ cells are all drawn:
 | annbuf_bias | Start-up from a 1 us or 100 us supply ramp, loaded by the drawn amplifier and DAC | at most 5 us | 0.38 us (slow, 100 us ramp) | 33,090 um2 |
 | annbuf_dac | DAC span with the amplifier in unity feedback | at least 8 mV | 8.59 mV (fast) | 5,390 um2 |
 | annbuf_fbsw | Phase margin through the drawn feedback gate | at least 60 deg | 64.1 deg (fast, switch open, 0.25 V) | 147 um2 |
-| annbuf_slicer | Offset after trim, nominal run, on the drawn slicer | at most 1.0 mV | 0.119 mV (slow) | 159 um2 |
+| annbuf_slicer | Offset after trim, nominal run, on the drawn slicer | at most 1.0 mV | 0.119 mV (slow, 0.35 V in) | 159 um2 |
 
 Every planted fault is caught. A feedback-gate NMOS entered at an eighth of its width in the schematic and the
 drawing fails phase_margin, C1 drawn 56 um square instead of 40 um fails the model's own settling row at the
