@@ -8,7 +8,8 @@ is its only high-impedance node and the load sets the dominant pole. The kit's N
 the 0.1 to 0.15 V left at the bottom of the output range, so the output-side NMOS cascode is gain-boosted by a
 small PMOS-input amplifier that holds foldr at foldl. A speed pin scales the tail, folding and booster currents
 by four. A 5-bit current DAC at the folding nodes nulls the offset, and a small SystemVerilog search sets its
-code while the amplifier runs open loop against an inverter slicer.
+code while the amplifier runs open loop against an inverter slicer. The ADC's sampling switch must be held open
+from start to done of a search (the datasheet's "Using the buffer").
 
 ```
    speed --+-----------------------------------------+
