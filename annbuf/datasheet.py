@@ -37,13 +37,16 @@ SOURCES = {
 }
 # Benches with no corner of the limits file, which signoff files under the typical corner
 NO_CORNER = {"logic": "no corner", "reset": "no corner", "flow": "the flow's slow and fast corners"}
-# The conditions of a figure that its where does not name. The trim bench holds its input at trim.VCM and opens
-# the ADC's switch from before start until after done, and the residual depends on both (see usage_section).
-CONDITIONS = {"trim.residual_mv": f"{trim.VCM:g} V in, switch open during the search"}
-# Rows met at the bench's conditions and missed at others that the sign-off does not run. Runs of the trim bench
-# with its input moved to 0.25 V, outside the sign-off, left more than 0.5 mV on some mismatch samples at the slow
-# corner, through the search's decision bias (doc/notes.md, "Logic bench decisions near a code boundary").
-MISSED_ELSEWHERE = {"offset_after_trim_stretch": (f"met at {trim.VCM:g} V in", "missed at 0.25 V in (slow)")}
+# The trim bench holds its input at trim.VCM and opens the ADC's switch from before start until after done, and
+# the residual depends on both (see usage_section).
+TRIM_INPUT = f"{trim.VCM:g} V in"
+TRIM_CONDITIONS = f"{TRIM_INPUT}, switch open during the search"
+# The conditions of a figure that its where does not name
+CONDITIONS = {"trim.residual_mv": TRIM_CONDITIONS}
+# The status of rows met at the bench's conditions and missed at others that the sign-off does not run. Runs of the
+# trim bench with its input moved to 0.25 V, outside the sign-off, left more than 0.5 mV on some mismatch samples at
+# the slow corner, through the search's decision bias (doc/notes.md, "Logic bench decisions near a code boundary").
+MISSED_ELSEWHERE = {"offset_after_trim_stretch": f"met at {TRIM_INPUT}, missed at 0.25 V in (slow)"}
 
 
 def describe(where):
@@ -170,7 +173,7 @@ def _row_lines(config, rows, values, pending, spec, sheet):
             met = entry[1] <= row["max"] if "max" in row else entry[1] >= row["min"]
             status = "met" if met else "missed"
             if met and name in MISSED_ELSEWHERE:
-                status = ", ".join(MISSED_ELSEWHERE[name])
+                status = MISSED_ELSEWHERE[name]
             status += " (stretch)" if row.get("stretch") else ""
         drafted = sheet.get((config, name))
         beside = f"{number(drafted[0])} {drafted[1]} ({describe(drafted[2])})".strip() if drafted else "not run"
@@ -273,7 +276,7 @@ def hold_section(spec):
     return text + (
         "\n\nThe search runs at 27 C on the whole buffer with the ADC's switch open, then its code is held and out - in"
         " is taken at -20 and 105 C with the same mismatch draw and the switch closed (hold bench, fast range,"
-        f" {trim.VCM:g} V in).")
+        f" {TRIM_INPUT}).")
 
 
 def usage_section(values, spec):
@@ -312,8 +315,7 @@ def plots_section(ident, layout_png):
     captions = {
         "step": "Step response on the sampling capacitor, fast range, 0.30 to 0.40 V through 1 kOhm, at the three corners.",
         "loopgain": "Loop gain at the typical corner, fast range, 0.35 V in, with the ADC's switch closed on 2 pF and open.",
-        "offset": (f"Offset before trim (code 16) and after trim, fast range, {trim.VCM:g} V in, switch open during the"
-                   " search, for each mismatch sample at each corner."),
+        "offset": f"Offset before trim (code 16) and after trim, fast range, {TRIM_CONDITIONS}, for each mismatch sample at each corner.",
         "hold": "Offset with the code found at 27 C held, at -20, 27 and 105 C, for each mismatch sample at the typical corner.",
     }
     text = []
