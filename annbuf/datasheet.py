@@ -44,8 +44,9 @@ TRIM_CONDITIONS = f"{TRIM_INPUT}, switch open during the search"
 # The conditions of a figure that its where does not name
 CONDITIONS = {"trim.residual_mv": TRIM_CONDITIONS}
 # The status of rows met at the bench's conditions and missed at others that the sign-off does not run. Runs of the
-# trim bench with its input moved to 0.25 V, outside the sign-off, left more than 0.5 mV on some mismatch samples at
-# the slow corner, through the search's decision bias (doc/notes.md, "Logic bench decisions near a code boundary").
+# trim bench on the schematics with its input moved to 0.25 V, outside the sign-off, left more than 0.5 mV on some
+# mismatch samples at the slow corner, through the search's decision bias (doc/notes.md, "Logic bench decisions near
+# a code boundary").
 MISSED_ELSEWHERE = {"offset_after_trim_stretch": f"met at {TRIM_INPUT}, missed at 0.25 V in (slow)"}
 
 
@@ -141,6 +142,9 @@ def rows_section(configs, pending, sheet=None):
     text = table(("Row", "Limit", "Worst", "Where", "From", "Status", "On the schematics"), lines)
     text += ("\n\nEach worst figure is taken over the three corners and, where a row has them, over its mismatch samples."
              " The From column gives the netlist that was simulated.")
+    if any(line[5].startswith(tuple(MISSED_ELSEWHERE.values())) for line in lines):
+        text += (" A status that names another input level comes from runs of the trim bench on the schematics at that"
+                 " level outside the sign-off, which this run does not repeat.")
     if sheet:
         text += (" The last column gives the same row with every leaf simulated from its schematic, from the nominal runs"
                  " alone (no mismatch samples) at the three corners. " + sheet[1] + ".")

@@ -122,6 +122,7 @@ def test_trim_rows_name_the_input_and_the_switch(tmp_path, residual, status):
     assert text.count(where) == 2
     assert "| Offset after trim | at most 1 mV |" in text and text.split("\n")[2].endswith("| met | not run |")
     assert status in text
+    assert ("outside the sign-off, which this run does not repeat" in text) == (residual < 0.5)
 
 
 def test_layout_section_gives_each_leaf(tmp_path):
