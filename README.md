@@ -61,8 +61,8 @@ The drawn leaves, from the left: annbuf_ota, annbuf_bias, annbuf_dac, annbuf_fbs
 
 The full table of rows, the reported figures and the main curves are in the datasheet,
 [doc/datasheet.md](doc/datasheet.md), written by `make datasheet` from the sign-off run inside the `.ci/run` of
-commit dc6ec1a in a fresh clone (2026-12-26 22:58 UTC, 68 minutes in all on 8 cores, of which 53 for the
-buffer's rows and 14 for its planted faults). Every figure below comes from that run, and every leaf and kit
+commit 1d7ee7f in a fresh clone (2026-12-27 00:35 UTC, 91 minutes in all on 8 cores, of which 74 for the
+buffer's rows and 16 for its planted faults). Every figure below comes from that run, and every leaf and kit
 cell in every bench was its extracted layout (Magic, capacitance only). The stretch offset row's miss at 0.25 V
 in comes from trim runs on the schematics at that input, outside the sign-off. Each figure is the worst over
 the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C) corners, and over 10
